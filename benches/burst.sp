@@ -25,6 +25,9 @@ Xsink domain sink_gate 0 0 sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=29 as=29
 .include trim_pins.inc
 
 * TRIM COPY, UNPOWERED DURING THE BURST
+* The code is searched on this copy of ldo_analog, because an operating point of the macro
+* itself leaves the sequencer's flops undefined. With nominal devices the copy is the same part.
+* Under mismatch it would be another part, so burst must not be given samples.
 Vsupply copy_vdd 0 0
 Xtie 0 0 copy_vdd copy_vdd on off sky130_fd_sc_hd__conb_1
 Xcopy copy_vdd 0 vout vout on on on on off trim0 trim1 trim2 trim3 trim4 ldo_analog
