@@ -1,6 +1,6 @@
 CONFIG := signoff/livewake_ldo.toml
 
-.PHONY: all cells check burst clean
+.PHONY: all cells check burst clean layout
 
 all: cells seq
 
@@ -15,6 +15,14 @@ check: cells seq
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+
+# Magic exits cleanly even when the script stops on an error, so the GDS is the proof.
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build
+	$(MAGIC) layout/bg_core.tcl < /dev/null > build/bg_core_magic.log 2>&1
+	@test -f build/layout/bg_core.gds || { tail -20 build/bg_core_magic.log; echo "layout/bg_core.tcl stopped before writing build/layout/bg_core.gds"; exit 1; }
 
 burst: seq
 	signoff sim $(CONFIG) burst --corner tt
