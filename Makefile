@@ -1,8 +1,8 @@
 CONFIG := signoff/livewake_ldo.toml
 
-.PHONY: all cells check burst clean layout
+.PHONY: all cells check burst clean layout layout_png
 
-all: cells seq
+all: cells seq layout
 
 include mk/seq.mk
 
@@ -11,9 +11,10 @@ cells:
 	tclsh cells/bg_core.tcl | diff - cells/bg_core.spice
 
 # Only the last line of signoff run is the verdict, so the open items are printed first.
-check: cells seq
+check: cells seq layout
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
+	signoff run signoff/bg_core.toml
 	signoff run $(CONFIG)
 
 # Magic exits cleanly even when the script stops on an error, so the GDS is the proof.
@@ -23,6 +24,11 @@ layout:
 	mkdir -p build
 	$(MAGIC) layout/bg_core.tcl < /dev/null > build/bg_core_magic.log 2>&1
 	@test -f build/layout/bg_core.gds || { tail -20 build/bg_core_magic.log; echo "layout/bg_core.tcl stopped before writing build/layout/bg_core.gds"; exit 1; }
+
+PYTHON_EXE ?= python3
+
+layout_png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/bg_core.gds doc/bg_core.png
 
 burst: seq
 	signoff sim $(CONFIG) burst --corner tt

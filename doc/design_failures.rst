@@ -116,3 +116,29 @@ Edge-triggered clear in simulation
 Gate-level unit delays
    The 1 ns flop delays of the kit's Verilog models raced the 1 ns glitch check. The outputs
    are checked 5 ns after EN falls.
+
+Bandgap core layout
+-------------------
+
+These were met while layout/bg_core.tcl was brought to a clean `signoff run
+signoff/bg_core.toml --only drc,lvs,pex`.
+
+Stale cells on a second run
+   The second run of the script loaded the cells that the first had saved in build/layout,
+   so the generators tried to change existing instances and stopped ("can't read delx").
+   Magic still exited with 0, and the checks read the old GDS again. The script now empties
+   build/layout before it starts, and `make layout` fails when no GDS was written.
+
+Unused gate contacts below the met1 area rule
+   The MOS generators draw a gate contact at both ends of the gate, and the unused one is a
+   0.29 by 0.23 um met1 pad (0.067 um2) against the 0.083 um2 rule: 144 errors in the KLayout
+   deck, 435 in Magic. A 0.43 by 0.26 um pad is now painted over the unused contact.
+
+Via pads too close on the trim inverter NMOS
+   At W = 0.42 um the source and drain pads and the gate pad were 0.06 um apart in met2
+   (10 errors in KLayout, 40 in Magic). The met2 pads are now cut to the via enclosure rule
+   (0.32 um along the stub), which leaves 0.19 um.
+
+Single-pickup track below the met3 area rule
+   VDIV has one pickup in its channel, so its track was a 0.5 by 0.4 um pad (0.2 um2) against
+   the 0.24 um2 rule. Every track now runs 0.35 um beyond its outer pickups.
