@@ -1,6 +1,3 @@
-# Bandgap core, drawn with the kit's generators and painted wires.
-# Run from the project root through `make layout`; writes build/layout/bg_core.gds.
-
 # Start from an empty folder: Magic would reload old cells, and a missing GDS marks a failed run.
 file delete -force build/layout
 file mkdir build/layout
@@ -42,7 +39,7 @@ set core_left 26
 set divider_left 96
 set trim_left 26
 set selector_left 134
-set channel_tracks {A 20 B 28 SD 84 C 16}
+set channel_tracks {A 16 B 24 SD 77 C 12}
 
 # GEOMETRY HELPERS
 proc snap_grid {value} {
@@ -313,33 +310,25 @@ proc bar {x1 y1 x2 y2} {
     return $middle
 }
 
-# Draws a string of units whose neighbours share a node through a head-to-head bar.
-# Returns, for each node, where it can be picked up: {x y} of the bar or the free head.
-proc string_row {names width lengths nodes left pitch centre} {
-    set heads {}
+# Draws a string whose units all run from the top head to the bottom one, so that current
+# flows the same way in each; a bar through the gap joins a bottom head to the next top head.
+# Returns, node by node, where the string can be picked up.
+proc string_row {names width lengths left pitch centre} {
+    set pickup {}
+    set previous {}
     foreach name $names length $lengths index [lsearch -all $names *] {
         set x [expr {$left + $index * $pitch}]
         set bounds [resistor $name $width $length $x $centre]
-        set even_end [expr {$index % 2 == 0 ? "top" : "bottom"}]
-        set odd_end [expr {$index % 2 == 0 ? "bottom" : "top"}]
-        lappend heads [list $x [head_y $bounds $even_end] [head_y $bounds $odd_end]]
-    }
-    set pickup {}
-    foreach node $nodes index [lsearch -all $nodes *] {
-        if {$index == 0} {
-            lassign [lindex $heads 0] x y
-            lappend pickup [list $x $y]
-        } elseif {$index == [llength $names]} {
-            lassign [lindex $heads end] x first second
-            lappend pickup [list $x [expr {$index % 2 == 0 ? $first : $second}]]
+        set top [head_y $bounds top]
+        if {$previous eq ""} {
+            lappend pickup [list $x $top]
         } else {
-            lassign [lindex $heads $index-1] x1 even1 odd1
-            lassign [lindex $heads $index] x2 even2 odd2
-            set y1 [expr {$index % 2 == 0 ? $even1 : $odd1}]
-            set y2 [expr {$index % 2 == 0 ? $even2 : $odd2}]
-            lappend pickup [list [bar $x1 $y1 $x2 $y2] $y1]
+            lassign $previous previous_x previous_bottom
+            lappend pickup [list [bar $previous_x $previous_bottom $x $top] $previous_bottom]
         }
+        set previous [list $x [head_y $bounds bottom]]
     }
+    lappend pickup $previous
     return $pickup
 }
 
@@ -369,7 +358,7 @@ for {set i 0} {$i < $divider_units} {incr i} {
 }
 lappend divider_nodes VSS
 dummy RDUM_DIV_L 0.69 $divider_length $divider_left $core_centre A
-set pickup [string_row $divider_names 0.69 $divider_lengths $divider_nodes \
+set pickup [string_row $divider_names 0.69 $divider_lengths \
     [expr {$divider_left + $divider_pitch}] $divider_pitch $core_centre]
 foreach node {VBG VDIV VSS} index [list 0 1 [expr {[llength $divider_nodes] - 1}]] {
     lassign [lindex $pickup $index] x y
@@ -387,7 +376,7 @@ set segment_nodes {}
 for {set i 0} {$i < 32} {incr i} {lappend segment_names RT_$i}
 for {set i 0} {$i <= 32} {incr i} {lappend segment_nodes S$i}
 dummy RDUM_TRIM_L 1.41 $segment_length $trim_left $trim_centre SD
-set pickup [string_row $segment_names 1.41 [lrepeat 32 $segment_length] $segment_nodes \
+set pickup [string_row $segment_names 1.41 [lrepeat 32 $segment_length] \
     [expr {$trim_left + $trim_pitch}] $trim_pitch $trim_centre]
 foreach node $segment_nodes place $pickup {
     lassign $place x y
@@ -420,7 +409,7 @@ for {set level 0} {$level < 5} {incr level} {
     set nodes $next
 }
 
-# TA dummy path: always on.
+# TA dummy path, always on
 set chain {TAP_A DA1 DA2 DA3 DA4 TA}
 for {set i 0} {$i < 5} {incr i} {
     lappend columns [list MDA$i [lindex $chain $i] [lindex $chain $i+1] VDD VSS]
