@@ -310,9 +310,15 @@ proc bar {x1 y1 x2 y2} {
     return $middle
 }
 
+# Runs a head out to the middle of the gap beside it, so that the stub there passes no body.
+proc tab {x y offset} {
+    rect metal1 $x [expr {$y - 0.3}] [expr {$x + $offset}] [expr {$y + 0.3}]
+    return [expr {$x + $offset}]
+}
+
 # Draws a string whose units all run from the top head to the bottom one, so that current
 # flows the same way in each; a bar through the gap joins a bottom head to the next top head.
-# Returns, node by node, where the string can be picked up.
+# Returns, node by node, where the string is picked up, always in a gap.
 proc string_row {names width lengths left pitch centre} {
     set pickup {}
     set previous {}
@@ -321,14 +327,15 @@ proc string_row {names width lengths left pitch centre} {
         set bounds [resistor $name $width $length $x $centre]
         set top [head_y $bounds top]
         if {$previous eq ""} {
-            lappend pickup [list $x $top]
+            lappend pickup [list [tab $x $top [expr {-$pitch / 2}]] $top]
         } else {
             lassign $previous previous_x previous_bottom
             lappend pickup [list [bar $previous_x $previous_bottom $x $top] $previous_bottom]
         }
         set previous [list $x [head_y $bounds bottom]]
     }
-    lappend pickup $previous
+    lassign $previous x bottom
+    lappend pickup [list [tab $x $bottom [expr {$pitch / 2}]] $bottom]
     return $pickup
 }
 
@@ -386,8 +393,9 @@ set x [expr {$trim_left + 33 * $trim_pitch}]
 dummy RDUM_TRIM_R 1.41 $segment_length $x $trim_centre SD
 set x [expr {$x + $trim_pitch}]
 set bounds [resistor RSEC 1.41 $section_length $x $trim_centre]
-pin SD S32 [expr {$x - 0.35}] [head_y $bounds top]
-pin SD S0 [expr {$x + 0.35}] [head_y $bounds bottom]
+pin SD S32 $x [head_y $bounds top]
+set bottom [head_y $bounds bottom]
+pin SD S0 [tab $x $bottom [expr {$trim_pitch / 2}]] $bottom
 
 # SELECTOR COLUMNS
 # One transmission gate a column: the NMOS below the S/D channel, the PMOS above it and
