@@ -20,7 +20,7 @@ set segment_length 7.5
 set top_length 40.4
 set divider_units 33
 set divider_length 37
-set cta_side 22
+set cta_side 26
 
 # PITCHES AND RULES
 set track_pitch 0.75        ;# met3 0.4 wide, 0.35 apart
@@ -28,8 +28,8 @@ set track_width 0.4
 set riser_pitch 0.8
 set core_pitch 3.0          ;# 1.41 um poly, 1.59 um apart
 set divider_pitch 2.2
-set trim_pitch 3.0
 set column_pitch 2.6        ;# one transmission gate a column
+set trim_pitch 5.2          ;# two columns, so every tap lies under its first gate
 set pnp_pitch 6.44          ;# the kit's array pitch, collector rings shared
 
 # FLOORPLAN
@@ -37,9 +37,8 @@ set cap_corner {0.5 0.5}
 set pnp_corner {29.71 0}    ;# emitter exits fall between core columns
 set core_left 26
 set divider_left 96
-set trim_left 26
-set selector_left 134
-set channel_tracks {A 16 B 24 SD 77 C 12}
+set selector_left 97        ;# gate stubs clear of the core array's pins
+set channel_tracks {A 15 B 25 SD 20 C 12}
 
 # GEOMETRY HELPERS
 proc snap_grid {value} {
@@ -104,17 +103,27 @@ set channel_base {}
 set channel_nets {}
 set track_span {}
 
+# The inner taps, and the nodes of one tree level, never overlap along x, so each group
+# shares one track of the selector channel.
+proc track_key {channel net} {
+    if {$channel ne "SD"} {return $net}
+    if {[regexp {^S([0-9]+)$} $net - tap] && $tap >= 1 && $tap <= 31} {return taps}
+    if {[regexp {^(M[0-3])_} $net - level]} {return $level}
+    return $net
+}
+
 proc track_y {channel net} {
     global channel_base channel_nets channel_tracks track_pitch
+    set key [track_key $channel $net]
     if {![dict exists $channel_nets $channel]} {dict set channel_nets $channel {}}
-    set nets [dict get $channel_nets $channel]
-    set index [lsearch -exact $nets $net]
+    set keys [dict get $channel_nets $channel]
+    set index [lsearch -exact $keys $key]
     if {$index < 0} {
-        set index [llength $nets]
+        set index [llength $keys]
         if {$index >= [dict get $channel_tracks $channel]} {
-            error "channel $channel is full at net $net"
+            error "channel $channel is full at $key"
         }
-        dict lappend channel_nets $channel $net
+        dict lappend channel_nets $channel $key
     }
     return [expr {[dict get $channel_base $channel] + 0.5 + $index * $track_pitch}]
 }
@@ -238,7 +247,8 @@ dict set channel_base A [expr {$exit_y + 0.8}]
 set core_centre [expr {[dict get $channel_base A] + [channel_height A] + 1.5 + 41.5}]
 dict set channel_base B [expr {$core_centre + 41.5 + 1.5}]
 set lower_bottom [expr {[dict get $channel_base B] + [channel_height B] + 1.5}]
-dict set channel_base SD [expr {$lower_bottom + 11.8 + 1.5}]
+set nmos_centre [expr {$lower_bottom + 11.8 + 1.5 + 2.5}]
+dict set channel_base SD [expr {$nmos_centre + 2.5 + 1.5}]
 set upper_centre [expr {[dict get $channel_base SD] + [channel_height SD] + 1.5 + 2.2}]
 dict set channel_base C [expr {$upper_centre + 2.2 + 1.5}]
 
@@ -279,8 +289,9 @@ for {set i 1} {$i < $r1_units - $r1_above_tap} {incr i} {lappend r1_nodes B$i}
 lappend r1_nodes E1
 set r1 [chain_units $r1_names [lrepeat $r1_units $unit_length] $r1_nodes]
 
-set r2a [chain_units {R2A_0 R2A_1 R2A_2 R2A_3 R2A_4 R2A_5 R2A_6} \
-    [concat [lrepeat 6 $unit_length] $short_length] {VBG C1 C2 C3 C4 C5 C6 S32}]
+# R2A is taken from its S32 end, so that S32 leaves at the top beside S0.
+set r2a [lreverse [chain_units {R2A_6 R2A_5 R2A_4 R2A_3 R2A_2 R2A_1 R2A_0} \
+    [concat $short_length [lrepeat 6 $unit_length]] {S32 C6 C5 C4 C3 C2 C1 VBG}]]
 set r2b [chain_units {R2B_0 R2B_1 R2B_2 R3} \
     [list $short_length $unit_length $unit_length $r3_length] {S0 D1 D2 X3 E2}]
 set r2 [concat $r2a $r2b]
@@ -375,52 +386,70 @@ dummy RDUM_DIV_R 0.69 $divider_length \
     [expr {$divider_left + ([llength $divider_names] + 1) * $divider_pitch}] $core_centre A
 
 # TRIM STRING
-# The 32 segments in one row, a dummy at each end, RSEC beyond; every node goes up to the
-# selector channel.
+# The 32 segments in one row under the selector, a dummy at each end, RSEC beyond. Tap S(k)
+# is picked up between segments on the x of the PMOS input that it feeds in column 2k, so
+# the two stubs are one line.
 set trim_centre [expr {$lower_bottom + 6.0}]
+set trim_left [expr {$selector_left + $column_pitch + 0.98}]
 set segment_names {}
 set segment_nodes {}
 for {set i 0} {$i < 32} {incr i} {lappend segment_names RT_$i}
 for {set i 0} {$i <= 32} {incr i} {lappend segment_nodes S$i}
-dummy RDUM_TRIM_L 1.41 $segment_length $trim_left $trim_centre SD
+dummy RDUM_TRIM_L 1.41 $segment_length [expr {$trim_left - $trim_pitch}] $trim_centre SD
 set pickup [string_row $segment_names 1.41 [lrepeat 32 $segment_length] \
-    [expr {$trim_left + $trim_pitch}] $trim_pitch $trim_centre]
-foreach node $segment_nodes place $pickup {
+    $trim_left $trim_pitch $trim_centre]
+foreach node [lrange $segment_nodes 0 31] place [lrange $pickup 0 31] {
     lassign $place x y
     pin SD $node $x $y
 }
-set x [expr {$trim_left + 33 * $trim_pitch}]
-dummy RDUM_TRIM_R 1.41 $segment_length $x $trim_centre SD
-set x [expr {$x + $trim_pitch}]
+dummy RDUM_TRIM_R 1.41 $segment_length [expr {$trim_left + 32 * $trim_pitch}] $trim_centre SD
+
+# The string's ends and RSEC meet the core's S0 and S32 in channel B, with S0 passing
+# straight through the row to its gate.
+lassign [lindex $pickup 0] x y
+stub B S0 $x $y
+lassign [lindex $pickup end] x y
+pin B S32 $x $y
+set x [expr {$trim_left - 2 * $trim_pitch}]
 set bounds [resistor RSEC 1.41 $section_length $x $trim_centre]
-pin SD S32 $x [head_y $bounds top]
-set bottom [head_y $bounds bottom]
-pin SD S0 [tab $x $bottom [expr {$trim_pitch / 2}]] $bottom
+pin B S0 $x [head_y $bounds bottom]
+set top [head_y $bounds top]
+pin B S32 [tab $x $top [expr {-$trim_pitch / 2}]] $top
 
 # SELECTOR COLUMNS
 # One transmission gate a column: the NMOS below the S/D channel, the PMOS above it and
-# half a column to the right, so that their stubs never share an x.
-# Code k picks node S(31-k).
+# half a column to the right, so that their stubs never share an x. A gate of a later level
+# sits midway between the two gates that drive its input, which keeps every node of the
+# tree within a few columns. Code k picks node S(31-k).
 set columns {}
 set nodes {}
-for {set code 0} {$code < 32} {incr code} {lappend nodes S[expr {31 - $code}]}
+set places {}
+for {set code 0} {$code < 32} {incr code} {
+    lappend nodes S[expr {31 - $code}]
+    lappend places [expr {2 * (31 - $code)}]
+}
 for {set level 0} {$level < 5} {incr level} {
     set next {}
+    set next_places {}
     for {set j 0} {$j < [llength $nodes] / 2} {incr j} {
         set output [expr {$level == 4 ? "TB" : "M${level}_$j"}]
         set zero [lindex $nodes [expr {2 * $j}]]
         set one [lindex $nodes [expr {2 * $j + 1}]]
-        lappend columns [list MS${level}_[expr {2 * $j}] $zero $output TRIM${level}_B TRIM$level]
-        lappend columns [list MS${level}_[expr {2 * $j + 1}] $one $output TRIM$level TRIM${level}_B]
+        set zero_place [lindex $places [expr {2 * $j}]]
+        set one_place [lindex $places [expr {2 * $j + 1}]]
+        lappend columns [list MS${level}_[expr {2 * $j}] $zero $output TRIM${level}_B TRIM$level $zero_place]
+        lappend columns [list MS${level}_[expr {2 * $j + 1}] $one $output TRIM$level TRIM${level}_B $one_place]
         lappend next $output
+        lappend next_places [expr {($zero_place + $one_place) / 2}]
     }
     set nodes $next
+    set places $next_places
 }
 
-# TA dummy path, always on
+# TA dummy path, always on, clear of RSEC
 set chain {TAP_A DA1 DA2 DA3 DA4 TA}
 for {set i 0} {$i < 5} {incr i} {
-    lappend columns [list MDA$i [lindex $chain $i] [lindex $chain $i+1] VDD VSS]
+    lappend columns [list MDA$i [lindex $chain $i] [lindex $chain $i+1] VDD VSS [expr {70 + $i}]]
 }
 
 # The gate contact left unused is too small alone for the met1 area rule.
@@ -451,11 +480,10 @@ proc pmos {device name width length x y a b gate} {
     return $bounds
 }
 
-set nmos_centre [expr {$lower_bottom + 2.5}]
 set well {}
-foreach column $columns index [lsearch -all $columns *] {
-    lassign $column name a b ngate pgate
-    set x [expr {$selector_left + $index * $column_pitch}]
+foreach column $columns {
+    lassign $column name a b ngate pgate place
+    set x [expr {$selector_left + $place * $column_pitch}]
     nmos sky130_fd_pr__nfet_01v8_lvt ${name}N 2 0.15 $x $nmos_centre $a $b $ngate
     lappend well [pmos sky130_fd_pr__pfet_01v8_lvt ${name}P 2 0.35 \
         [expr {$x + $column_pitch / 2}] $upper_centre $a $b $pgate]
@@ -463,7 +491,7 @@ foreach column $columns index [lsearch -all $columns *] {
 
 # TRIM INVERTERS
 # Standard-threshold devices, two columns clear of the lvt implant.
-set first [expr {[llength $columns] + 2}]
+set first 77
 for {set bit 0} {$bit < 5} {incr bit} {
     set x [expr {$selector_left + ($first + $bit) * $column_pitch}]
     nmos sky130_fd_pr__nfet_01v8 MTN$bit 0.42 0.15 $x $nmos_centre TRIM${bit}_B VSS TRIM$bit
@@ -473,8 +501,8 @@ for {set bit 0} {$bit < 5} {incr bit} {
 
 # One well under the whole PMOS row, so that neighbouring wells never sit closer than
 # the well spacing.
-lassign [lindex $well 0] well_left
-lassign [lindex $well end] - - well_right
+set well_left [tcl::mathfunc::min {*}[lmap bounds $well {lindex $bounds 0}]]
+set well_right [tcl::mathfunc::max {*}[lmap bounds $well {lindex $bounds 2}]]
 set well_bottom [tcl::mathfunc::min {*}[lmap bounds $well {lindex $bounds 1}]]
 set well_top [tcl::mathfunc::max {*}[lmap bounds $well {lindex $bounds 3}]]
 rect nwell $well_left $well_bottom $well_right $well_top
@@ -490,7 +518,7 @@ dict for {key span} $track_span {
     dict lappend channels_of $net $channel
 }
 dict for {net channels} $channels_of {
-    if {[llength $channels] < 2} continue
+    if {[llength $channels] < 2 || $net eq "S0"} continue
     if {![dict exists $riser_x $net]} {
         dict set riser_x $net [expr {3.0 + $slot * $riser_pitch}]
         incr slot
