@@ -120,8 +120,8 @@ Gate-level unit delays
 Bandgap core layout
 -------------------
 
-These were met while layout/bg_core.tcl was brought to a clean `signoff run
-signoff/bg_core.toml --only drc,lvs,pex`.
+The first four were met while layout/bg_core.tcl was brought to a clean `signoff run
+signoff/bg_core.toml --only drc,lvs,pex`, the last in bgloop on the extracted core.
 
 Stale cells on a second run
    The second run of the script loaded the cells that the first had saved in build/layout,
@@ -142,3 +142,14 @@ Via pads too close on the trim inverter NMOS
 Single-pickup track below the met3 area rule
    VDIV has one pickup in its channel, so its track was a 0.5 by 0.4 um pad (0.2 um2) against
    the 0.24 um2 rule. Every track now runs 0.35 um beyond its outer pickups.
+
+Bandgap phase margin lost to the tap wiring
+   The first drawn core gave every net one track of one wide channel, so each tap of the trim
+   string and each node of the selector tree carried about 55 fF of wiring (1.4 pF over the
+   taps, 1.4 pF over the tree). That delays TB behind TA, and bgloop on the extracted core
+   fell to 44.9 degrees at tt and 39.0 degrees at ff_cold (59.1 and 54.9 on the schematic).
+   The selector now stands over the string, each tap under the gate that it feeds, each
+   later gate between the two that drive it, and the taps and each tree level share one
+   track. That brought a tap to about 11 fF and the margin to 48.7 and 43.2 degrees. The rest
+   was balanced on the TA side: CTA went from 22 to 26 um a side (1.4 pF), which gives 56.9
+   degrees at tt and 51.7 at ff_cold extracted (66.4 and 62.2 on the schematic).

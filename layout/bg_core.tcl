@@ -1,4 +1,5 @@
-# Start from an empty folder: Magic would reload old cells, and a missing GDS marks a failed run.
+# Start from an empty folder, because Magic would reload old cells and a missing GDS must
+# mark a failed run.
 file delete -force build/layout
 file mkdir build/layout
 cd build/layout
@@ -7,7 +8,7 @@ units microns
 snap internal
 
 # R1 TAP POSITION
-# Units of the R1 string between VBG and TAP_A; the rest lie between TAP_A and E1.
+# Units of the R1 string between VBG and TAP_A, the rest lie between TAP_A and E1.
 set r1_units 10
 set r1_above_tap 7
 
@@ -81,7 +82,7 @@ proc via3 {x y} {
     square via3 $x $y 0.16
 }
 
-# Places a generated device with its bounding box centred on x y; returns the box.
+# Places a generated device with its bounding box centred on x y and returns the box.
 proc place {device name x y args} {
     box 0um 0um 0um 0um
     magic::gencell sky130::$device $name {*}$args
@@ -98,7 +99,7 @@ proc place {device name x y args} {
 
 # CHANNELS
 # Every net gets one met3 track in each channel it enters. Pins reach their track on a
-# met2 stub; nets in more than one channel are joined by met4 risers at the left.
+# met2 stub, and nets in more than one channel are joined by met4 risers at the left.
 set channel_base {}
 set channel_nets {}
 set track_span {}
@@ -224,7 +225,7 @@ foreach {net column row} {E2 1 3 E1 2 2 VSS 3 4} {
 }
 
 # CTA
-# Top plate to TAP_A, bottom plate (brought up to met4 at the right edge) to VSS; both
+# Top plate to TAP_A, bottom plate (brought up to met4 at the right edge) to VSS. Both
 # are reached by their risers from above.
 lassign $cap_corner cap_x cap_y
 set cap_bounds [place sky130_fd_pr__cap_mim_m3_1 CTA 0 0 w $cta_side l $cta_side]
@@ -312,7 +313,7 @@ foreach unit $core_units index [lsearch -all $core_units *] {
     pin A $bottom_net $x [head_y $bounds bottom]
 }
 
-# Joins two resistor heads through the gap between them; returns the gap's centre.
+# Joins two resistor heads through the gap between them and returns the gap's centre.
 proc bar {x1 y1 x2 y2} {
     set middle [expr {($x1 + $x2) / 2}]
     rect metal1 $x1 [expr {$y1 - 0.3}] $middle [expr {$y1 + 0.3}]
@@ -328,7 +329,7 @@ proc tab {x y offset} {
 }
 
 # Draws a string whose units all run from the top head to the bottom one, so that current
-# flows the same way in each; a bar through the gap joins a bottom head to the next top head.
+# flows the same way in each. A bar through the gap joins a bottom head to the next top head.
 # Returns, node by node, where the string is picked up, always in a gap.
 proc string_row {names width lengths left pitch centre} {
     set pickup {}
@@ -365,7 +366,7 @@ proc dummy {name width length x centre channel} {
 }
 
 # OUTPUT DIVIDER
-# RDT and the 33 RDB units in one row with a dummy at each end; every pickup goes down.
+# RDT and the 33 RDB units in one row with a dummy at each end. Every pickup goes down.
 set divider_names RDT
 set divider_lengths $top_length
 set divider_nodes {VBG VDIV}
@@ -386,9 +387,9 @@ dummy RDUM_DIV_R 0.69 $divider_length \
     [expr {$divider_left + ([llength $divider_names] + 1) * $divider_pitch}] $core_centre A
 
 # TRIM STRING
-# The 32 segments in one row under the selector, a dummy at each end, RSEC beyond. Tap S(k)
-# is picked up between segments on the x of the PMOS input that it feeds in column 2k, so
-# the two stubs are one line.
+# The 32 segments in one row under the selector, a dummy at each end, RSEC beyond the left
+# one. Tap S(k) is picked up between segments on the x of the PMOS input that it feeds in
+# column 2k, so the two stubs are one line.
 set trim_centre [expr {$lower_bottom + 6.0}]
 set trim_left [expr {$selector_left + $column_pitch + 0.98}]
 set segment_names {}
@@ -446,7 +447,7 @@ for {set level 0} {$level < 5} {incr level} {
     set places $next_places
 }
 
-# TA dummy path, always on, clear of RSEC
+# TA dummy path, always on
 set chain {TAP_A DA1 DA2 DA3 DA4 TA}
 for {set i 0} {$i < 5} {incr i} {
     lappend columns [list MDA$i [lindex $chain $i] [lindex $chain $i+1] VDD VSS [expr {70 + $i}]]

@@ -1,5 +1,3 @@
-"""Renders build/layout/bg_core.gds to a PNG with the kit's layer colours."""
-
 import os
 import sys
 
