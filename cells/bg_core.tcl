@@ -11,7 +11,7 @@ set segment_length 7.5      ;# about 2 kOhm a segment
 set top_length 40.4
 set divider_units 33
 set divider_length 37
-set cta_side 26
+set cta_side 28
 
 proc resistor {name a b length {note ""} {width ""}} {
     if {$width eq ""} {set width $::unit_width}
@@ -69,7 +69,7 @@ for {set i 0} {$i < 7} {incr i} {
 lappend lines "* The feedback is the small difference of the TA and TB fractions, so their"
 lappend lines "* delays must match. This capacitor gives TA the delay that the trim string"
 lappend lines "* and its tree give TB."
-lappend lines "XCTA TAP_A VSS sky130_fd_pr__cap_mim_m3_1 W=$cta_side L=$cta_side  ; about 1.4 pF, sized with the drawn tap wiring"
+lappend lines "XCTA TAP_A VSS sky130_fd_pr__cap_mim_m3_1 W=$cta_side L=$cta_side  ; about 1.6 pF, sized with the drawn tap wiring"
 set chain {TAP_A B1 B2 E1}
 for {set i 0} {$i < 3} {incr i} {
     lappend lines [resistor R1B_$i [lindex $chain $i] [lindex $chain $i+1] $unit_length]

@@ -21,7 +21,7 @@ set segment_length 7.5
 set top_length 40.4
 set divider_units 33
 set divider_length 37
-set cta_side 26
+set cta_side 28
 
 # PITCHES AND RULES
 set track_pitch 0.75        ;# met3 0.4 wide, 0.35 apart
@@ -34,7 +34,7 @@ set trim_pitch 5.2          ;# two columns, so every tap lies under its first ga
 set pnp_pitch 6.44          ;# the kit's array pitch, collector rings shared
 
 # FLOORPLAN
-set cap_corner {0.5 0.5}
+set cap_corner {-1.5 0.5}
 set pnp_corner {29.71 0}    ;# emitter exits fall between core columns
 set core_left 26
 set divider_left 96
