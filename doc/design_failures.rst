@@ -151,5 +151,7 @@ Bandgap phase margin lost to the tap wiring
    The selector now stands over the string, each tap under the gate that it feeds, each
    later gate between the two that drive it, and the taps and each tree level share one
    track. That brought a tap to about 11 fF and the margin to 48.7 and 43.2 degrees. The rest
-   was balanced on the TA side: CTA went from 22 to 26 um a side (1.4 pF), which gives 56.9
-   degrees at tt and 51.7 at ff_cold extracted (66.4 and 62.2 on the schematic).
+   was balanced on the TA side. CTA went from 22 to 28 um a side (1.6 pF), which gives 61.1
+   degrees at tt and 55.8 at ff_cold extracted (70.1 and 65.9 on the schematic). At 30 um the
+   margin grew further, but the start-up after 100 us off at ss_cold slowed to 3.86 us,
+   against 3.31 us at 28 um.
