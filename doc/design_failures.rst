@@ -116,3 +116,42 @@ Edge-triggered clear in simulation
 Gate-level unit delays
    The 1 ns flop delays of the kit's Verilog models raced the 1 ns glitch check. The outputs
    are checked 5 ns after EN falls.
+
+Bandgap core layout
+-------------------
+
+The first four were met while layout/bg_core.tcl was brought to a clean `signoff run
+signoff/bg_core.toml --only drc,lvs,pex`, the last in bgloop on the extracted core.
+
+Stale cells on a second run
+   The second run of the script loaded the cells that the first had saved in build/layout,
+   so the generators tried to change existing instances and stopped ("can't read delx").
+   Magic still exited with 0, and the checks read the old GDS again. The script now empties
+   build/layout before it starts, and `make layout` fails when no GDS was written.
+
+Unused gate contacts below the met1 area rule
+   The MOS generators draw a gate contact at both ends of the gate, and the unused one is a
+   0.29 by 0.23 um met1 pad (0.067 um2) against the 0.083 um2 rule: 144 errors in the KLayout
+   deck, 435 in Magic. A 0.43 by 0.26 um pad is now painted over the unused contact.
+
+Via pads too close on the trim inverter NMOS
+   At W = 0.42 um the source and drain pads and the gate pad were 0.06 um apart in met2
+   (10 errors in KLayout, 40 in Magic). The met2 pads are now cut to the via enclosure rule
+   (0.32 um along the stub), which leaves 0.19 um.
+
+Single-pickup track below the met3 area rule
+   VDIV has one pickup in its channel, so its track was a 0.5 by 0.4 um pad (0.2 um2) against
+   the 0.24 um2 rule. Every track now runs 0.35 um beyond its outer pickups.
+
+Bandgap phase margin lost to the tap wiring
+   The first drawn core gave every net one track of one wide channel, so each tap of the trim
+   string and each node of the selector tree carried about 55 fF of wiring (1.4 pF over the
+   taps, 1.4 pF over the tree). That delays TB behind TA, and bgloop on the extracted core
+   fell to 44.9 degrees at tt and 39.0 degrees at ff_cold (59.1 and 54.9 on the schematic).
+   The selector now stands over the string, each tap under the gate that it feeds, each
+   later gate between the two that drive it, and the taps and each tree level share one
+   track. That brought a tap to about 11 fF and the margin to 48.7 and 43.2 degrees. The rest
+   was balanced on the TA side. CTA went from 22 to 28 um a side (1.6 pF), which gives 61.1
+   degrees at tt and 55.8 at ff_cold extracted (70.1 and 65.9 on the schematic). At 30 um the
+   margin grew further, but the start-up after 100 us off at ss_cold slowed to 3.86 us,
+   against 3.31 us at 28 um.
