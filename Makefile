@@ -22,6 +22,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 layout:
 	mkdir -p build
+	rm -f build/layout/bg_core.gds
 	$(MAGIC) layout/bg_core.tcl < /dev/null > build/bg_core_magic.log 2>&1
 	@test -f build/layout/bg_core.gds || { tail -20 build/bg_core_magic.log; echo "layout/bg_core.tcl stopped before writing build/layout/bg_core.gds"; exit 1; }
 
