@@ -2,10 +2,12 @@
 
 .include ../cells/ldo_analog.spice
 .param toff=100u
+.param vbg_typical=1.2392
 Vsupply vdd 0 {vdd}
 Vtrim4 trim4_drive 0 {vdd}
 Rtrim4 trim4_drive trim4 1k
 Vtoff toff_value 0 {toff}
+Vreference vbg_reference 0 {vbg_typical}
 
 * BANDGAP ENABLES AS IN THE BG STATE, REGULATOR OFF
 Venable enable_drive 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 {2u + toff} 0 {2.002u + toff} {vdd})
@@ -26,6 +28,14 @@ meas tran vbg_final avg v(xldo.vbg) from=$&settle_from to=$&t_end
 let outside = (abs(v(xldo.vbg) - vbg_final) gt 0.01*vbg_final)*(time gt t_rise)
 let t_last = vecmax(time*outside)
 let t_vbg_us = max(0, (t_last - t_rise)*1e6)
+
+* LEVEL AGAINST THE TYPICAL PART
+* The settling time above is taken against the run's own final value, so a core that stalls
+* low or parks high settles too. The level is therefore also held to VBG of a typical part
+* at 27 C and code 16, which no run of this deck can move.
+let vbg_reference = @vreference[dc]
+let vbg_level_pct = 100*abs(vbg_final - vbg_reference)/vbg_reference
 print vbg_final
 print t_vbg_us
+print vbg_level_pct
 .endc

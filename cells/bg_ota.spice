@@ -47,8 +47,13 @@ XMDA2 DA TA DTAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 p
 XMDA3 DA TA DTAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDA4 DA TA DTAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDB DB VBG DTAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDLB DB DB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDLA DA DB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The mirror is lvt so that DB stays above TA less an nfet threshold with VBG near VDD.
+* With pfet_01v8 DB sat near 0.5 V at sf, 1.62 V and -40 C, the TA devices took the tail
+* back, and the start-up held VBG at 1.54 V.
+XMDLB DB DB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long against leakage when hot
+XMDLA DA DB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDK DA IB DK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 25 nA, holds DA low against the mirror's leakage at zero current
+XMDK2 DK IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; stacked, the kit has no longer nfet_01v8
 XMHP HOLD DA VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMHN HOLD DA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, so the trip sits high
 XMSU OUT HOLD SINK VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
