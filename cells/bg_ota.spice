@@ -12,15 +12,19 @@ XMOFFS DA ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12
 
 * BIAS MIRROR
 XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA diode, long for matching
-XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 uA tail, which halves the load's share of the offset
+XMT2 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR AND LOAD
-XMIA CA TA TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=15 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 300 um2 for offset
-XMIB CB TB TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=15 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* TB reaches the pair through the trim tree and TA through five gates, so input capacitance
+* delays TB more. CTA adds to TA what the larger pair adds to TB.
+XCTA TA VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 ; 0.29 pF
+XMIA CA TA TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=15 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6 ; 450 um2 for offset, the most that the TA and TB delays allow
+XMIB CB TB TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=15 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
 XMCA OUT TA CA VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; self-cascode, the long lvt pair alone has a low output resistance
 XMCB DMX TB CB VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XMLA OUT DGR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong inversion and long, so its offset stays below the pair's
-XMLB DMX DGR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLA OUT DGR VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; strong inversion and long, so its offset stays below the pair's
+XMLB DMX DGR VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=20 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * LEVEL SHIFT
 * Both mirror gates and the driver gate sit one follower below their drain nodes.
@@ -35,8 +39,8 @@ XMF VDD OUT DG VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 
 XMFI DG IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.5 uA
 
 * CORE DRIVER
-XMDRV VBG DG VDD VDD sky130_fd_pr__pfet_01v8 W=3.2 L=1 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98 ; 16 times the load W/L, so OUT tracks DMX at 8 uA
-XCM OUT VBG sky130_fd_pr__cap_mim_m3_1 W=11 L=11 ; Miller capacitor
+XMDRV VBG DG VDD VDD sky130_fd_pr__pfet_01v8 W=3.2 L=1 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98 ; 8 times the load W/L, so OUT tracks DMX at 8 uA
+XCM OUT VBG sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5 ; Miller capacitor, 0.31 pF
 
 * START-UP
 * The release senses the Q1 branch current as the drop across R1a (VBG - TA), so
