@@ -43,6 +43,40 @@ Slow start-up of 5.4 us
    DMX floated high while off, and the mirror took long to recover. DMX is now held at VDD
    while EN is low and is pulled to its operating point by the start-up before release.
 
+Second operating state at sf, 1.62 V and -40 C
+   The start-up comparator's pfet_01v8 diode needed 1.12 V at 0.125 uA there, so DB sat
+   near 0.51 V. With VBG above 1.46 V the VBG device went into triode, the tail node followed
+   DB, and the four TA devices took the tail back. DA fell, HOLD rose, and the start-up held OUT
+   low, so the core stayed at VBG = 1.540 V and VOUT = 1.319 V. A block run with VBG forced
+   from 0 V to VDD showed HOLD falling at 0.86 V and rising again at 1.456 V. The mirror is now
+   pfet_01v8_lvt (W = 1 um, L = 4 um, 0.81 V at the same corner), and in the same run HOLD
+   stays low up to VDD at all 21 corners tried (the five locked corners and sf and fs at
+   -40 and 125 C, 1.62 and 1.98 V, res and cap high and low).
+
+Start-up released at zero current
+   With a pfet_01v8_lvt mirror of W = 1 um, L = 1 um, the mirror leaked 52 nA at fs and
+   125 C, more than the four TA devices drew with no gate drive. DA rose as soon as EN did,
+   with VBG still at 0 V, and HOLD never asserted. The mirror is now L = 4 um (4.9 nA) and a
+   sink of about 25 nA from IB holds DA low. A single W = 0.42 um, L = 16 um sink (50 nA)
+   moved the trip to 65 to 100 mV and the start-up to 3.9 us at sf, -40 C, so two such devices
+   are stacked (trip 50 to 86 mV over the 21 corners).
+
+Larger input pair and the bandgap loop
+   The pair's gate capacitance delays TB through the trim tree more than TA through its dummy
+   gates. With W = 40 um the bandgap loop had 42 deg at tt and 36 deg at ff_cold, and with
+   W = 80 um 20 and 13 deg (bgloop, schematic, scratch copies of bg_ota). A capacitor on TA
+   restores the match, but 1.15 pF for W = 40 um took the start-up to 5.9 us at sf, -40 C.
+   The pair is W = 30 um with 0.29 pF on TA.
+
+Stacked loads slowed the start-up
+   Two L = 20 um loads in series halve the load's share of the offset, but the start-up
+   took 4.4 to 4.6 us at sf and ss, -40 C. Single L = 20 um loads were kept.
+
+Loads off the driver's current density
+   Doubling the OTA tail to 2 uA with the W = 4 um loads left them at twice the driver's
+   current density, and OUT no longer tracked DMX. The systematic offset went from -0.03 to
+   0.20 mV and VBG rose 3.8 mV at tt (offset bench). The loads are now W = 8 um.
+
 Error amplifier and pass stage
 ------------------------------
 

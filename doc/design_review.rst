@@ -141,3 +141,49 @@ here.
        only about half of VDD through the pass device's gate-drain capacitance. The plain
        Miller capacitor was kept, and the row is listed as open.
      - psrr at 0.1 and 2 mA, every corner (stretch row psrr_100k)
+
+Review of the first circuit
+---------------------------
+
+The landed circuit was reviewed by simulation, with a fifth corner (sf_cold: sf, 1.62 V,
+-40 C, res and cap high) added to the locked limits for case a. The cases below are those of
+the bandgap and its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - a
+     - At sf_cold the bandgap has a second operating state with VBG at 1.540 V and VOUT at
+       1.322 V (+10%). Any event that lifts VBG can park it there, and a start-up from EN
+       does not show it.
+     - serious
+     - The start-up comparator's pfet_01v8 mirror left DB near 0.5 V, so with VBG high the TA
+       devices won and the start-up held the driver on. The mirror is now pfet_01v8_lvt
+       (L = 4 um) with a 25 nA sink on DA against its leakage when hot.
+     - bgpush at every corner (row bandgap_push_recovery: VBG lifted to VDD for 1 us, back
+       within 2 mV of its level before); a block run with VBG forced from 0 V to VDD at the
+       five corners and sf and fs at -40 and 125 C, 1.62 and 1.98 V (run outside signoff)
+   * - c
+     - The start-up bench settles VBG against its own final value, so a core that stalls near
+       0.5 V or parks high passes.
+     - serious
+     - startup also prints VBG against 1.2392 V (typical part, 27 C, code 16), held within 4%.
+       The corners span -0.7 to +0.1% and the mismatch sigma is 0.8%.
+     - startup after 1 and 100 us off, every corner (row startup_level); 10 mismatch samples
+       at -40 C (row startup_level_cold_mismatch); the planted fault fault_circuit
+   * - f
+     - The 27 C trim turns offset that is not PTAT into slope. Over 30 samples the slope
+       followed the code at about 9.3 uV/K a step.
+     - serious
+     - The OTA was three quarters of the untrimmed variance (8.3 of 9.8 mV sigma at VOUT). A
+       450 um2 pair, a 2 uA tail and W = 8 um loads bring it to 7.0 mV. The pair cannot grow
+       further without losing the bandgap loop's margin or the 4 us start-up. The error
+       amplifier (3 mV) is left to cells/ea.spice. See doc/offset_budget.rst.
+     - offset, 100 mismatch samples at tt (own bench, no row); trim27 over 30 samples;
+       bgloop and startup at every corner

@@ -39,7 +39,7 @@ Block diagram
 |---|---|---|
 | bias | cells/bias.spice | beta-multiplier reference with its own start-up, mirrors for the other blocks |
 | bg_core | cells/bg_core.spice | 5x5 common-centroid pnp_05v5 array, res_high_po strings, 32-tap interpolating trim, divider to 1.200 V |
-| bg_ota | cells/bg_ota.spice | bandgap OTA with an nfet_01v8_lvt pair of 300 um2 a device, core driver, start-up released on the core current |
+| bg_ota | cells/bg_ota.spice | bandgap OTA with an nfet_01v8_lvt pair of 450 um2 a device, core driver, start-up released on the core current |
 | ref_filter | cells/ref_filter.spice | 160 kOhm and 5 pF soft-start filter, switched off from VDIV while SS_N is low |
 | ea | cells/ea.spice | degenerated folded-cascode error amplifier at a 1.2 V common mode |
 | pass_stage | cells/pass_stage.spice | 2 mm pfet_01v8 pass device, 20 pF Miller capacitor, non-linear fast path, bleeder, pull-down |
@@ -127,3 +127,4 @@ Documents
 
 - doc/design_review.rst: the findings of the two reviews of the plan, with the run that covers each.
 - doc/design_failures.rst: each failure met while designing, with its cause and fix.
+- doc/offset_budget.rst: the share of each block in the untrimmed VOUT error, and what the trim leaves.
