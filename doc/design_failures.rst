@@ -59,7 +59,7 @@ Start-up released at zero current
    with VBG still at 0 V, and HOLD never asserted. The mirror is now L = 4 um (4.9 nA) and a
    sink of about 25 nA from IB holds DA low. A single W = 0.42 um, L = 16 um sink (50 nA)
    moved the trip to 65 to 100 mV and the start-up to 3.9 us at sf, -40 C, so two such devices
-   are stacked (trip 50 to 86 mV over the 21 corners).
+   are stacked (trip 52 to 86 mV over the 21 corners).
 
 Larger input pair and the bandgap loop
    The pair's gate capacitance delays TB through the trim tree more than TA through its dummy

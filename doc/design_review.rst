@@ -167,8 +167,9 @@ the bandgap and its benches.
        devices won and the start-up held the driver on. The mirror is now pfet_01v8_lvt
        (L = 4 um) with a 25 nA sink on DA against its leakage when hot.
      - bgpush at every corner (row bandgap_push_recovery: VBG lifted to VDD for 1 us, back
-       within 2 mV of its level before); a block run with VBG forced from 0 V to VDD at the
-       five corners and sf and fs at -40 and 125 C, 1.62 and 1.98 V (run outside signoff)
+       within 2 mV of its level before; 0.004 to 0.063 mV, back within 1% in 1.3 to 1.8 us);
+       a block run with VBG forced from 0 V to VDD at the five corners and sf and fs at -40
+       and 125 C, 1.62 and 1.98 V, res and cap high and low (run outside signoff)
    * - c
      - The start-up bench settles VBG against its own final value, so a core that stalls near
        0.5 V or parks high passes.
