@@ -77,6 +77,16 @@ Loads off the driver's current density
    current density, and OUT no longer tracked DMX. The systematic offset went from -0.03 to
    0.20 mV and VBG rose 3.8 mV at tt (offset bench). The loads are now W = 8 um.
 
+Start-up past 4 us with the drawn core and the larger pair
+   With the drawn core (CTA at 1.6 pF) and the 450 um2 pair together, startup gave 4.60 us at
+   sf_cold and 4.40 us at ss_cold after 100 us off. After the release the mirror node DMX
+   slewed down from its start-up level, the driver let go, and VBG dipped to 0.69 V before it
+   settled. Taking the 0.29 pF off TA gave 4.07 us and 44.6 degrees in bgloop at ff_cold, and a
+   smaller CTA traded phase margin for time in the same way. The start-up now pulls OUT with
+   4 uA instead of 2 uA, so VBG is near 1.07 V when the release comes and the dip is shallower.
+   startup gives at most 3.66 us (sf_cold, 100 us off) on the extracted core, and bgloop is
+   unchanged because the sink is off after the release.
+
 Error amplifier and pass stage
 ------------------------------
 
