@@ -57,8 +57,12 @@ XMfds PG droop VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=21 nf=1 ad=6.09 as=6.09 
 XMfdoff droop en_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * RISE OUTPUT
-XMfrd rise rise VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMfrs PG rise VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=21 nf=1 ad=6.09 as=6.09 pd=42.58 ps=42.58   ; 50 times the deficit, 10 uA at most
+* At rest the rise mirror leaves only about 30 mV of source-gate voltage on XMfrs. A standard
+* pfet_01v8 of this size leaked 0.46 uA onto PG there at ff and 125 C, which took the loop gain to
+* 22 dB, so the pair is high-Vt. A longer standard device stopped the leak but let the release
+* overshoot grow by 30 mV.
+XMfrd rise rise VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMfrs PG rise VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=21 nf=1 ad=6.09 as=6.09 pd=42.58 ps=42.58   ; 50 times the deficit, 10 uA at most
 XMfroff rise EN_EA VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends pass_stage
