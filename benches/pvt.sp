@@ -56,12 +56,14 @@ let worst_light = max(abs(vecmax(vout_light) - 1.2), abs(vecmin(vout_light) - 1.
 let worst_heavy = max(abs(vecmax(vout_heavy) - 1.2), abs(vecmin(vout_heavy) - 1.2))
 let vout_err_pct = 100*max(worst_light, worst_heavy)/1.2
 let slope_uv_per_k = (vout_light[7] - vout_light[0])*1e6/165
+let box_tc_ppm = (vecmax(vout_light) - vecmin(vout_light))*1e6/(1.2*165)
 let box_spread_mv = (max(vecmax(vout_light), vecmax(vout_heavy)) - min(vecmin(vout_light), vecmin(vout_heavy)))*1000
 let pg_min_v = vecmin(pg_heavy)
 let load_reg_mv = (vout_light[3] - vout_heavy[3])*1000
 print supply
 print vout_err_pct
 print slope_uv_per_k
+print box_tc_ppm
 print box_spread_mv
 print pg_min_v
 print load_reg_mv
