@@ -5,6 +5,7 @@ CONFIG := signoff/livewake_ldo.toml
 all: cells seq
 
 include mk/seq.mk
+include mk/crossings.mk
 
 # bg_core.spice is typed out by its script and committed, so it must still match the script.
 cells:
