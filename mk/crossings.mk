@@ -5,7 +5,7 @@ CROSSINGS_HOT := x_ff_hot,x_ss_rlow_hot,x_ff_rhigh_hot,x_sf_hot,x_fs_hot
 CROSSINGS_SIM = signoff sim $(CROSSINGS_CONFIG) -j 2
 PVT_SPREAD_OUT := build/pvt_mismatch
 
-.PHONY: crossings pvt_mismatch
+.PHONY: crossings pvt_mismatch pvt_spread_test
 
 # CROSSINGS OF THE RANGES
 # Each block's shortest bench at every crossing corner, two simulations at a time. pvt runs at the
@@ -22,6 +22,9 @@ crossings: seq
 	@grep -h "^row .*missed\|void\|rror" $(CROSSINGS_OUT)/*.log || echo "none"
 
 # MISMATCH OVER TEMPERATURE, 30 SAMPLES AT 1.8 V
-pvt_mismatch:
+pvt_mismatch: pvt_spread_test
 	signoff sim $(CONFIG) pvt --corner tt --samples 30 --at vdd=1.8 -j 2 --out $(PVT_SPREAD_OUT) 2>&1 | tee $(PVT_SPREAD_OUT).log
 	tclsh scripts/pvt_spread.tcl $(PVT_SPREAD_OUT)/spec/pvt
+
+pvt_spread_test:
+	tclsh tests/pvt_spread.test
