@@ -84,6 +84,32 @@ Bleeder current
    A plain 10:1 copy of the 2 uA bias gave 25 uA, because the bleeder sits at 1.2 V while its
    diode sits near 0.7 V. The bleeder width was reduced to W = 17 um for 20.4 uA.
 
+Rise source leaking onto PG when hot
+   At ff, 1.62 V, 125 C the regulator's DC loop gain was 22.4 dB at 2 mA (68 dB at tt), VOUT
+   sat 15 mV under VREF, and pvt at ff_cold and 1.62 V gave 1.53% with a slope of -37 uV/K.
+   An operating-point run outside signoff, printing vds against vdsat for every device of ea
+   and pass_stage at that point, found no amplifier device out of saturation (the mirror
+   bottoms kept the least margin, 60 mV, and the two cascode-bias devices run in triode by
+   design). It found the rise mirror output XMfmor in triode (vds 31 mV against a vdsat of
+   69 mV), as intended at rest, which leaves the rise source XMfrs with 31 mV of source-gate
+   voltage. That W = 21 um, L = 0.15 um pfet_01v8 still carried 0.46 uA at ff and 125 C, with
+   0.98 uS of output conductance and 5.25 uS of gm at PG, so the fast path held VOUT instead
+   of the error amplifier. XMfrs and XMfrd are now pfet_01v8_hvt at the same size, and XMfrs
+   leaks 1.5 nA there. The loop gain at that point is 46.4 dB at 0.1 mA and 47.2 dB at 2 mA
+   (loop), and pvt at ff_cold and 1.62 V gives 0.57% with +20 uV/K. Standard devices with
+   L = 0.5 um also stopped the leak, but the release overshoot at ss_hot grew from 113 to
+   141 mV (ldstep), against 109 mV with the high-Vt pair.
+
+Loop gain at 125 C held by the droop sink
+   With the rise source mended, the loop gain at 125 C is still 42 to 49 dB (loop at ss_hot
+   and at the hot crossings), against 82 to 89 dB when cold. The droop sink XMfds
+   (W = 21 um, L = 0.15 um) sits with about 0.1 V on its gate and conducts 2.3 nA when hot,
+   and the droop node moves about three times as much as VOUT, so the sink adds about 0.2 uS
+   at PG. With the sink taken out, the loop gain at ff, 1.62 V, 125 C was 70 to 76 dB.
+   L = 0.5 and 1 um did not raise the loop gain, and the kit has no high-Vt nfet_01v8. The
+   gain left holds VOUT within 1.2 mV of VREF at 2 mA, so the sink stays as it is, and a row
+   of ours holds the loop gain at ff, 1.62 V, 125 C at 40 dB or more.
+
 Reference filter
    With Rf at 200 kOhm, VREF was too slow at ss, 125 C, where res_high_po runs high. At
    120 kOhm VOUT overshot 29% at ff, -40 C. Rf is 160 kOhm.

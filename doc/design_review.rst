@@ -141,3 +141,66 @@ here.
        only about half of VDD through the pass device's gate-drain capacitance. The plain
        Miller capacitor was kept, and the row is listed as open.
      - psrr at 0.1 and 2 mA, every corner (stretch row psrr_100k)
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and run at its own corners and at skewed and crossed
+corners outside CI. The lines below cover the regulator's cases. Every figure is from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C2
+     - DC loop gain 17.6 to 22.4 dB at ff, 1.62 V, 125 C and 2 mA, VOUT 15 mV under VREF, pvt
+       at ff_cold and 1.62 V 1.53% with a slope of -37 uV/K. The fast path's rise source
+       XMfrs, whose gate sits 31 mV below VDD while the rise mirror XMfmor is in triode,
+       leaked 0.46 uA onto PG.
+     - serious
+     - XMfrs and XMfrd are pfet_01v8_hvt (leakage 1.5 nA there). Loop gain 46.4 and 47.2 dB at
+       0.1 and 2 mA, pvt at ff_cold and 1.62 V 0.57% with +20 uV/K. The droop sink now holds
+       the loop gain at 125 C near 45 dB at every process (doc/design_failures.rst).
+     - the row loop_gain_fast_hot (loop at ff_cold moved to 125 C and 1.62 V, at least 40 dB);
+       loop, ldstep, pvt, enable and iq at every corner; the crossings (doc/crossings.rst)
+   * - C5
+     - After the undershoot VOUT rises above its settled level within 0.5 us; the release
+       overshoot reaches 113 mV; VOUT climbs through RAMP in steps and dips below 0 V when
+       RAMP starts.
+     - minor
+     - Measured and accepted, see the shapes below.
+     - ldstep at every corner (overshoot_mv); runs of ldstep and enable outside signoff that
+       print the shapes
+   * - C6
+     - A constant error-amplifier offset trimmed out at 27 C returns as slope.
+     - serious
+     - Measured at 2.31 mV sigma over 30 samples, about 5% of the variance of the untrimmed
+       spread at VOUT, so the amplifier is not changed (doc/mismatch_temperature.rst).
+     - the rows ea_offset_sigma (at most 3 mV) and vout_pvt_mismatch (10 samples trimmed at
+       27 C, 1.62 and 1.98 V); `make pvt_mismatch` (30 samples at 1.8 V)
+
+Shapes of C5, after the C2 fix:
+
+- Rebound after the undershoot: VOUT rises 16 mV (tt), 35 mV (ss_hot) and 36 mV (ss_cold) above
+  its settled 2 mA level within 0.5 us of its minimum, while the load is still ramping, and is
+  back within 1 mV before 8 us (ldstep run outside signoff). The droop sink lets go only when
+  VOUT is back inside its dead zone, so PG overshoots a little. Accepted, because the rebound
+  is a third of the undershoot, which the undershoot row already bounds.
+- Release overshoot: 109 mV at ss_hot, 86 mV at tt, 75 mV at ff_cold and ss_cold (ldstep). The
+  high-Vt rise source is slightly slower than the old one at tt (76 mV before) and faster at
+  ss_hot (113 mV before). Accepted, because it is no row, VOUT stays under 1.31 V, and the
+  load of the domain has just fallen, so nothing depends on VOUT in that microsecond.
+- Steps through RAMP: VOUT follows VREF 20 to 45 mV behind, and the droop sink fires each time
+  the lag passes its dead zone, giving steps of 30 to 65 mV about 0.4 us apart at tt and 35 mV
+  at ff_cold, until the lag stays under 25 mV about 2 us into the ramp (enable at 3.6 MHz, run
+  outside signoff). VOUT never falls, and READY still rises after settling. Accepted.
+- Dip when RAMP starts: -19 mV (tt), -21 mV (ff_cold), -16 mV (ss_hot) (enable, 3.6 MHz, 2 mA,
+  run outside signoff). PG falls about 0.7 V through the 20 pF Miller capacitor into the
+  500 pF domain before the pass device conducts. Accepted, because the pull-down's junction
+  stays about 0.5 V from forward bias and the domain waits for READY.
