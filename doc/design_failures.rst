@@ -112,7 +112,13 @@ Loop gain at 125 C held by the droop sink
 
 Reference filter
    With Rf at 200 kOhm, VREF was too slow at ss, 125 C, where res_high_po runs high. At
-   120 kOhm VOUT overshot 29% at ff, -40 C. Rf is 160 kOhm.
+   120 kOhm VOUT overshot 29% at ff, -40 C. Rf was set to 160 kOhm.
+
+READY before VOUT at fast transistors with high passives
+   At ff, 1.62 V, 125 C with res and cap high, a crossing outside the locked corners, READY
+   rose 0.14 us before VOUT had settled within 1% with CLK at 4.4 MHz (enable, make
+   crossings), because the reference filter, 45% high, took most of RAMP. Rf is now
+   130 kOhm. The margin there is +0.84 us, and at ff_cold the enable overshoot stays at 0%.
 
 Sequencer
 ---------

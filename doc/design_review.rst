@@ -184,6 +184,13 @@ schematic.
        spread at VOUT, so the amplifier is not changed (doc/mismatch_temperature.rst).
      - the rows ea_offset_sigma (at most 3 mV) and vout_pvt_mismatch (10 samples trimmed at
        27 C, 1.62 and 1.98 V); `make pvt_mismatch` (30 samples at 1.8 V)
+   * - Crossing
+     - At ff, 1.62 V, 125 C with res and cap high, READY rose 0.14 us before VOUT settled
+       within 1% with CLK at 4.4 MHz.
+     - serious
+     - Rf from 160 to 130 kOhm. The margin there is +0.84 us.
+     - enable in `make crossings` (doc/crossings.rst); enable and ready_after_settle at every
+       corner
 
 Shapes of C5, after the C2 fix:
 
@@ -192,10 +199,11 @@ Shapes of C5, after the C2 fix:
   back within 1 mV before 8 us (ldstep run outside signoff). The droop sink lets go only when
   VOUT is back inside its dead zone, so PG overshoots a little. Accepted, because the rebound
   is a third of the undershoot, which the undershoot row already bounds.
-- Release overshoot: 109 mV at ss_hot, 86 mV at tt, 75 mV at ff_cold and ss_cold (ldstep). The
-  high-Vt rise source is slightly slower than the old one at tt (76 mV before) and faster at
-  ss_hot (113 mV before). Accepted, because it is no row, VOUT stays under 1.31 V, and the
-  load of the domain has just fallen, so nothing depends on VOUT in that microsecond.
+- Release overshoot: 109 mV at ss_hot, 86 mV at tt, 75 mV at ff_cold and ss_cold (ldstep), and
+  up to 128 mV at the crossings. The high-Vt rise source is slower than the old one at tt
+  (76 mV before) and faster at ss_hot (113 mV before). Accepted, because it is no row, VOUT
+  stays under 1.33 V, well inside what the 1.8 V devices of the domain bear, and the load of
+  the domain has just fallen.
 - Steps through RAMP: VOUT follows VREF 20 to 45 mV behind, and the droop sink fires each time
   the lag passes its dead zone, giving steps of 30 to 65 mV about 0.4 us apart at tt and 35 mV
   at ff_cold, until the lag stays under 25 mV about 2 us into the ramp (enable at 3.6 MHz, run

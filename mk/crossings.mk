@@ -2,15 +2,15 @@ CROSSINGS_CONFIG := crossings/livewake_ldo_crossings.toml
 CROSSINGS_OUT := build/crossings
 CROSSINGS_CORNERS := x_ss_cold,x_ff_hot,x_ss_rlow_cold,x_ss_rlow_hot,x_ff_rhigh_cold,x_ff_rhigh_hot,x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot
 CROSSINGS_HOT := x_ff_hot,x_ss_rlow_hot,x_ff_rhigh_hot,x_sf_hot,x_fs_hot
-CROSSINGS_SIM = signoff sim $(CROSSINGS_CONFIG) -j 2
+CROSSINGS_SIM = signoff sim $(CROSSINGS_CONFIG) -j 2 --samples 0
 PVT_SPREAD_OUT := build/pvt_mismatch
 
 .PHONY: crossings pvt_mismatch pvt_spread_test
 
 # CROSSINGS OF THE RANGES
-# Each block's shortest bench at every crossing corner, two simulations at a time. pvt runs at the
-# corners' own 1.62 V. The ioff row holds its figure at 125 C, so its cold crossings would repeat
-# the hot ones and are left out.
+# Each block's shortest bench at every crossing corner, two simulations at a time, without the
+# mismatch rows. pvt runs at the corners' own 1.62 V. The ioff row holds its figure at 125 C,
+# so its cold crossings would repeat the hot ones and are left out.
 crossings: seq
 	mkdir -p $(CROSSINGS_OUT)
 	for bench in startup bgloop loop ldstep enable; do \
