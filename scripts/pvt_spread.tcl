@@ -1,6 +1,3 @@
-# Spread of pvt over mismatch samples, read from the run logs of one signoff sim.
-# Usage: tclsh scripts/pvt_spread.tcl FOLDER (the bench folder, e.g. build/pvt_mismatch/spec/pvt)
-
 set figures {trim_code vout_err_pct slope_uv_per_k box_tc_ppm}
 
 proc read_run {path figures} {
@@ -54,7 +51,7 @@ proc correlation {xs ys} {
 
 # RUNS
 if {$argc != 1} {
-    puts stderr "usage: tclsh scripts/pvt_spread.tcl FOLDER"
+    puts stderr "usage: tclsh scripts/pvt_spread.tcl FOLDER (a bench folder of signoff sim)"
     exit 2
 }
 set logs [lsort [glob -nocomplain -directory [lindex $argv 0] */run.log]]
