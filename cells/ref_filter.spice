@@ -11,10 +11,11 @@ XMswn VDIV SS_N rf_in VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.5
 XMswp VDIV ss_b rf_in VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * RF AND CF
-* Rf is 160 kOhm so that VREF settles within about 6 us at ss, 125 C, where res_high_po runs
-* 50% high. A faster ramp lets VOUT overshoot at ff, -40 C.
-XRf1 rf_in rf_mid VSS sky130_fd_pr__res_high_po w=0.35 l=84   ; half of 160 kOhm
-XRf2 rf_mid VREF VSS sky130_fd_pr__res_high_po w=0.35 l=84
+* Rf is 130 kOhm so that VOUT settles before READY at 4.4 MHz with res_high_po 45% high and
+* fast transistors at 125 C, where 160 kOhm left READY 0.14 us early. A much faster ramp let an
+* earlier error amplifier overshoot at ff, -40 C.
+XRf1 rf_in rf_mid VSS sky130_fd_pr__res_high_po w=0.35 l=70   ; half of 130 kOhm
+XRf2 rf_mid VREF VSS sky130_fd_pr__res_high_po w=0.35 l=70
 XCf VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50               ; 5 pF
 
 * HOLD
