@@ -273,7 +273,8 @@ Findings
 - x_ff_rhigh_hot, READY margin at 4.4 MHz: -0.14 us (enable), so READY rose before VOUT had
   settled within 1%. The 160 kOhm reference filter, 45% high with res_high_po, took most of
   RAMP. Rf is now 130 kOhm. Rerun at that crossing, the margin is +0.84 us and the enable time
-  10.66 us, and at ff_cold (3.6 MHz) the overshoot stays at 0% with an enable time of 8.55 us.
+  10.66 us. At the locked corners the smallest margin at 4.4 MHz rose from 0.42 to 1.16 us
+  (sf_cold), and the enable overshoot stays under 0.001% (enable, every corner).
   No locked corner pairs fast transistors with high passives, and `at` moves only temperature
   and supply, so the case stays in this target rather than in a row. The other columns of the
   wake table are from the run with 160 kOhm.

@@ -70,7 +70,7 @@ untrimmed spread, and after trim it gives a slope of 7.7 uV/K sigma, against the
 sigma of the slope over the samples below. The folding sources could only be improved by a
 larger gate area at the same W/L. Four times the area puts about 15 pF on their bias node,
 which its 2 uA diode would need about 5 us to pull down when RAMP starts, while the READY
-margin at 4.4 MHz is 0.42 us (enable, sf_cold).
+margin at 4.4 MHz is 1.16 us at its smallest (enable, sf_cold).
 
 Trimmed samples over temperature
 --------------------------------
