@@ -107,4 +107,29 @@ The slope follows the code (correlation 0.86 at 1.62 V and 0.85 at 1.98 V, 9.4 t
 spread that the trim removes at 27 C is not PTAT and comes back over temperature.
 
 `make pvt_mismatch` runs 30 samples at 1.8 V outside CI and passes the run logs to
-scripts/pvt_spread.tcl, which prints the spread. Its cases are in tests/pvt_spread.test.
+scripts/pvt_spread.tcl, which prints the spread (its cases are in tests/pvt_spread.test). One
+run gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 30 samples at 1.8 V
+   * - Worst error over temperature and load
+     - 0.23 to 0.90%, sigma 0.18%
+   * - Codes
+     - 9 to 22
+   * - Slope at 0.1 mA
+     - -31.9 to +106.9 uV/K, mean +28.1 uV/K, sigma 40.5 uV/K
+   * - Box-method TC
+     - mean 38.5 ppm/C, worst 89.1 ppm/C
+   * - Slope against code
+     - correlation 0.81, 8.9 uV/K per code step
+
+The target takes 3.5 minutes on two simulations at a time. One pvt run takes 9 to 18 s
+(12 s median over the 30 runs of the row vout_pvt_mismatch and the corners).
+
+The mean box-method TC of 38.5 ppm/C is above the specification's stretch figure of 30 ppm/C
+(which is judged on the model, not built yet). With the error amplifier's share at 7.7 uV/K
+of the 40.5 uV/K slope sigma, the rest of the non-PTAT spread has to be found in the
+reference: the OTA offset times its gain to VBG and the divider ratio.

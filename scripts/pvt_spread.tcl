@@ -54,7 +54,8 @@ if {$argc != 1} {
     puts stderr "usage: tclsh scripts/pvt_spread.tcl FOLDER (a bench folder of signoff sim)"
     exit 2
 }
-set logs [lsort [glob -nocomplain -directory [lindex $argv 0] */run.log]]
+# The row without samples runs beside the sampled one, so only sample folders are read.
+set logs [lsort [glob -nocomplain -directory [lindex $argv 0] *_sample_*/run.log]]
 if {[llength $logs] < 2} {
     puts stderr "fewer than two runs under [lindex $argv 0]"
     exit 1

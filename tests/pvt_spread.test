@@ -15,6 +15,7 @@ proc figure {text name} {
 }
 
 # KNOWN ANSWER, BOTH ORDERS
+# known/tt is a run without samples, which must be left out.
 foreach order {known reversed} {
     test spread-$order "two samples, $order order" -body {
         set text [spread [file join $cases $order]]
@@ -35,7 +36,7 @@ test spread-missing "a run without its slope" -body {
 } -returnCodes error -match glob -result {*no slope_uv_per_k*}
 
 test spread-empty "no runs" -body {
-    spread [file join $cases missing one]
+    spread [file join $cases known tt]
 } -returnCodes error -match glob -result {*fewer than two runs*}
 
 set failed $::tcltest::numTests(Failed)
