@@ -145,9 +145,9 @@ here.
 Review of the first circuit
 ---------------------------
 
-The landed circuit was reviewed by simulation, with a fifth corner (sf_cold: sf, 1.62 V,
--40 C, res and cap high) added to the locked limits for case a. The cases below are those of
-the bandgap and its benches.
+The landed circuit was run at its own corners and at skewed and crossed corners outside CI,
+with a fifth corner (sf_cold: sf, 1.62 V, -40 C, res and cap high) added to the locked limits
+for case C1. Each case below was repaired or measured in the next work.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,7 @@ the bandgap and its benches.
      - Severity
      - Fix
      - Covered by
-   * - a
+   * - C1
      - At sf_cold the bandgap has a second operating state with VBG at 1.540 V and VOUT at
        1.322 V (+10%). Any event that lifts VBG can park it there, and a start-up from EN
        does not show it.
@@ -170,7 +170,18 @@ the bandgap and its benches.
        within 2 mV of its level before; 0.004 to 0.063 mV, back within 1% in 1.3 to 1.8 us);
        a block run with VBG forced from 0 V to VDD at the five corners and sf and fs at -40
        and 125 C, 1.62 and 1.98 V, res and cap high and low (run outside signoff)
-   * - c
+   * - C2
+     - DC loop gain 17.6 to 22.4 dB at ff, 1.62 V, 125 C and 2 mA, VOUT 15 mV under VREF, pvt
+       at ff_cold and 1.62 V 1.53% with a slope of -37 uV/K. The fast path's rise source
+       XMfrs, whose gate sits 31 mV below VDD while the rise mirror XMfmor is in triode,
+       leaked 0.46 uA onto PG.
+     - serious
+     - XMfrs and XMfrd are pfet_01v8_hvt (leakage 1.5 nA there). Loop gain 46.4 and 47.2 dB at
+       0.1 and 2 mA, pvt at ff_cold and 1.62 V 0.57% with +20 uV/K. The droop sink now holds
+       the loop gain at 125 C near 45 dB at every process (doc/design_failures.rst).
+     - the row loop_gain_fast_hot (loop at ff_cold moved to 125 C and 1.62 V, at least 40 dB);
+       loop, ldstep, pvt, enable and iq at every corner; the crossings (doc/crossings.rst)
+   * - C3
      - The start-up bench settles VBG against its own final value, so a core that stalls near
        0.5 V or parks high passes.
      - serious
@@ -178,13 +189,69 @@ the bandgap and its benches.
        The corners span -0.7 to +0.1% and the mismatch sigma is 0.8%.
      - startup after 1 and 100 us off, every corner (row startup_level); 10 mismatch samples
        at -40 C (row startup_level_cold_mismatch); the planted fault fault_circuit
-   * - f
+   * - C4
+     - burst searches the trim code on a second instance of ldo_analog, which under mismatch
+       would be another part.
+     - minor
+     - Kept, and the limit is stated in the deck and the README. An operating point of the
+       macro itself leaves the sequencer's flops undefined, so the search needs the copy. burst
+       draws no mismatch samples, so the copy is the same part. Trimmed samples over
+       temperature are covered by vout_pvt_mismatch, which trims each sample itself.
+     - burst at every corner, nominal devices
+   * - C5
+     - After the undershoot VOUT rises above its settled level within 0.5 us; the release
+       overshoot reaches 113 mV; VOUT climbs through RAMP in steps and dips below 0 V when
+       RAMP starts.
+     - minor
+     - Measured and accepted, see the shapes below.
+     - ldstep at every corner (overshoot_mv); runs of ldstep and enable outside signoff that
+       print the shapes
+   * - C6
      - The 27 C trim turns offset that is not PTAT into slope. Over 30 samples the slope
-       followed the code at about 9.3 uV/K a step.
+       followed the code at about 9.3 uV/K a step, and the mean box-method TC was 42 ppm/C.
      - serious
-     - The OTA was three quarters of the untrimmed variance (8.3 of 9.8 mV sigma at VOUT). A
-       450 um2 pair, a 2 uA tail and W = 8 um loads bring it to 7.0 mV. The pair cannot grow
-       further without losing the bandgap loop's margin or the 4 us start-up. The error
-       amplifier (3 mV) is left to cells/ea.spice. See doc/offset_budget.rst.
-     - offset, 100 mismatch samples at tt (own bench, no row); trim27 over 30 samples;
-       bgloop and startup at every corner
+     - Each share was measured by its own run (doc/offset_budget.rst). The OTA was three
+       quarters of the untrimmed variance (8.3 of 9.8 mV sigma at VOUT). A 450 um2 pair, a
+       2 uA tail and W = 8 um loads bring it to 7.0 mV. The pair cannot grow further without
+       losing the bandgap loop's margin or the 4 us start-up. The error amplifier's offset is
+       2.31 mV sigma, about 5% of the variance, so the amplifier is not changed
+       (doc/mismatch_temperature.rst).
+     - offset, 100 mismatch samples at tt (own bench, no row); trim27 over 30 samples; the rows
+       ea_offset_sigma (at most 3 mV) and vout_pvt_mismatch (10 samples trimmed at 27 C, 1.62
+       and 1.98 V); `make pvt_mismatch` (30 samples at 1.8 V)
+   * - Iq
+     - iq printed one total, so the share of each block was not shown.
+     - minor
+     - iq also feeds a copy of each block from its own supply ammeter in the same deck and
+       prints each block's current. The row stays the whole macro's current.
+     - iq at tt (the row iq)
+   * - Crossing
+     - At ff, 1.62 V, 125 C with res and cap high, READY rose 0.14 us before VOUT settled
+       within 1% with CLK at 4.4 MHz.
+     - serious
+     - Rf from 160 to 130 kOhm. The margin there is +0.84 us. At the locked corners the
+       smallest margin at 4.4 MHz rose from 0.42 to 1.16 us (sf_cold), the longest enable
+       time fell from 11.96 to 11.23 us, and the overshoot stays under 0.001%.
+     - enable in `make crossings` (doc/crossings.rst); enable and ready_after_settle at every
+       corner
+
+Shapes of C5, after the C2 fix:
+
+- Rebound after the undershoot: VOUT rises 16 mV (tt), 35 mV (ss_hot) and 36 mV (ss_cold) above
+  its settled 2 mA level within 0.5 us of its minimum, while the load is still ramping, and is
+  back within 1 mV before 8 us (ldstep run outside signoff). The droop sink lets go only when
+  VOUT is back inside its dead zone, so PG overshoots a little. Accepted, because the rebound
+  is a third of the undershoot, which the undershoot row already bounds.
+- Release overshoot: 109 mV at ss_hot, 86 mV at tt, 75 mV at ff_cold and ss_cold (ldstep), and
+  up to 128 mV at the crossings. The high-Vt rise source is slower than the old one at tt
+  (76 mV before) and faster at ss_hot (113 mV before). Accepted, because it is no row, VOUT
+  stays under 1.33 V, well inside what the 1.8 V devices of the domain bear, and the load of
+  the domain has just fallen.
+- Steps through RAMP: VOUT follows VREF 20 to 45 mV behind, and the droop sink fires each time
+  the lag passes its dead zone, giving steps of 30 to 65 mV about 0.4 us apart at tt and 35 mV
+  at ff_cold, until the lag stays under 25 mV about 2 us into the ramp (enable at 3.6 MHz, run
+  outside signoff). VOUT never falls, and READY still rises after settling. Accepted.
+- Dip when RAMP starts: -19 mV (tt), -21 mV (ff_cold), -16 mV (ss_hot) (enable, 3.6 MHz, 2 mA,
+  run outside signoff). PG falls about 0.7 V through the 20 pF Miller capacitor into the
+  500 pF domain before the pass device conducts. Accepted, because the pull-down's junction
+  stays about 0.5 V from forward bias and the domain waits for READY.
