@@ -40,9 +40,9 @@ Block diagram
 | bias | cells/bias.spice | beta-multiplier reference with its own start-up, mirrors for the other blocks |
 | bg_core | cells/bg_core.spice | 5x5 common-centroid pnp_05v5 array, res_high_po strings, 32-tap interpolating trim, divider to 1.200 V |
 | bg_ota | cells/bg_ota.spice | bandgap OTA with an nfet_01v8_lvt pair of 450 um2 a device, core driver, start-up released on the core current |
-| ref_filter | cells/ref_filter.spice | 160 kOhm and 5 pF soft-start filter, switched off from VDIV while SS_N is low |
+| ref_filter | cells/ref_filter.spice | 130 kOhm and 5 pF soft-start filter, switched off from VDIV while SS_N is low |
 | ea | cells/ea.spice | degenerated folded-cascode error amplifier at a 1.2 V common mode |
-| pass_stage | cells/pass_stage.spice | 2 mm pfet_01v8 pass device, 20 pF Miller capacitor, non-linear fast path, bleeder, pull-down |
+| pass_stage | cells/pass_stage.spice | 2 mm pfet_01v8 pass device, 20 pF Miller capacitor, non-linear fast path with a high-Vt rise source, bleeder, pull-down |
 | ldo_seq | rtl/ldo_seq.sv | wake sequencer, synthesised to sky130_fd_sc_hd cells and simulated as their transistors |
 
 cells/ldo_analog.spice joins the analog blocks, and cells/livewake_ldo.spice adds the sequencer.
@@ -62,6 +62,30 @@ Pins
 
 The wake sequence is OFF, then BG for 16 CLK (bias and bandgap on), then RAMP for 32 CLK (error
 amplifier on, VREF released), then ON with READY high.
+
+Layout
+------
+
+The bandgap core is drawn by layout/bg_core.tcl, a Magic script that places the kit's generated
+devices and wires them with painted metal and vias. The pnp array is the schematic's 5x5 common
+centroid, with Q1 at the centre, the eight Q2 units around it and a ring of sixteen dummies. The
+R1 and R2 units alternate in one row with a dummy at each end, the 32 trim segments lie in one
+row under the selector tree, and the divider is its own row with end dummies. Every port is
+labelled on metal in the top cell. signoff/bg_core.toml checks the core alone (DRC in KLayout and
+Magic, LVS in netgen, a capacitance extraction and a row of its own on VDIV and the trim step),
+and signoff/livewake_ldo.toml simulates that extracted core in every bench. The other blocks are
+still schematics.
+
+![Drawn bandgap core](doc/bg_core.png)
+
+Trim in the benches
+-------------------
+
+trim27, pvt and burst search the code at 27 C, 1.8 V and 1 mA and keep it for every other
+supply, load and temperature. burst searches it on a second copy of ldo_analog, because an
+operating point of the whole macro leaves the sequencer's flops undefined. With nominal devices
+the copy is the same part, so burst is never given mismatch samples. Trimmed mismatch samples
+over temperature come from pvt, which trims each sample itself.
 
 Results
 -------
@@ -113,12 +137,16 @@ Commands
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the bandgap core with layout/bg_core.tcl in Magic and writes build/layout/bg_core.gds |
+| `make layout_png` | redraws doc/bg_core.png from that GDS with KLayout |
 | `make burst` | builds the sequencer netlist and simulates one burst at typical: 27 C trim, wake, 0.1 to 2 mA and back, shut-down |
-| `make check` | builds everything from source, prints signoff/pending and runs `signoff run signoff/livewake_ldo.toml` whole; this is what CI runs |
+| `make check` | builds everything from source, prints signoff/pending and runs `signoff run` whole on signoff/bg_core.toml and signoff/livewake_ldo.toml; this is what CI runs |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
+| `make pvt_mismatch` | pvt over 30 mismatch samples at tt and 1.8 V, then scripts/pvt_spread.tcl prints the spread, the mean box-method TC and the slope against code (doc/mismatch_temperature.rst) |
 | `make logic` | the self-checking sequencer testbench and its reset test in Icarus |
 
 The project needs the `signoff` command of this machine, with ngspice 45, Yosys, Icarus Verilog,
-tclsh with tcllib, and the sky130A PDK under `PDK_ROOT`. The last line that `signoff run` prints
+Magic, Netgen, KLayout, tclsh with tcllib, and the sky130A PDK under `PDK_ROOT`. The last line that `signoff run` prints
 is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending, which also lists every part of the macro that is not built yet.
 
@@ -128,3 +156,6 @@ Documents
 - doc/design_review.rst: the findings of the two reviews of the plan, with the run that covers each.
 - doc/design_failures.rst: each failure met while designing, with its cause and fix.
 - doc/offset_budget.rst: the share of each block in the untrimmed VOUT error, and what the trim leaves.
+- doc/mismatch_temperature.rst: trimmed mismatch samples over temperature, their slope against the code and the mean box-method TC.
+- doc/crossings.rst: every block's shortest bench at the crossings of the ranges, failures too.
+- doc/bg_core.png: the drawn bandgap core, made by `make layout_png`.
