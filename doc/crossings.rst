@@ -5,9 +5,9 @@ The locked corners pair slow transistors with high passives and fast transistors
 passives, at the supply that is worst for each. The ranges allow other combinations, and the
 shortest testbench of each block was run once at each of them, outside CI, with
 `make crossings`, which keeps what each testbench printed in build/crossings/BENCH.log. The
-figures below are from one such run. The corners are in crossings/livewake_ldo_crossings.toml, which includes
-signoff/livewake_ldo.toml, so every figure is held to the same limit as in CI. All runs are
-on the schematic.
+figures below are from one such run, on the macro as it stands now (bandgap core extracted,
+the other blocks schematic). The corners are in crossings/livewake_ldo_crossings.toml, which
+includes signoff/livewake_ldo.toml, so every figure is held to the same limit as in CI.
 
 Corners
 -------
@@ -98,45 +98,45 @@ Reference chain
      - bgloop margin (deg)
      - pvt error (%)
    * - x_ss_cold
-     - 3.37, 3.62
-     - 54.7
+     - 3.01, 2.98
+     - 55.5
      - 0.47
    * - x_ff_hot
-     - 2.44, 2.83
-     - 61.6
-     - 0.55
+     - 2.09, 2.12
+     - 60.5
+     - 0.52
    * - x_ss_rlow_cold
-     - 2.96, 3.17
-     - 49.1
+     - 2.77, 2.76
+     - 49.4
      - 0.49
    * - x_ss_rlow_hot
-     - 2.93, 3.29
-     - 54.1
+     - 2.31, 2.32
+     - 52.3
      - 0.49
    * - x_ff_rhigh_cold
-     - 2.73, 3.16
-     - 62.7
-     - 0.51
+     - 2.79, 3.20
+     - 63.0
+     - 0.49
    * - x_ff_rhigh_hot
-     - 2.86, 3.26
-     - 65.5
-     - 0.51
+     - 2.05, 2.52
+     - 65.8
+     - 0.49
    * - x_sf_cold
-     - 3.39, 3.71
-     - no value
-     - 11.11
-   * - x_sf_hot
-     - 2.52, 2.84
-     - 60.8
-     - 11.11
-   * - x_fs_cold
-     - 3.10, 3.36
+     - 2.99, 2.70
      - 57.0
-     - 0.41
+     - 0.56
+   * - x_sf_hot
+     - 2.08, 2.11
+     - 60.1
+     - 0.56
+   * - x_fs_cold
+     - 2.92, 2.97
+     - 56.7
+     - 0.38
    * - x_fs_hot
-     - 2.39, 3.43
-     - 59.5
-     - 0.41
+     - 2.26, 2.18
+     - 58.8
+     - 0.38
 
 
 Regulator
@@ -159,7 +159,7 @@ row and is given for the record.
      - 64.9
      - 67
    * - x_ff_hot
-     - 69.4, 87.8
+     - 69.4, 87.9
      - 45.9, 46.6
      - 82.3
      - 118
@@ -174,32 +174,32 @@ row and is given for the record.
      - 71.2
      - 95
    * - x_ff_rhigh_cold
-     - 73.2, 88.0
+     - 73.3, 88.0
      - 84.1, 83.4
      - 72.6
      - 91
    * - x_ff_rhigh_hot
      - 71.5, 88.2
      - 45.5, 46.1
-     - 85.8
+     - 85.7
      - 128
    * - x_sf_cold
-     - no value, no value
-     - -14.0, -15.6
-     - 51.5
-     - 44
+     - 71.0, 87.7
+     - 85.9, 84.4
+     - 74.1
+     - 42
    * - x_sf_hot
      - 69.3, 87.9
      - 42.2, 43.9
      - 89.7
      - 75
    * - x_fs_cold
-     - 71.3, 87.7
+     - 71.3, 87.8
      - 86.5, 85.8
      - 63.8
      - 91
    * - x_fs_hot
-     - 69.2, 87.8
+     - 69.3, 87.8
      - 47.7, 48.5
      - 72.2
      - 128
@@ -217,81 +217,79 @@ Wake and off state
      - READY margin (us), 3.6 and 4.4 MHz
      - ioff at 125 C (uA)
    * - x_ss_cold
-     - 10.22
+     - 9.68
      - 0.000
-     - 3.78, 2.15
+     - 4.32, 2.70
      - not run
    * - x_ff_hot
-     - 10.96
+     - 10.28
      - 0.000
-     - 3.04, 1.43
+     - 3.72, 2.10
      - 0.27
    * - x_ss_rlow_cold
-     - 9.05
+     - 8.57
      - 0.000
-     - 4.95, 3.36
+     - 5.44, 3.82
      - not run
    * - x_ss_rlow_hot
-     - 9.21
+     - 8.76
      - 0.000
-     - 4.79, 3.17
+     - 5.24, 3.63
      - 0.06
    * - x_ff_rhigh_cold
-     - 11.88
-     - 0.002
-     - 2.13, 0.51
+     - 11.11
+     - 0.000
+     - 2.89, 1.27
      - not run
    * - x_ff_rhigh_hot
-     - 12.52
-     - 0.004
-     - 1.49, -0.14
+     - 11.67
+     - 0.001
+     - 2.33, 0.72
      - 0.27
    * - x_sf_cold
-     - 10.54
+     - 10.01
      - 0.000
-     - 3.46, 1.86
+     - 3.99, 2.37
      - not run
    * - x_sf_hot
-     - 10.76
+     - 10.13
      - 0.000
-     - 3.24, 1.62
+     - 3.87, 2.24
      - 0.10
    * - x_fs_cold
-     - 10.22
+     - 9.57
      - 0.000
-     - 3.79, 2.16
+     - 4.44, 2.82
      - not run
    * - x_fs_hot
-     - 10.69
+     - 10.00
      - 0.000
-     - 3.31, 1.69
+     - 4.00, 2.37
      - 0.19
 
 Findings
 --------
 
-- x_ff_rhigh_hot, READY margin at 4.4 MHz: -0.14 us (enable), so READY rose before VOUT had
-  settled within 1%. The 160 kOhm reference filter, 45% high with res_high_po, took most of
-  RAMP. Rf is now 130 kOhm. Rerun at that crossing, the margin is +0.84 us and the enable time
-  10.66 us. At the locked corners the smallest margin at 4.4 MHz rose from 0.42 to 1.16 us
-  (sf_cold), and the enable overshoot stays under 0.001% (enable, every corner).
-  No locked corner pairs fast transistors with high passives, and `at` moves only temperature
-  and supply, so the case stays in this target rather than in a row. The other columns of the
-  wake table are from the run with 160 kOhm.
-- x_sf_cold and x_sf_hot, bandgap: at sf with typical passives the bandgap's DC operating
-  point is its second state, as at the locked corner sf_cold. bgloop and loop find no unity-gain
-  crossing (loop gain -39.6 dB and -15.6 dB), pvt gives 11.1% at 1.62 V (it sweeps from
-  -40 C, so the hot crossing repeats it), and ldstep starts from a VOUT of 1.333 V. The
-  transient benches start correctly (startup 3.39 and 3.71 us with VBG 1.231 V, enable
-  10.54 us). The case is listed in signoff/pending for the bandgap's repair.
+- x_ff_rhigh_hot, READY margin at 4.4 MHz: a first run of the target, with the 160 kOhm
+  reference filter, gave -0.14 us (enable), so READY rose before VOUT had settled within 1%.
+  Rf, 45% high with res_high_po there, took most of RAMP. Rf is now 130 kOhm, and the margin
+  at that crossing is 0.72 us. At the locked corners the enable overshoot stays under 0.001%
+  (enable, every corner). No locked corner pairs fast transistors with high passives, and `at`
+  moves only temperature and supply, so the case stays in this target rather than in a row.
+- x_sf_cold and x_sf_hot, bandgap: the same first run found the bandgap in its second
+  operating state at sf with typical passives, as at the locked corner sf_cold (loop gain
+  -15.6 dB, pvt 11.1% at 1.62 V, ldstep from a VOUT of 1.333 V). After the repair of the
+  start-up comparator (design review, C1) pvt gives 0.56%, the bandgap loop 57 deg or more,
+  and the regulator loop 69 deg or more there.
 - Fast and hot at the low supply: the loop gain at 125 C is 42 to 49 dB at every process and
   passive corner, the case of C2 in the design review. The row loop_gain_fast_hot holds it at
   ff_cold moved to 125 C and 1.62 V.
-- The release overshoot reaches 128 mV at x_fs_hot and x_ff_rhigh_hot. It is no row and is
-  accepted with the other shapes in the design review (C5).
-- Every other case meets its limit. The lowest bandgap margin is 49.1 deg (x_ss_rlow_cold), the
-  largest undershoot 89.7 mV (x_sf_hot), the longest start-up 3.71 us (x_sf_cold, 100 us off).
+- The release overshoot reaches 128 mV at x_fs_hot. It is no row and is accepted with the
+  other shapes in the design review (C5).
+- Every case meets its limit. The lowest bandgap margin is 49.4 deg (x_ss_rlow_cold), the
+  largest undershoot 89.7 mV (x_sf_hot), the longest start-up 3.20 us (x_ff_rhigh_cold, 100 us
+  off), the longest enable time 11.67 us and the smallest READY margin 0.72 us
+  (x_ff_rhigh_hot).
 
-The target took 62 minutes on two simulations at a time in that run, which also ran the
-mismatch rows of startup and pvt at every crossing (200 runs). The target now leaves the
-mismatch rows out with `--samples 0`.
+The target took 21 minutes with six simulations at a time (`make crossings` with
+CROSSINGS_SIM overridden to -j 6), without the mismatch rows (`--samples 0`).
