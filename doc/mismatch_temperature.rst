@@ -6,7 +6,9 @@ absolute temperature, such as the Delta-VBE error of the pnp pair, is cancelled 
 temperature. A constant error is cancelled only at 300 K and returns as
 offset x (T/300 K - 1), which is -22% of it at -40 C and +33% at 125 C. Every such offset
 therefore turns into slope after trim. We measured the error amplifier's share and the spread
-of trimmed parts over temperature. All figures are from the schematic at tt.
+of trimmed parts over temperature. All figures are at tt. The first runs were made on the
+first circuit with the schematic core, the later ones after the OTA's offset repair (doc/offset_budget.rst)
+with the extracted core, and each table says which.
 
 Error amplifier offset
 ----------------------
@@ -82,54 +84,81 @@ box_tc_ppm = (max - min)/(1.2 V x 165 K).
 
 The row vout_pvt_mismatch holds 10 samples at tt, at 1.62 and 1.98 V, to the specification's
 2.5%. The figures below are from that row's runs (pvt, tt, 10 samples, read by
-scripts/pvt_spread.tcl):
+scripts/pvt_spread.tcl), first on the first circuit with the schematic core, then in the CI run
+of the README's results, after the OTA repair and with the extracted core:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - 1.62 V
-     - 1.98 V
+     - First circuit, 1.62 V
+     - First circuit, 1.98 V
+     - Now, 1.62 V
+     - Now, 1.98 V
    * - Worst error
      - 0.25 to 0.75%
      - 0.22 to 0.75%
+     - 0.23 to 0.69%
+     - 0.16 to 0.65%
    * - Codes
      - 11 to 21
      - 11 to 21
-   * - Slope
-     - -31.8 to +88.8 uV/K, sigma 41.6 uV/K
-     - -29.9 to +88.9 uV/K, sigma 41.2 uV/K
-   * - Box-method TC
-     - 17.1 to 74.0 ppm/C, mean 37.5 ppm/C
-     - 17.0 to 74.1 ppm/C, mean 37.2 ppm/C
+     - 14 to 19
+     - 14 to 19
+   * - Slope, sigma
+     - -31.8 to +88.8 uV/K, 41.6 uV/K
+     - -29.9 to +88.9 uV/K, 41.2 uV/K
+     - -14.8 to +57.3 uV/K, 24.3 uV/K
+     - -11.9 to +61.0 uV/K, 24.7 uV/K
+   * - Box-method TC, mean
+     - 17.1 to 74.0 ppm/C, 37.5 ppm/C
+     - 17.0 to 74.1 ppm/C, 37.2 ppm/C
+     - up to 47.8 ppm/C, 29.5 ppm/C
+     - up to 50.8 ppm/C, 30.5 ppm/C
+   * - Slope against code
+     - correlation 0.86
+     - correlation 0.85
+     - correlation 0.76, 9.4 uV/K a step
+     - correlation 0.75, 9.5 uV/K a step
 
-The slope follows the code (correlation 0.86 at 1.62 V and 0.85 at 1.98 V, 9.4 to 9.7 uV/K per code step), so most of the
-spread that the trim removes at 27 C is not PTAT and comes back over temperature.
+The slope follows the code in both, so most of the spread that the trim removes at 27 C is
+not PTAT and comes back over temperature.
 
 `make pvt_mismatch` runs 30 samples at 1.8 V outside CI and passes the run logs to
-scripts/pvt_spread.tcl, which prints the spread (its cases are in tests/pvt_spread.test). One
-run gave:
+scripts/pvt_spread.tcl, which prints the spread (its cases are in tests/pvt_spread.test). It
+was run on the first circuit with the schematic core, and again after the OTA repair with the
+extracted core:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - 30 samples at 1.8 V
+   * - Figure, 30 samples at 1.8 V
+     - First circuit
+     - Now
    * - Worst error over temperature and load
      - 0.23 to 0.90%, sigma 0.18%
+     - 0.19 to 0.77%, sigma 0.15%
    * - Codes
      - 9 to 22
+     - 12 to 21
    * - Slope at 0.1 mA
      - -31.9 to +106.9 uV/K, mean +28.1 uV/K, sigma 40.5 uV/K
+     - -24.1 to +95.1 uV/K, mean +35.7 uV/K, sigma 27.7 uV/K
    * - Box-method TC
      - mean 38.5 ppm/C, worst 89.1 ppm/C
+     - mean 36.0 ppm/C, worst 79.2 ppm/C
    * - Slope against code
      - correlation 0.81, 8.9 uV/K per code step
+     - correlation 0.80, 9.2 uV/K per code step
 
 The target takes 3.5 minutes on two simulations at a time. One pvt run takes 9 to 18 s
 (12 s median over the 30 runs of the row vout_pvt_mismatch and the corners).
 
-The mean box-method TC of 38.5 ppm/C is above the specification's stretch figure of 30 ppm/C
-(which is judged on the model, not built yet). With the error amplifier's share at 7.7 uV/K
-of the 40.5 uV/K slope sigma, the rest of the non-PTAT spread has to be found in the
-reference: the OTA offset times its gain to VBG and the divider ratio.
+The slope sigma fell from 40.5 to 27.7 uV/K with the OTA repair, but the mean box-method TC
+is still 36.0 ppm/C, above the specification's stretch figure of 30 ppm/C (which is judged on
+the model, not built yet). Two parts remain. The nominal part itself has a slope of +31 to
++33 uV/K at tt (pvt), a box-method TC near 30 ppm/C, so the trim lands its VBG above the
+zero-TC value. The divider was sized on the first circuit, whose slope was +18 uV/K, and has not
+been centred again for the present OTA and the extracted core. The rest is the non-PTAT spread: the OTA's 0.43 mV sigma times its gain of 16 to VOUT, about 23 uV/K of slope
+sigma, and the error amplifier's 7.7 uV/K. The chopped bandgap amplifier of later work removes
+the first.

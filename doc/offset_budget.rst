@@ -124,25 +124,31 @@ loads (two L = 20 um devices) halved the load's share but also took the start-up
 Trim
 ----
 
-The trim27 row runs 30 mismatch samples at tt on the schematic. The first column is from the
-README's run of the first circuit, the second from a signoff run of the spec rows on the
-present OTA. The seeds are the same, but the draws are not, for the reason given above.
+The trim27 row runs 30 mismatch samples at tt. The first column is from the README's run of
+the first circuit, the second from a signoff run of the spec rows on the present OTA with the
+schematic core, the third from the CI run of the README's results, on the present OTA with the
+extracted core. The seeds are the same, but the draws are not, because the device count and
+order differ between the three netlists.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - First circuit
-     - Now
+     - Now, schematic core
+     - Now, extracted core
    * - Untrimmed error at code 16
      - -15.4 to +19.0 mV, sigma 10.1 mV
      - -19.8 to +12.1 mV, sigma 8.2 mV
+     - -13.8 to +10.8 mV, sigma 6.6 mV
    * - Codes chosen
      - 9 to 22
      - 12 to 23
+     - 12 to 21
    * - Worst trimmed error, 0.1 and 2 mA
      - 0.120%
      - 0.121%
+     - 0.118%
 
 What remains is the OTA at 0.43 mV and the error amplifier at about 3 mV. Trimmed at 27 C, an
 OTA offset of 0.43 mV sigma leaves a VOUT slope of about 16.2 x 0.43 mV / 300 K = 23 uV/K

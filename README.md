@@ -90,47 +90,84 @@ over temperature come from pvt, which trims each sample itself.
 Results
 -------
 
-All figures below come from one `make check` run of this revision (signoff run on 8 cores,
-19 minutes), on schematic netlists with estimated wire loads; nothing is extracted yet. Corners
-are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, res and cap high), ss_cold (the same at -40 C)
-and ff_cold (ff, 1.98 V, -40 C, res and cap low). Benches are in benches/.
+All figures below come from one clean-clone run of `.ci/run` (`make check`, signoff run on
+8 cores, 22 minutes). Every bench simulates the bandgap core extracted from its layout
+(capacitance only) and the other blocks as schematics with estimated wire loads; signoff prints
+such a row as met "on the schematic" because not every block is drawn. Corners are tt (1.8 V,
+27 C), ss_hot (ss, 1.62 V, 125 C, res and cap high), ss_cold (the same at -40 C), ff_cold (ff,
+1.98 V, -40 C, res and cap low) and sf_cold (sf, 1.62 V, -40 C, res and cap high). Benches are
+in benches/.
 
 | Row | Limit | Worst | Where (bench, corner) | Status |
 |---|---|---|---|---|
-| VOUT at 27 C after trim, 30 mismatch samples, 0.1 and 2 mA | at most 0.5% | 0.120% | trim27, tt, sample 28 | met |
-| VOUT over supply, load and -40 to 125 C with the 27 C code | at most 2.5% | 1.53% | pvt, ff_cold, 1.62 V | met |
-| EN to VOUT within 1%, 2 mA, CLK 3.6 MHz | at most 15 us | 11.93 us | enable, ss_hot | met |
-| Overshoot after EN | at most 5% | 0.002% | enable, ss_hot | met |
+| VOUT at 27 C after trim, 30 mismatch samples, 0.1 and 2 mA | at most 0.5% | 0.118% | trim27, tt, sample 22 | met |
+| VOUT over supply, load and -40 to 125 C with the 27 C code | at most 2.5% | 0.54% | pvt, ff_cold, 1.62 V | met |
+| EN to VOUT within 1%, 2 mA, CLK 3.6 MHz | at most 15 us | 11.31 us | enable, sf_cold | met |
+| Overshoot after EN | at most 5% | 0.001% | enable, ss_hot | met |
 | Regulator phase margin, 0.1 and 2 mA | at least 45 deg | 68.5 deg | loop, ff_cold, 0.1 mA | met |
-| Undershoot, 0.1 to 2 mA in 1 us | at most 100 mV | 76.3 mV | ldstep, ss_hot | met |
-| Quiescent current, no load | at most 80 uA | 69.3 uA | iq, tt | met |
+| Undershoot, 0.1 to 2 mA in 1 us | at most 100 mV | 77.7 mV | ldstep, sf_cold | met |
+| Quiescent current, no load | at most 80 uA | 70.4 uA | iq, tt | met |
 | Off-state supply current at 125 C, CLK at 4.4 MHz | at most 2 uA | 0.56 uA | ioff, ff_cold | met |
-| One burst at typical, worst settled VOUT error | at most 2.5% | 0.028% | burst, tt | met |
-| One burst at every corner | at most 2.5% | 0.54% | burst, ff_cold | met |
-| Bandgap loop phase margin | at least 45 deg | 54.9 deg | bgloop, ff_cold | met |
-| EN to VBG within 1%, after 1 and 100 us off | at most 4 us | 3.62 us | startup, ss_cold, 1 us off | met |
-| READY after VOUT settles, CLK at 4.4 MHz (our row) | at least 0 us | 0.45 us | enable, ss_hot | met |
-| EN to VBG at -40 C, 10 mismatch samples (our row) | at most 4 us | 2.95 us | startup, tt at -40 C | met |
+| One burst at typical, worst settled VOUT error | at most 2.5% | 0.026% | burst, tt | met |
+| One burst at every corner | at most 2.5% | 0.54% | burst, sf_cold | met |
+| Bandgap loop phase margin | at least 45 deg | 51.1 deg | bgloop, ff_cold | met |
+| EN to VBG within 1%, after 1 and 100 us off | at most 4 us | 3.57 us | startup, sf_cold, 100 us off | met |
+| READY after VOUT settles, CLK at 4.4 MHz (our row) | at least 0 us | 1.07 us | enable, sf_cold | met |
+| EN to VBG at -40 C, 10 mismatch samples (our row) | at most 4 us | 2.77 us | startup, tt at -40 C, sample 3 | met |
+| VBG level after start-up, against 1.2392 V (our row) | at most 4% | 0.66% | startup, sf_cold, 1 us off | met |
+| The same at -40 C, 10 mismatch samples (our row) | at most 4% | 1.00% | startup, tt at -40 C, sample 9 | met |
+| VBG back after being lifted to VDD for 1 us (our row) | at most 2 mV | 0.026 mV | bgpush, sf_cold | met |
+| Regulator DC loop gain at ff, 1.62 V, 125 C (our row) | at least 40 dB | 46.4 dB | loop, ff_cold at 125 C and 1.62 V, 0.1 mA | met |
+| VOUT over temperature, 10 samples each trimmed at 27 C, 1.62 and 1.98 V (our row) | at most 2.5% | 0.69% | pvt, tt, 1.62 V, sample 4 | met |
+| Error amplifier offset, sigma of 30 samples (our row) | at most 3 mV | 2.86 mV | ea_offset, tt | met |
 | Sequencer testbench failures, reset test unknown outputs | 0 | 0, 0 | logic (Icarus, RTL) | met |
-| PSRR at 100 kHz, 0.1 and 2 mA (stretch) | at least 30 dB | 3.7 dB | psrr, ss_hot, 0.1 mA | missed |
+| PSRR at 100 kHz, 0.1 and 2 mA (stretch) | at least 30 dB | 4.6 dB | psrr, ss_hot, 0.1 mA | missed |
 | Mean trimmed TC (stretch, model) | at most 30 ppm/C | | model | not built |
 | Model against extracted transistors | at most 3 mV | | model | not built |
 | Sequencer flow: violations, setup and hold slack | 0, at least 0 ns | | flow | not built |
+
+The drawn core alone (signoff/bg_core.toml, SIGNOFF PASS in the same run, at tt, ss_hot and
+ff_cold on its extracted netlist, with the OTA and bias as schematics):
+
+| Row or check | Limit | Worst | Where |
+|---|---|---|---|
+| DRC, KLayout deck and Magic's full rules | 0 errors | 0 | drc |
+| LVS | match | match, 258 devices | lvs |
+| VDIV step per code at 27 C | 2.1 to 3.0 mV | 2.75 to 2.78 mV | core, every corner |
+| VDIV rises with every code | monotonic | monotonic | core, every corner |
+| VDIV at code 16, error from 1.200 V | at most 14 mV | 0.64 mV | core, ff_cold |
+| VDIV at the corner's temperature with the 27 C code | at most 7.5 mV | 6.16 mV | core, ff_cold |
+| Area, extracted wiring capacitance | | 63,524 um2, 2,250 fF | pex |
 
 Other figures of the same run:
 
 | Figure | Value | Bench |
 |---|---|---|
-| Untrimmed VOUT error at code 16, 30 samples | -15.4 to +19.0 mV, sigma 10.1 mV | trim27, tt |
-| Codes chosen by the trim | 9 to 22 (nominal part: 16) | trim27, tt; pvt and burst at every corner |
-| Trim step, code sweep 0 to 31 | 2.72 to 2.91 mV, monotonic in every sample | trim27, tt |
-| Trim range about the target | -56 to -24 mV at code 0, +28 to +66 mV at code 31 | trim27, tt |
-| VOUT slope over -40 to 125 C at 0.1 mA | +18 uV/K (tt), +34 uV/K (ss), -37 uV/K (ff) | pvt |
-| PG at 2 mA and 1.62 V, lowest over temperature | 0.45 V (ss), 0.47 V (tt), 0.49 V (ff) | pvt |
+| Untrimmed VOUT error at code 16, 30 samples | -13.8 to +10.8 mV, sigma 6.6 mV | trim27, tt |
+| Codes chosen by the trim | 12 to 21 (nominal part: 16, 17 at sf_cold) | trim27, tt; pvt and burst at every corner |
+| Trim step, code sweep 0 to 31 | 2.69 to 2.84 mV, monotonic in every sample | trim27, tt |
+| Trim range about the target | -54 to -31 mV at code 0, +30 to +56 mV at code 31 | trim27, tt |
+| VOUT slope over -40 to 125 C at 0.1 mA | +31 uV/K (tt), +34 uV/K (ss), +23 uV/K (ff), +49 uV/K (sf) | pvt |
+| Slope of 10 trimmed samples, box-method TC | -14.8 to +61.0 uV/K (sigma 23.3), mean 30.0 ppm/C | pvt, tt, 1.62 and 1.98 V |
+| PG at 2 mA and 1.62 V, lowest over temperature | 0.42 V (sf), 0.45 V (ss), 0.47 V (tt), 0.49 V (ff) | pvt |
 | Regulator unity-gain frequency and gain margin | 159 to 294 kHz, 31.9 dB at least | loop |
-| Bandgap loop unity-gain frequency and gain margin | 196 to 344 kHz, 11.7 dB at least | bgloop |
-| Overshoot on the 2 to 0.1 mA release | 47 to 113 mV | ldstep |
+| Bandgap loop unity-gain frequency and gain margin | 297 to 486 kHz, 9.7 dB at least | bgloop |
+| Overshoot on the 2 to 0.1 mA release | 44 to 109 mV | ldstep |
+| VBG back within 1% after the push | 0.97 to 1.71 us | bgpush |
 | Wake to READY at 4 MHz | 12.5 us after EN | burst |
+
+Quiescent current at tt by block, from copies of the blocks on their own supply ammeters in the
+iq deck (iq, tt; the row is the whole macro's 70.4 uA):
+
+| Block | Current |
+|---|---|
+| bias, with the reference currents it hands out | 7.7 uA |
+| bandgap core and OTA | 12.1 uA |
+| error amplifier | 28.7 uA |
+| bleeder | 19.6 uA |
+| fast path and gate hold | 1.5 uA |
+| sequencer | 0.8 uA |
+| reference filter | under 0.001 uA |
 
 Commands
 --------
