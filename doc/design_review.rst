@@ -229,9 +229,10 @@ for case C1. Each case below was repaired or measured in the next work.
      - At ff, 1.62 V, 125 C with res and cap high, READY rose 0.14 us before VOUT settled
        within 1% with CLK at 4.4 MHz.
      - serious
-     - Rf from 160 to 130 kOhm. The margin there is +0.84 us. At the locked corners the
-       smallest margin at 4.4 MHz rose from 0.42 to 1.16 us (sf_cold), the longest enable
-       time fell from 11.96 to 11.23 us, and the overshoot stays under 0.001%.
+     - Rf from 160 to 130 kOhm. The margin there is 0.72 us in the last crossings run, on the
+       repaired bandgap and the extracted core. In the CI run of the README's results the
+       smallest margin at 4.4 MHz at the locked corners is 1.07 us (sf_cold), the longest enable
+       time 11.31 us, and the overshoot stays under 0.001%.
      - enable in `make crossings` (doc/crossings.rst); enable and ready_after_settle at every
        corner
 
