@@ -167,9 +167,11 @@ for case C1. Each case below was repaired or measured in the next work.
        devices won and the start-up held the driver on. The mirror is now pfet_01v8_lvt
        (L = 4 um) with a 25 nA sink on DA against its leakage when hot.
      - bgpush at every corner (row bandgap_push_recovery: VBG lifted to VDD for 1 us, back
-       within 2 mV of its level before; 0.004 to 0.063 mV, back within 1% in 1.3 to 1.8 us);
+       within 2 mV of its level before; 0.001 to 0.026 mV, back within 1% in 0.97 to 1.71 us
+       in the CI run of the README's results);
        a block run with VBG forced from 0 V to VDD at the five corners and sf and fs at -40
-       and 125 C, 1.62 and 1.98 V, res and cap high and low (run outside signoff)
+       and 125 C, 1.62 and 1.98 V, res and cap high and low (run outside signoff);
+       `make crossings` at sf and fs (doc/crossings.rst)
    * - C2
      - DC loop gain 17.6 to 22.4 dB at ff, 1.62 V, 125 C and 2 mA, VOUT 15 mV under VREF, pvt
        at ff_cold and 1.62 V 1.53% with a slope of -37 uV/K. The fast path's rise source
