@@ -91,7 +91,7 @@ Results
 -------
 
 All figures below come from one clean-clone run of `.ci/run` (`make check`, signoff run on
-8 cores, 22 minutes). Every bench simulates the bandgap core extracted from its layout
+8 cores, 20 minutes). Every bench simulates the bandgap core extracted from its layout
 (capacitance only) and the other blocks as schematics with estimated wire loads; signoff prints
 such a row as met "on the schematic" because not every block is drawn. Corners are tt (1.8 V,
 27 C), ss_hot (ss, 1.62 V, 125 C, res and cap high), ss_cold (the same at -40 C), ff_cold (ff,
