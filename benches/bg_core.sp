@@ -30,26 +30,18 @@ let trim_monotonic = 1
 let index = 1
 let best = 0
 
-* CODE SWEEP AT 27 C
+* CODE SWEEP AT 27 C, THEN THE CODE NEAREST 1.200 V
 option temp = 27
-let trim_try = 0
-while trim_try < 32
-  .include trim_apply.inc
-  op
-  let sweep[trim_try] = v(vdiv)
-  let trim_try = trim_try + 1
-end
+set trim_probe = vdiv
+.include trim_sweep.inc
+let index = 1
 while index < 32
-  if sweep[index] <= sweep[index - 1]
-    let trim_monotonic = 0
-  end
   if abs(sweep[index] - 1.2) < abs(sweep[best] - 1.2)
     let best = index
   end
   let index = index + 1
 end
 let vdiv_mid_err_mv = abs(sweep[16] - 1.2)*1000
-let trim_step_mv = (sweep[31] - sweep[0])*1000/31
 print vdiv_mid_err_mv trim_step_mv trim_monotonic
 
 * NEAREST CODE, THEN THE CORNER'S TEMPERATURE

@@ -31,21 +31,8 @@ let untrimmed_err_mv = (v(vout) - 1.2)*1000
 let vbg_v = v(xldo.vbg)
 print untrimmed_err_mv vbg_v
 
-* CODE SWEEP, STEP AND MONOTONICITY
-let trim_try = 0
-while trim_try < 32
-  .include trim_apply.inc
-  op
-  let sweep[trim_try] = v(vout)
-  let trim_try = trim_try + 1
-end
-while index < 32
-  if sweep[index] <= sweep[index - 1]
-    let trim_monotonic = 0
-  end
-  let index = index + 1
-end
-let trim_step_mv = (sweep[31] - sweep[0])*1000/31
+set trim_probe = vout
+.include trim_sweep.inc
 let trim_low_mv = (sweep[0] - 1.2)*1000
 let trim_high_mv = (sweep[31] - 1.2)*1000
 print trim_step_mv trim_monotonic trim_low_mv trim_high_mv
