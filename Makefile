@@ -1,6 +1,6 @@
 CONFIG := signoff/livewake_ldo.toml
 
-.PHONY: all cells check burst clean layout layout_png
+.PHONY: all cells check burst clean layout layout_png plots
 
 all: cells seq layout
 
@@ -31,6 +31,19 @@ PYTHON_EXE ?= python3
 
 layout_png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/bg_core.gds doc/bg_core.png
+
+# DATASHEET CURVES
+# The curves are read from the run folders of the last make check. matplotlib comes from PyPI
+# into a virtual environment under build/, because the machine's Python lacks it.
+PLOT_ENV = build/plotenv
+PLOT_RUNS ?= build/signoff/livewake_ldo/spec
+
+$(PLOT_ENV)/bin/python:
+	python3 -m venv $(PLOT_ENV)
+	$(PLOT_ENV)/bin/pip install -q matplotlib
+
+plots: $(PLOT_ENV)/bin/python
+	$(PLOT_ENV)/bin/python scripts/datasheet_plots.py $(PLOT_RUNS) doc
 
 burst: seq
 	signoff sim $(CONFIG) burst --corner tt

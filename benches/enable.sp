@@ -12,6 +12,9 @@ Rload vout 0 600
 .control
 save vout ready
 tran 5n 20u 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata enable_wave.txt v(vout) v(ready)
 meas tran vout_final avg v(vout) from=19u to=20u
 meas tran vout_peak max v(vout) from=1u to=20u
 let half_supply = @vsupply[dc]/2

@@ -15,6 +15,9 @@ Xsink vout sink_gate 0 0 sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=29 as=29 p
 .control
 save vout i(vsupply)
 tran 5n 45u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata ldstep_wave.txt v(vout)
 meas tran vout_before avg v(vout) from=4u to=5u
 meas tran vout_low min v(vout) from=5u to=26u
 meas tran vout_heavy avg v(vout) from=24u to=26u

@@ -1,4 +1,7 @@
 * LOOP FIGURES
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loop_db loop_phase
 let pm_deg = 180 + phase_ugf
 let ugf_khz = ugf/1000
 let gain_margin_db = -db_f180

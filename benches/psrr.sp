@@ -16,6 +16,9 @@ Rload vout 0 {1.2/iload}
 save vout
 ac dec 20 100 10meg
 let rejection_db = -db(v(vout))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_curve.txt rejection_db
 meas ac psrr_db find rejection_db at=100k
 meas ac psrr_1k_db find rejection_db at=1k
 meas ac psrr_1meg_db find rejection_db at=1meg

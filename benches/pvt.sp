@@ -51,6 +51,9 @@ while index < 8
   let index = index + 1
 end
 
+* CURVES FOR THE DATASHEET
+print temperatures vout_light vout_heavy > pvt_temperature.txt
+
 * FIGURES
 let worst_light = max(abs(vecmax(vout_light) - 1.2), abs(vecmin(vout_light) - 1.2))
 let worst_heavy = max(abs(vecmax(vout_heavy) - 1.2), abs(vecmin(vout_heavy) - 1.2))
