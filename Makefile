@@ -6,13 +6,14 @@ all: cells seq layout
 
 include mk/seq.mk
 include mk/crossings.mk
+include mk/tcl.mk
 
 # bg_core.spice is typed out by its script and committed, so it must still match the script.
 cells:
 	tclsh cells/bg_core.tcl | diff - cells/bg_core.spice
 
 # Only the last line of signoff run is the verdict, so the open items are printed first.
-check: cells seq layout
+check: cells seq layout test
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 	signoff run signoff/bg_core.toml

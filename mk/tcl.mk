@@ -1,0 +1,5 @@
+.PHONY: test
+
+# TCLTEST CASES
+test:
+	tclsh tests/all.tcl
