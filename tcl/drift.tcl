@@ -1,0 +1,189 @@
+package require Tcl 8.6
+
+namespace eval ::drift {
+    variable kelvin 273.15
+    variable reference_k 300.0 ;# ppm/K is taken of the value on the fitted line here
+    variable share 0.1         ;# kind rule: the lesser slope is under 10% of the other
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# LOG TABLE
+# The log form is the table that ngspice's print command makes of two or more vectors of one
+# plot: a header "Index temperatures vout_light ...", then one row per index. The first vector is
+# the temperature in C and its name begins with "temp". The value column is named, or else it is
+# the second vector. Long tables come in pages that repeat the header, and a shorter vector
+# leaves its cells empty.
+# ngspice splits a print wider than its 80 columns into tables that repeat only the index, so
+# a table whose first vector is not a temperature is passed over.
+proc ::drift::read_log {path {column {}}} {
+    variable number
+    if {[catch {open $path} channel]} {
+        error "drift: cannot read $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq {}} {
+        error "drift: $path is empty"
+    }
+
+    set lines [split [string map [list \f \n \r {}] $text] \n]
+    set start -1
+    foreach line $lines {
+        incr start
+        if {[regexp {^Index\s+temp\S*\s+\S+} $line]} {
+            set names [lrange [regexp -all -inline {\S+} $line] 1 end]
+            if {$column eq {} || $column in [lrange $names 1 end]} {
+                break
+            }
+        }
+        set names {}
+    }
+    if {$names eq {}} {
+        if {$column eq {}} {
+            error "drift: $path holds no ngspice table of a temperature and a value"
+        }
+        error "drift: $path holds no ngspice table with the column $column"
+    }
+    if {$column eq {}} {
+        set column [lindex $names 1]
+    }
+    set position [expr {[lsearch -exact $names $column] + 1}]
+    set header [lindex $lines $start]
+
+    set temperatures {}
+    set values {}
+    set ended {}
+    foreach line [lrange $lines $start+1 end] {
+        if {[string trim $line] eq {} || [regexp {^-+\s*$} $line] || $line eq $header} {
+            continue
+        }
+        if {![regexp {^\d+\t} $line]} {
+            break
+        }
+        set fields [split [string trimright $line \t] \t]
+        set index [lindex $fields 0]
+
+        # ngspice ends every cell with a tab, so a row without one was cut off.
+        if {[string index $line end] ne "\t"} {
+            error "drift: $path: row $index is cut short: $line"
+        }
+        if {$index != [llength $temperatures]} {
+            error "drift: $path: row $index of the table comes out of order"
+        }
+        if {[llength $fields] < [llength $names] + 1} {
+            set ended $index
+            break
+        }
+        if {[llength $fields] > [llength $names] + 1} {
+            error "drift: $path: row $index has more cells than the header: $line"
+        }
+        foreach field $fields {
+            if {![regexp $number $field]} {
+                error "drift: $path: row $index does not parse as numbers: $line"
+            }
+        }
+        lappend temperatures [lindex $fields 1]
+        lappend values [lindex $fields $position]
+    }
+    if {$ended ne {}} {
+        error "drift: $path: the vectors of the table are of unequal length (a row is short at index $ended)"
+    }
+    if {[llength [lsort -unique -real $temperatures]] < 2} {
+        error "drift: $path: the table holds fewer than two temperatures"
+    }
+    return [dict create path $path column $column temperatures $temperatures values $values]
+}
+
+# FITS
+# The free line value = a*T + b and the line through absolute zero value = s*T, both by least
+# squares with T in kelvin. A PTAT value gives a = s and b = 0, a constant one gives a = 0.
+proc ::drift::fit {temperatures values} {
+    variable kelvin
+    variable reference_k
+    variable share
+    set count [llength $temperatures]
+    if {$count != [llength $values] || $count < 2} {
+        error "drift: fit needs two or more temperatures, each with a value"
+    }
+    set sum_t 0.0
+    set sum_v 0.0
+    set sum_tt 0.0
+    set sum_tv 0.0
+    foreach celsius $temperatures value $values {
+        set t [expr {$celsius + $kelvin}]
+        set sum_t [expr {$sum_t + $t}]
+        set sum_v [expr {$sum_v + $value}]
+        set sum_tt [expr {$sum_tt + $t*$t}]
+        set sum_tv [expr {$sum_tv + $t*$value}]
+    }
+    set spread [expr {$count*$sum_tt - $sum_t*$sum_t}]
+    if {$spread <= 0} {
+        error "drift: fit needs two or more distinct temperatures"
+    }
+    set a [expr {($count*$sum_tv - $sum_t*$sum_v) / $spread}]
+    set b [expr {($sum_v - $a*$sum_t) / $count}]
+    set s [expr {$sum_tv / $sum_tt}]
+    set at_reference [expr {$a*$reference_k + $b}]
+    if {$at_reference == 0} {
+        error "drift: the value is zero at $reference_k K, so it has no drift in ppm/K"
+    }
+
+    # KIND
+    if {abs($a) <= $share*abs($s)} {
+        set kind constant
+    } elseif {abs($a - $s) <= $share*abs($s)} {
+        set kind ptat
+    } else {
+        set kind mixed
+    }
+
+    return [dict create slope $a intercept $b slope_through_zero $s \
+        value_at_reference $at_reference reference_k $reference_k \
+        uv_per_k [expr {$a*1e6}] ppm_per_k [expr {$a/$at_reference*1e6}] kind $kind]
+}
+
+proc ::drift::measure {path {column {}}} {
+    set table [read_log $path $column]
+    return [dict merge $table [fit [dict get $table temperatures] [dict get $table values]]]
+}
+
+# CHECK
+# A PTAT drift of the wrong sign is a failure, not a smaller figure.
+proc ::drift::expect_ptat {result sign} {
+    if {$sign ni {positive negative}} {
+        error "drift: the expected sign is positive or negative, not $sign"
+    }
+    set kind [dict get $result kind]
+    if {$kind ne "ptat"} {
+        error "drift: expected a PTAT drift, found a $kind one"
+    }
+    set slope [dict get $result slope]
+    if {($sign eq "positive") != ($slope > 0)} {
+        error [format "drift: expected a %s PTAT drift, found %.4g uV/K" $sign [dict get $result uv_per_k]]
+    }
+    return $result
+}
+
+# COMMAND LINE
+proc ::drift::main {arguments} {
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        puts stderr "usage: tclsh tcl/drift.tcl LOGFILE ?column?"
+        return 2
+    }
+    if {[catch {measure {*}$arguments} result]} {
+        puts stderr $result
+        return 1
+    }
+    puts [format "drift_column = %s" [dict get $result column]]
+    puts [format "drift_temperatures = %d" [llength [dict get $result temperatures]]]
+    puts [format "drift_value_at_300k = %.6g" [dict get $result value_at_reference]]
+    puts [format "drift_uv_per_k = %.4f" [dict get $result uv_per_k]]
+    puts [format "drift_ppm_per_k = %.4f" [dict get $result ppm_per_k]]
+    puts [format "drift_through_zero_uv_per_k = %.4f" [expr {[dict get $result slope_through_zero]*1e6}]]
+    puts [format "drift_kind = %s" [dict get $result kind]]
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [::drift::main $::argv]
+}
