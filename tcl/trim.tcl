@@ -3,6 +3,7 @@ package require Tcl 8.6
 namespace eval ::trim {
     variable max_steps 7   ;# the bisection bound of benches/trim_search.inc
     variable limit_pct 0.5 ;# VOUT error at 27 C after trim
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
 # MEASUREMENT
@@ -94,4 +95,178 @@ proc ::trim::check_order {table} {
         }
         set previous [list $code $vout]
     }
+}
+
+# PRODUCTION DECK
+# The macro as benches/pvt.sp places it, at 27 C, 1.8 V and 1 mA, with the code as five DC
+# levels behind the 1 kOhm of benches/trim_pins.inc.
+proc ::trim::deck {settings code title control} {
+    set lines [list "* $title (written by tcl/trim.tcl)" {}]
+    foreach key {-header -netlist -analog} {
+        lappend lines ".include [file normalize [dict get $settings $key]]"
+    }
+
+    lappend lines {} "* SUPPLY AND ENABLES" "Vsupply vdd 0 1.8" \
+        "Xtie 0 0 vdd vdd on off sky130_fd_sc_hd__conb_1"
+
+    lappend lines {} "* TRIM PINS THROUGH 1 KOHM"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? 1.8 : 0}]
+        lappend lines "Vtrim$bit trim${bit}_drive 0 $level" "Rtrim$bit trim${bit}_drive trim$bit 1k"
+    }
+
+    lappend lines {} "* REGULATOR AND LOAD" \
+        "Xldo vdd 0 vout vout on on on on off trim0 trim1 trim2 trim3 trim4 ldo_analog" \
+        "Xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500" \
+        "Rload vout 0 1.2k"
+
+    lappend lines {} ".control" "set num_threads=1" {*}$control ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc ::trim::trim_deck {settings code} {
+    deck $settings $code "production trim, code $code at 27 C, 1.8 V and 1 mA" \
+        {"option temp = 27" "op" "let vout_trim = v(vout)" "print vout_trim"}
+}
+
+# The temperatures of benches/pvt.sp. The vectors are made in the constants plot, so that they
+# outlive each operating point.
+proc ::trim::sweep_deck {settings code} {
+    set temperatures {-40 -15 5 27 50 75 100 125}
+    set count [llength $temperatures]
+    set control [list "setplot const" "let temperatures = vector($count)" "let vout_trim = vector($count)"]
+    set index 0
+    foreach celsius $temperatures {
+        lappend control "let temperatures\[$index\] = $celsius"
+        incr index
+    }
+    lappend control "let index = 0" "while index < $count" "  let celsius = temperatures\[index\]" \
+        "  option temp = \$&celsius" "  op" "  let vout_trim\[index\] = v(vout)" \
+        "  let index = index + 1" "end" "print temperatures vout_trim"
+    deck $settings $code "code $code over temperature at 1.8 V and 1 mA" $control
+}
+
+# ONE CODE IN NGSPICE
+# ngspice runs in the run folder beside a .spiceinit of its own, because the kit's models need
+# the hsa compatibility mode that a plain ngspice does not select.
+proc ::trim::run {settings name text} {
+    set folder [dict get $settings -folder]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec {*}[dict get $settings -ngspice] $deck > $log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $name ($log): $message"
+    }
+    return $log
+}
+
+proc ::trim::simulate {settings code} {
+    set log [run $settings [format code_%02d $code] [trim_deck $settings $code]]
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+
+    # A failed operating point falls back to a transient one without an error, which can settle
+    # anywhere, so the fallback fails the code as an error line does.
+    if {[regexp -line {^Error|Transient op started} $text line]} {
+        error "ngspice found no operating point for code $code ($log): $line"
+    }
+    if {![regexp -line {^vout_trim = (\S+)\s*$} $text -> vout]} {
+        error "ngspice printed no VOUT for code $code ($log)"
+    }
+    return $vout
+}
+
+# PRODUCTION TRIM
+proc ::trim::production {args} {
+    variable root
+    variable limit_pct
+    set settings [dict create -header {} -netlist {} -analog [file join $root cells ldo_analog.spice] \
+        -ngspice {ngspice -b} -folder [file join $root build trim] -log {} -part macro -sweep 0]
+    if {[info exists ::env(SIGNOFF_HEADER)]} {dict set settings -header $::env(SIGNOFF_HEADER)}
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {dict set settings -netlist $::env(SIGNOFF_NETLIST)}
+    if {[llength $args] % 2} {
+        error "trim production: options come in pairs: $args"
+    }
+    foreach {name value} $args {
+        if {![dict exists $settings $name]} {
+            error "trim production: unknown option $name"
+        }
+        dict set settings $name $value
+    }
+    foreach key {-header -netlist -analog} {
+        set path [dict get $settings $key]
+        if {$path eq {} || ![file readable $path]} {
+            error "trim production: $key names no readable file ($path)"
+        }
+    }
+    file mkdir [dict get $settings -folder]
+    set folder [file normalize [dict get $settings -folder]]
+    dict set settings -folder $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+    if {[dict get $settings -log] eq {}} {
+        dict set settings -log [file join $folder trim.log]
+    }
+
+    set start [clock milliseconds]
+    set failed [catch {
+        set result [search [list ::trim::simulate $settings]]
+        set code [dict get $result code]
+        set error_pct [dict get $result error_pct]
+
+        # RESULT CHECK
+        if {abs($error_pct) > $limit_pct} {
+            if {$code == 0 && $error_pct > 0} {
+                error [format "trim production: VOUT is %.6f V at code 0, still above the target, so the part lies beyond the trim range" [dict get $result vout]]
+            }
+            if {$code == 31 && $error_pct < 0} {
+                error [format "trim production: VOUT is %.6f V at code 31, still below the target, so the part lies beyond the trim range" [dict get $result vout]]
+            }
+            error [format "trim production: code %d leaves %.4f%%, beyond %.1f%%" $code $error_pct $limit_pct]
+        }
+    } message]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    # LOG LINE
+    # The time is written down only, never judged.
+    if {$failed} {
+        set line [format "part=%s status=fail seconds=%.1f reason=\"%s\"" \
+            [dict get $settings -part] $seconds [string map {\" '} $message]]
+    } else {
+        set line [format "part=%s status=pass code=%d vout=%.6f error_pct=%.4f steps=%d runs=%d seconds=%.1f" \
+            [dict get $settings -part] $code [dict get $result vout] $error_pct \
+            [dict get $result steps] [llength [dict get $result trail]] $seconds]
+    }
+    set channel [open [dict get $settings -log] a]
+    puts $channel $line
+    close $channel
+    if {$failed} {
+        error $message
+    }
+    dict set result seconds $seconds
+    dict set result line $line
+
+    # TRIMMED CODE OVER TEMPERATURE
+    if {[dict get $settings -sweep]} {
+        dict set result sweep_log [run $settings sweep [sweep_deck $settings $code]]
+    }
+    return $result
+}
+
+# COMMAND LINE
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::trim::production {*}$::argv} result]} {
+        puts stderr $result
+        exit 1
+    }
+    puts [dict get $result line]
 }

@@ -2,6 +2,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
 set cases [file join $root tests cases]
 source [file join $root tcl drift.tcl]
 
@@ -111,4 +113,5 @@ test drift-command-fails "the command exits non-zero on an empty log" -body {
     exec tclsh [file join $root tcl drift.tcl] [file join $cases drift_empty.log]
 } -returnCodes error -match glob -result {*is empty*}
 
+file delete $log
 cleanupTests

@@ -2,6 +2,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
 source [file join $root tcl trim.tcl]
 
 # A straight code table with a 2.8 mV step, as trim27 measures at tt
@@ -109,4 +111,86 @@ test search-bad-target "a target that is not a voltage" -body {
     ::trim::search {line 1.1550} -target high
 } -returnCodes error -match glob -result {*not a positive voltage}
 
+# PRODUCTION TRIM WITH A STAND-IN FOR NGSPICE
+set stub [file join $root tests cases trim_ngspice_stub.tcl]
+set piece [file join $root tests cases trim_piece.spice]
+
+proc produce {mode args} {
+    global stub piece
+    set folder [file join [temporaryDirectory] trim_$mode]
+    file delete -force $folder
+    ::trim::production -header $piece -netlist $piece -ngspice [list [info nameofexecutable] $stub $mode] \
+        -folder $folder -part case_$mode {*}$args
+}
+
+proc last_line {mode} {
+    set channel [open [file join [temporaryDirectory] trim_$mode trim.log]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    regsub {seconds=[0-9.]+} [lindex $lines end] {seconds=T} line
+    return $line
+}
+
+test production-pass "the stand-in's straight table trims to code 16" -body {
+    set result [produce good]
+    list [dict get $result code] [format %.4f [dict get $result vout]] [last_line good]
+} -result {16 1.1998 {part=case_good status=pass code=16 vout=1.199800 error_pct=-0.0167 steps=5 runs=5 seconds=T}}
+
+test production-pins "code 19 drives TRIM0, TRIM1 and TRIM4 high" -body {
+    produce good
+    set channel [open [file join [temporaryDirectory] trim_good code_19.sp]]
+    set text [read $channel]
+    close $channel
+    regexp -all -inline -line {^Vtrim\d .*$} $text
+} -result {{Vtrim0 trim0_drive 0 1.8} {Vtrim1 trim1_drive 0 1.8} {Vtrim2 trim2_drive 0 0} {Vtrim3 trim3_drive 0 0} {Vtrim4 trim4_drive 0 1.8}}
+
+test production-sweep "the sweep deck holds the temperatures of pvt and prints the table" -body {
+    set result [produce good -sweep 1]
+    set channel [open [file rootname [dict get $result sweep_log]].sp]
+    set text [read $channel]
+    close $channel
+    list [regexp -all -inline -line {^let temperatures\[\d\] = \S+$} $text] \
+        [regexp -line {^print temperatures vout_trim$} $text]
+} -result {{{let temperatures[0] = -40} {let temperatures[1] = -15} {let temperatures[2] = 5} {let temperatures[3] = 27} {let temperatures[4] = 50} {let temperatures[5] = 75} {let temperatures[6] = 100} {let temperatures[7] = 125}} 1}
+
+test production-above-range "a part above the target at code 0" -body {
+    produce high
+} -returnCodes error -match glob -result {*1.355000 V at code 0, still above the target*}
+
+test production-below-range "a part below the target at code 31" -body {
+    produce low
+} -returnCodes error -match glob -result {*1.041800 V at code 31, still below the target*}
+
+test production-coarse "a step too coarse to reach 0.5%" -body {
+    produce coarse
+} -returnCodes error -result {trim production: code 1 leaves -1.0000%, beyond 0.5%}
+
+test production-fail-logged "a failed trim still writes its line" -body {
+    catch {produce coarse}
+    last_line coarse
+} -result {part=case_coarse status=fail seconds=T reason="trim production: code 1 leaves -1.0000%, beyond 0.5%"}
+
+test production-crash "ngspice that exits non-zero" -body {
+    produce crash
+} -returnCodes error -match glob -result {*code 15 failed: ngspice failed on code_15 *}
+
+test production-silent "ngspice that prints no VOUT" -body {
+    produce silent
+} -returnCodes error -match glob -result {*code 15 failed: ngspice printed no VOUT for code 15 *}
+
+test production-garbage "ngspice that prints nan for VOUT" -body {
+    produce garbage
+} -returnCodes error -match glob -result {*code 15 gave "nan", not a voltage}
+
+test production-fallback "an operating point that needed the transient fallback" -body {
+    produce fallback
+} -returnCodes error -match glob -result {*ngspice found no operating point for code 15 *Transient op started}
+
+test production-no-header "a header that is not there" -body {
+    produce good -header [file join [temporaryDirectory] absent.spice]
+} -returnCodes error -match glob -result {*-header names no readable file*}
+
+foreach mode {good high low coarse crash silent garbage fallback} {
+    file delete -force [file join [temporaryDirectory] trim_$mode]
+}
 cleanupTests
