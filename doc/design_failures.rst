@@ -231,3 +231,14 @@ Bandgap phase margin lost to the tap wiring
    degrees at tt and 55.8 at ff_cold extracted (70.1 and 65.9 on the schematic). At 30 um the
    margin grew further, but the start-up after 100 us off at ss_cold slowed to 3.86 us,
    against 3.31 us at 28 um.
+
+Tcl procedures
+--------------
+
+Drift read from the wrong table
+   ngspice splits a print wider than 80 columns into tables that repeat only the index. The
+   first drift reader took the first vector of any table as the temperature, so a value
+   column in the second part of a wide print was fitted against another value column and gave
+   14.9e6 uV/K (the ptat_offset case of tests/cases/drift_cases.sp). The reader now takes only
+   a table whose first vector is named temp..., and the case deck prints at most three values
+   a table.

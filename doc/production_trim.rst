@@ -1,0 +1,159 @@
+Production trim and drift
+=========================
+
+The production trim is a Tcl procedure, ::trim::production in tcl/trim.tcl. It simulates the
+macro in ngspice at 27 C, 1.8 V and 1 mA (1.2 kOhm) for each code that the search asks for,
+picks the code and writes one line to the trim log. The search itself is ::trim::search, the
+same bisection as benches/trim_search.inc, so the benches and the procedure choose the same
+code. The drift measurement, ::drift::measure in tcl/drift.tcl, fits an ngspice table of a
+value over temperature and reports its slope.
+
+Search
+------
+
+The search takes a command prefix that returns VOUT in volts for a code, so the macro's model
+can call it with its own measurement:
+
+::
+
+   ::trim::search MEASURE ?-target 1.2? ?-low 0? ?-high 31?
+
+We bisect for the two codes that bracket the target, at most 7 steps, and keep the nearer of
+the two. A tie goes to the upper code, as in the bench. VOUT must rise with the code, because
+bisection relies on it. The search fails when the codes that it measured do not rise strictly,
+when a measurement raises an error, and when it returns anything but a finite number. It
+returns a dict:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Content
+   * - code
+     - the chosen code
+   * - vout
+     - VOUT at that code, in volts
+   * - error_pct
+     - (vout - target)/target in %, sign kept
+   * - steps
+     - bisection steps
+   * - trail
+     - every (code, VOUT) pair in the order measured, each code once
+   * - low, high, target
+     - the bracketing codes and the target
+
+The bench measures the two bracketing codes again after the bisection. The procedure keeps
+every VOUT that it has measured instead, which saves a simulation and gives the same code.
+
+Production procedure
+--------------------
+
+The deck places ldo_analog as benches/pvt.sp does, with tie cells on the enables, a 500 pF
+cap_mim_m3_1 and the load, and drives TRIM4..TRIM0 with DC levels of 0 or 1.8 V through
+1 kOhm. Its pieces come from options in the form that signoff hands a command bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Content
+   * - -header
+     - $SIGNOFF_HEADER
+     - the corner's model lines and .temp
+   * - -netlist
+     - $SIGNOFF_NETLIST
+     - the subcircuits of the blocks and the tie cell
+   * - -analog
+     - cells/ldo_analog.spice
+     - the analog top level
+   * - -ngspice
+     - ngspice -b
+     - the simulator command, given the deck as its last word
+   * - -folder
+     - build/trim
+     - the run folder for decks, ngspice logs and the trim log
+   * - -log
+     - FOLDER/trim.log
+     - the trim log, appended to
+   * - -part
+     - macro
+     - the name written in the log line
+   * - -sweep
+     - 0
+     - when 1, the chosen code is also run from -40 to 125 C
+
+Each run folder gets its own .spiceinit with the kit's hsa compatibility mode, because a plain
+ngspice does not select it. A code fails when ngspice exits non-zero, prints an error line,
+falls back to a transient operating point, or prints no VOUT. A trim fails when the chosen
+code leaves more than 0.5% at 27 C, the specification's row. When the code is 0 or 31 and
+VOUT is still on the far side of 1.200 V, the message says that the part lies beyond the trim
+range. A failed trim still writes its log line, with status=fail and the reason. The time
+taken is logged and never judged.
+
+Drift measurement
+-----------------
+
+The log form is the table that ngspice's print command makes of a temperature vector and one
+or more value vectors, for example from ``print temperatures vout_trim``. The first vector is
+the temperature in C and its name must begin with "temp". The value column is named on the
+command line, or else it is the second vector. Pages that repeat the header are joined.
+ngspice splits a print wider than 80 columns into tables that repeat only the index, so a
+table whose first vector is not a temperature is passed over.
+
+The measurement fails on an empty log, a log with no such table, a row that does not parse,
+a row without its closing tab (a cut log), vectors of unequal length and fewer than two
+distinct temperatures. It never returns a zero in their place.
+
+With T in kelvin we fit the line value = a T + b and the line through absolute zero
+value = s T, both by least squares. The slope a is reported in uV/K, and in ppm/K of the value
+that the line gives at 300 K. A PTAT value gives a = s, and a constant one gives a = 0. The
+kind is decided in this order:
+
+- constant when abs(a) is at most 10% of abs(s),
+- ptat when abs(a - s) is at most 10% of abs(s),
+- mixed otherwise.
+
+::drift::expect_ptat checks a result against an expected sign and fails on a PTAT drift of the
+other sign and on any kind but ptat. The known case is from "What matching does about
+temperature", section "The residue is proportional to itself": a 5% mismatch gives 1.2613 mV
+at 300 K, 4.204 uV/K and 3333 ppm/K of itself. tests/drift.test checks it to four significant
+figures, with the sign flipped too.
+
+Results
+-------
+
+Both runs are on the macro at tt with nominal devices, the bandgap core extracted from its
+layout (capacitance only) and the other blocks as schematics. The header loads the kit's tt
+section of sky130.lib.spice. They were made with ``make trim_macro`` and ``make drift``,
+outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Trim log line
+     - part=tt_nominal status=pass code=16 vout=1.199708 error_pct=-0.0243 steps=5 runs=5 seconds=21.2
+     - make trim_macro
+   * - VOUT at codes 15, 16, 17, 19 and 23
+     - 1.196956, 1.199708, 1.202484, 1.208110 and 1.219665 V
+     - make trim_macro
+   * - Code chosen by the pvt bench at tt
+     - 16
+     - pvt, tt, 1.62 and 1.98 V
+   * - VOUT at code 16 from -40 to 125 C
+     - 1.194339 V at -40 C, 1.200215 V at 50 C, 1.199598 V at 125 C
+     - make drift
+   * - Drift of VOUT, least-squares slope
+     - +26.65 uV/K, 22.24 ppm/K of 1.19825 V at 300 K
+     - make drift
+   * - Slope through absolute zero, kind
+     - 3709.8 uV/K, constant
+     - make drift
+
+The least-squares slope is lower than the end-point slope of the pvt bench (+31.5 uV/K at tt,
+1.62 V and 0.1 mA), because the curvature of the bandgap bends VOUT down above 50 C and the fit
+weighs every temperature. Each run takes about 4 s of ngspice a code, so a trim of five codes
+logs about 21 s.

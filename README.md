@@ -187,6 +187,21 @@ Magic, Netgen, KLayout, tclsh with tcllib, and the sky130A PDK under `PDK_ROOT`.
 is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending, which also lists every part of the macro that is not built yet.
 
+Tcl procedures
+--------------
+
+The production trim (tcl/trim.tcl) simulates the macro at 27 C, 1.8 V and 1 mA for each code
+that its search asks for, picks the code nearest 1.200 V and appends a line to its trim log. The
+drift measurement (tcl/drift.tcl) fits an ngspice table of a value over temperature, reports the
+slope in uV/K and ppm/K and tells a PTAT drift from a constant and a mixed one. Both are
+described in doc/production_trim.rst, with the figures of their runs.
+
+| Command | What it does |
+|---|---|
+| `make test` | runs every tcltest file in tests/ and stops on the first file with a failed or skipped case; `make check` runs it before signoff |
+| `make trim_macro` | extracts the core, builds the deck pieces at tt and runs the production trim on the macro, outside CI |
+| `make drift` | runs the production trim with its sweep of the chosen code from -40 to 125 C, then `tclsh tcl/drift.tcl` on the sweep's log, outside CI |
+
 Documents
 ---------
 
