@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval ::drift {
     variable kelvin 273.15
     variable reference_k 300.0 ;# ppm/K is taken of the value on the fitted line here
-    variable share 0.1         ;# kind rule: the lesser slope is under 10% of the other
+    variable share 0.1         ;# kind rule, a fraction of the slope through absolute zero
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
