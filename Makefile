@@ -6,6 +6,7 @@ all: cells seq layout
 
 include mk/seq.mk
 include mk/crossings.mk
+include mk/flow.mk
 
 # bg_core.spice is typed out by its script and committed, so it must still match the script.
 cells:
