@@ -193,6 +193,17 @@ Gate-level unit delays
    The 1 ns flop delays of the kit's Verilog models raced the 1 ns glitch check. The outputs
    are checked 5 ns after EN falls.
 
+Output flops merged again in the stock flow
+   The first `make flow` synthesised rtl/ldo_seq.sv with the flow's own Yosys script, which
+   merged the output flops as above (10 dfrtp and 1 dfstp against 12 and 1 in build/ldo_seq.v).
+   The flow now starts from build/ldo_seq.v (SYNTH_NETLIST_FILES), so the routed block holds the
+   netlist that the transistor benches simulate.
+
+Planted logic fault read as a crash
+   With the counter planted four bits wide, the testbench counted 219 failed checks, but `make
+   logic` then exited with an error, so signoff saw a run without a figure, which is no catch.
+   The bench now fails only when vvp stops or prints no count, and signoff judges the count.
+
 Bandgap core layout
 -------------------
 

@@ -18,3 +18,7 @@ flow: seq flow_test
 
 flow_test:
 	tclsh tests/flow_figures.test > $(SEQ_BUILD)/flow_figures_test.log 2>&1 || { cat $(SEQ_BUILD)/flow_figures_test.log; exit 1; }
+
+# PICTURE OF THE ROUTED BLOCK
+flow_png: flow
+	$(PYTHON_EXE) layout/plot.py $(FLOW_BUILD)/results/sky130hd/ldo_seq/base/6_final.gds doc/ldo_seq_layout.png

@@ -78,6 +78,46 @@ still schematics.
 
 ![Drawn bandgap core](doc/bg_core.png)
 
+Sequencer flow
+--------------
+
+The sequencer is placed and routed by the stock OpenROAD-flow-scripts flow for sky130hd. `make
+flow` runs it in build/flow from the gate netlist of flow/synth_seq.tcl (build/ldo_seq.v), so the
+routed block holds the cells that the transistor benches simulate, plus the flow's port buffers,
+clock tree and repairs. The flow's own synthesis is not used because it merges the output flops.
+flow/config.mk sets a 60 by 60 um die, two threads and a fixed seed, and flow/ldo_seq.sdc holds
+the constraints:
+
+- CLK at 4.4 MHz (227.3 ns), the fast end of its range.
+- Outputs settled within a fifth of the period into 50 fF.
+- EN asynchronous, with a bound of one period to the clock gate and to every clear, and no hold
+  check.
+- A 5% derate on cells and nets (early 0.95, late 1.05).
+
+The flow repairs and times two Liberty corners of sky130_fd_sc_hd. The kit's views stop at 100 C
+and 1.95 V, so ss_100C_1v60 is the slow corner, the nearest to 1.62 V and 125 C, and
+ff_n40C_1v95 is the fast corner, the nearest to 1.98 V and -40 C. flow/flow_report.tcl then
+reads 6_final.odb with the flow's RC extraction (6_final.spef, one nominal rule set for both
+corners) and times each corner in an OpenROAD session of its own, with only that Liberty loaded.
+It counts the DRC markers of the router's report and of a check of the final layout with its
+fill, and the antenna nets that check_antennas finds. A failed flow step or a missing report
+stops it without figures. Its procedures are tested by tests/flow_figures.test, which `make
+flow` runs first.
+
+The last run was `signoff sim signoff/livewake_ldo.toml flow --corner tt` on the routed and
+extracted block, 53 s on two cores:
+
+| Figure | Slow corner | Fast corner | Limit |
+|---|---|---|---|
+| Worst setup slack | 179.001 ns | 180.805 ns | at least 0 ns |
+| Worst hold slack | 0.687 ns | 0.211 ns | at least 0 ns |
+| DRC markers and antenna nets | 0 | 0 | 0 |
+
+The setup figure is set by the output budget. The worst hold path runs between two flops that
+share a clock buffer, and the flow repairs hold with 0.1 ns of margin (HOLD_SLACK_MARGIN).
+
+![Routed sequencer](doc/ldo_seq_layout.png)
+
 Trim in the benches
 -------------------
 
@@ -124,7 +164,7 @@ in benches/.
 | PSRR at 100 kHz, 0.1 and 2 mA (stretch) | at least 30 dB | 4.6 dB | psrr, ss_hot, 0.1 mA | missed |
 | Mean trimmed TC (stretch, model) | at most 30 ppm/C | | model | not built |
 | Model against extracted transistors | at most 3 mV | | model | not built |
-| Sequencer flow: violations, setup and hold slack | 0, at least 0 ns | | flow | not built |
+| Sequencer flow: violations, setup and hold slack | 0, at least 0 ns | | flow | not in this run (Sequencer flow) |
 
 The drawn core alone (signoff/bg_core.toml, SIGNOFF PASS in the same run, at tt, ss_hot and
 ff_cold on its extracted netlist, with the OTA and bias as schematics):
@@ -181,9 +221,12 @@ Commands
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
 | `make pvt_mismatch` | pvt over 30 mismatch samples at tt and 1.8 V, then scripts/pvt_spread.tcl prints the spread, the mean box-method TC and the slope against code (doc/mismatch_temperature.rst) |
 | `make logic` | the self-checking sequencer testbench and its reset test in Icarus |
+| `make flow` | places and routes the sequencer with the stock OpenROAD flow in build/flow and prints its DRC and antenna violations and its worst setup and hold slack over the slow and fast corners |
+| `make flow_png` | runs the flow and redraws doc/ldo_seq_layout.png from its GDS with KLayout |
 
 The project needs the `signoff` command of this machine, with ngspice 45, Yosys, Icarus Verilog,
-Magic, Netgen, KLayout, tclsh with tcllib, and the sky130A PDK under `PDK_ROOT`. The last line that `signoff run` prints
+Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (by default
+/opt/orfs/flow), tclsh with tcllib, and the sky130A PDK under `PDK_ROOT`. The last line that `signoff run` prints
 is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending, which also lists every part of the macro that is not built yet.
 
