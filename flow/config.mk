@@ -13,10 +13,10 @@ export SYNTH_NETLIST_FILES = $(FLOW_SOURCE)/build/ldo_seq.v
 export SDC_FILE = $(FLOW_SOURCE)/flow/ldo_seq.sdc
 
 # CORNERS
-# The kit's Liberty stops at 100 C and 1.95 V. ss at 1.60 V and 100 C is the nearest slow view
-# to 1.62 V and 125 C, and ff at 1.95 V and -40 C the nearest fast view to 1.98 V.
+# The kit's views stop at 1.60 V for ss and 1.95 V for ff. At 1.60 V the cells are slower at
+# -40 C than at 100 C, so the cold ss view is the slow corner.
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(FLOW_LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(FLOW_LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(FLOW_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN

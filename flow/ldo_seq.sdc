@@ -6,7 +6,7 @@ set clock_period [expr {1000.0 / 4.4}]
 create_clock -name clk -period $clock_period [get_ports CLK]
 
 # DRIVE AND LOAD
-# The outputs drive analog enable gates through routes of 15 to 25 fF.
+# The outputs drive analog enable gates through routes of 15 to 25 fF, and 50 fF covers both.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CLK EN}]
 set_load 0.05 [all_outputs]
 
@@ -18,7 +18,7 @@ set_output_delay -min 0 -clock clk [all_outputs]
 # ASYNCHRONOUS ENABLE
 # EN reaches the clock gate and every asynchronous clear with no timing to CLK. The two-flop
 # synchroniser takes care of the release, so the only bound kept is that every flop sees EN
-# within one period. Hold is meaningless on such a path.
+# within one period, and its hold check is dropped.
 set_max_delay -ignore_clock_latency $clock_period -from [get_ports EN]
 set_false_path -hold -from [get_ports EN]
 

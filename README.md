@@ -94,27 +94,31 @@ the constraints:
   check.
 - A 5% derate on cells and nets (early 0.95, late 1.05).
 
-The flow repairs and times two Liberty corners of sky130_fd_sc_hd. The kit's views stop at 100 C
-and 1.95 V, so ss_100C_1v60 is the slow corner, the nearest to 1.62 V and 125 C, and
-ff_n40C_1v95 is the fast corner, the nearest to 1.98 V and -40 C. flow/flow_report.tcl then
-reads 6_final.odb with the flow's RC extraction (6_final.spef, one nominal rule set for both
-corners) and times each corner in an OpenROAD session of its own, with only that Liberty loaded.
-It counts the DRC markers of the router's report and of a check of the final layout with its
-fill, and the antenna nets that check_antennas finds. A failed flow step or a missing report
-stops it without figures. Its procedures are tested by tests/flow_figures.test, which `make
-flow` runs first.
+The flow repairs and times two Liberty corners of sky130_fd_sc_hd. The kit has no view at 1.62
+or 1.98 V, and the nearest are ss at 1.60 V and ff at 1.95 V. The fast corner is ff_n40C_1v95.
+For the slow corner we use ss_n40C_1v60, because at 1.60 V the cells are slower cold than hot.
+On the routed block ss_100C_1v60 gave 0.43 ns more setup slack (178.994 ns, the report step
+rerun with that view as SLOW_LIB_FILES).
+
+flow/flow_report.tcl reads 6_final.odb with the flow's RC extraction (6_final.spef, one nominal
+rule set for both corners) and times each corner in an OpenROAD session of its own, with only
+that Liberty loaded. It counts the DRC markers of the router's report and of a check of the
+final layout with its fill, and the antenna nets that check_antennas finds. A failed flow step
+or a missing report stops it without figures. Its procedures are tested by
+tests/flow_figures.test, which `make flow` runs first.
 
 The last run was `signoff sim signoff/livewake_ldo.toml flow --corner tt` on the routed and
-extracted block, 53 s on two cores:
+extracted block, 54 s on two cores:
 
 | Figure | Slow corner | Fast corner | Limit |
 |---|---|---|---|
-| Worst setup slack | 179.001 ns | 180.805 ns | at least 0 ns |
-| Worst hold slack | 0.687 ns | 0.211 ns | at least 0 ns |
+| Worst setup slack | 178.565 ns | 180.816 ns | at least 0 ns |
+| Worst hold slack | 0.700 ns | 0.209 ns | at least 0 ns |
 | DRC markers and antenna nets | 0 | 0 | 0 |
 
-The setup figure is set by the output budget. The worst hold path runs between two flops that
-share a clock buffer, and the flow repairs hold with 0.1 ns of margin (HOLD_SLACK_MARGIN).
+The setup figure is set by the output budget. The worst hold path runs from enable_meta to
+enable_sync, the two flops of the synchroniser, which share their last clock buffer. The flow
+repairs hold with 0.1 ns of margin (HOLD_SLACK_MARGIN).
 
 ![Routed sequencer](doc/ldo_seq_layout.png)
 
