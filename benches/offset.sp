@@ -1,6 +1,6 @@
 * offset: each block's share of the untrimmed VOUT error at 27 C and code 16
 
-.param vbg_typical=1.23923 divider_typical=0.968048
+.param vbg_typical=1.22964 divider_typical=0.975632
 Vsupply vdd 0 {vdd}
 Vtrim4 trim4_drive 0 {vdd}
 Rtrim4 trim4_drive trim4 1k

@@ -2,7 +2,7 @@
 
 .include ../cells/ldo_analog.spice
 .param toff=100u
-.param vbg_typical=1.2392
+.param vbg_typical=1.2296
 Vsupply vdd 0 {vdd}
 Vtrim4 trim4_drive 0 {vdd}
 Rtrim4 trim4_drive trim4 1k

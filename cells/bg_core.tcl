@@ -6,9 +6,9 @@ set divider_width 0.69
 set unit_length 76          ;# about 18 kOhm
 set section_length 7.0      ;# trim section across which the string is laid
 set short_length [expr {$unit_length - $section_length / 2}]
-set r3_length 78.2
+set r3_length 79.6          ;# the tt part then still trims at code 16
 set segment_length 7.5      ;# about 2 kOhm a segment
-set top_length 40.4
+set top_length 30.3         ;# VDIV/VBG = 1.2/1.2296, the zero-TC VBG at tt
 set divider_units 33
 set divider_length 37
 set cta_side 28
@@ -140,7 +140,7 @@ lappend lines ""
 
 # OUTPUT DIVIDER
 lappend lines "* OUTPUT DIVIDER"
-lappend lines [resistor RDT VBG VDIV $top_length "sets VDIV to 1.200 V at VBG0" $divider_width]
+lappend lines [resistor RDT VBG VDIV $top_length "sets VDIV to 1.200 V at VBG0, about 1.2296 V" $divider_width]
 set chain VDIV
 for {set i 1} {$i < $divider_units} {incr i} {lappend chain V$i}
 lappend chain VSS

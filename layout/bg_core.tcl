@@ -16,9 +16,9 @@ set r1_above_tap 7
 set unit_length 76
 set section_length 7.0
 set short_length [expr {$unit_length - $section_length / 2}]
-set r3_length 78.2
+set r3_length 79.6          ;# the tt part then still trims at code 16
 set segment_length 7.5
-set top_length 40.4
+set top_length 30.3         ;# VDIV/VBG = 1.2/1.2296, the zero-TC VBG at tt
 set divider_units 33
 set divider_length 37
 set cta_side 28
