@@ -87,6 +87,16 @@ Start-up past 4 us with the drawn core and the larger pair
    startup gives at most 3.66 us (sf_cold, 100 us off) on the extracted core, and bgloop is
    unchanged because the sink is off after the release.
 
+Trimmed part off the zero-TC point
+   The divider (RDT 40.4 um over 33 units of 37 um) and R3 (78.2 um) were sized on the first
+   circuit and were not revisited after the OTA change. The typical part then trimmed at code
+   16 with VBG at 1.2392 V, about 9.6 mV above its zero-TC value, and VOUT rose by +31.5 uV/K
+   from -40 to 125 C (pvt, tt, 1.62 V, extracted core, box-method TC 29.4 ppm/C). Since a slope
+   s at VOUT puts VBG about s x 300 K / 0.968 above the zero-TC value, RDT was cut to 30.3 um
+   (VDIV/VBG from 0.968 to 0.976), and R3 was lengthened 1.8% to 79.6 um, which takes the
+   same 9.6 mV off the PTAT term so that the typical part still trims at code 16. The same run
+   now gives +0.2 uV/K and 16.5 ppm/C, with VBG at 1.2296 V at code 16.
+
 Error amplifier and pass stage
 ------------------------------
 

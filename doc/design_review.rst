@@ -187,8 +187,8 @@ for case C1. Each case below was repaired or measured in the next work.
      - The start-up bench settles VBG against its own final value, so a core that stalls near
        0.5 V or parks high passes.
      - serious
-     - startup also prints VBG against 1.2392 V (typical part, 27 C, code 16), held within 4%.
-       The corners span -0.7 to +0.1% and the mismatch sigma is 0.8%.
+     - startup also prints VBG against 1.2296 V (typical part, 27 C, code 16), held within 4%.
+       The corners span -0.5 to 0.0% and the mismatch sigma is 0.8%.
      - startup after 1 and 100 us off, every corner (row startup_level); 10 mismatch samples
        at -40 C (row startup_level_cold_mismatch); the planted fault fault_circuit
    * - C4

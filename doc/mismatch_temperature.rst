@@ -8,7 +8,7 @@ offset x (T/300 K - 1), which is -22% of it at -40 C and +33% at 125 C. Every su
 therefore turns into slope after trim. We measured the error amplifier's share and the spread
 of trimmed parts over temperature. All figures are at tt. The first runs were made on the
 first circuit with the schematic core, the later ones after the OTA's offset repair (doc/offset_budget.rst)
-with the extracted core, and each table says which.
+with the extracted core, the last after the divider was centred, and each table says which.
 
 Error amplifier offset
 ----------------------
@@ -155,10 +155,140 @@ The target takes 3.5 minutes on two simulations at a time. One pvt run takes 9 t
 (12 s median over the 30 runs of the row vout_pvt_mismatch and the corners).
 
 The slope sigma fell from 40.5 to 27.7 uV/K with the OTA repair, but the mean box-method TC
-is still 36.0 ppm/C, above the specification's stretch figure of 30 ppm/C (which is judged on
-the model, not built yet). Two parts remain. The nominal part itself has a slope of +31 to
-+33 uV/K at tt (pvt), a box-method TC near 30 ppm/C, so the trim lands its VBG above the
-zero-TC value. The divider was sized on the first circuit, whose slope was +18 uV/K, and has not
-been centred again for the present OTA and the extracted core. The rest is the non-PTAT spread: the OTA's 0.43 mV sigma times its gain of 16 to VOUT, about 23 uV/K of slope
-sigma, and the error amplifier's 7.7 uV/K. The chopped bandgap amplifier of later work removes
-the first.
+stayed at 36.0 ppm/C, above the specification's stretch figure of 30 ppm/C (which is judged on
+the model, not built yet). Two parts remained. The nominal part had a slope of +31 to
++33 uV/K at tt (pvt) and a box-method TC near 30 ppm/C, because the divider had been sized on
+the first circuit, whose slope was +18 uV/K, and the trim landed VBG above its zero-TC value.
+That part was removed by centring the divider (below). The rest is the non-PTAT spread: the
+OTA's 0.43 mV sigma times its gain of 16 to VOUT, about 23 uV/K of slope sigma, and the error
+amplifier's 7.7 uV/K. The chopped bandgap amplifier of later work removes the first.
+
+Centred divider
+---------------
+
+The trim sets VDIV to 1.200 V, so the divider ratio decides where on its temperature curve
+the trimmed VBG sits. A slope s at VOUT puts VBG about s x 300 K / 0.968 above its zero-TC
+value, which for the +31.5 uV/K of the nominal part is 9.6 mV. We made two changes in
+cells/bg_core.tcl and layout/bg_core.tcl:
+
+- RDT from 40.4 to 30.3 um, which raises VDIV/VBG from 0.9680 to 0.9756 (1.2/1.2296).
+- R3 from 78.2 to 79.6 um, which takes the same 9.6 mV off the PTAT term, so that the typical
+  part still trims at code 16.
+
+VBG of the typical part at code 16 and 27 C is now 1.2296 V (offset, tt), against 1.2392 V
+before. The startup bench holds its level row against the new value, and the offset bench
+takes its typical VBG and divider ratio (0.975632) from the same run.
+
+The nominal part, trimmed at 27 C at each corner (pvt, samples 0, extracted core, slope and
+box-method TC at 1.62 and 1.98 V, worst error at 1.62 V). ss_hot and ss_cold sweep the same
+temperatures at the same supply and give the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Slope before
+     - Slope after
+     - Box TC before
+     - Box TC after
+     - Worst error before, after
+   * - tt
+     - 16
+     - +31.5, +33.3 uV/K
+     - +0.2, +2.0 uV/K
+     - 29.4, 30.0 ppm/C
+     - 16.5, 16.9 ppm/C
+     - 0.49%, 0.33%
+   * - ss
+     - 16
+     - +34.3, +35.3 uV/K
+     - +2.9, +3.9 uV/K
+     - 28.8, 29.4 ppm/C
+     - 16.0, 16.4 ppm/C
+     - 0.44%, 0.26%
+   * - ff_cold
+     - 16
+     - +22.8, +27.0 uV/K
+     - -8.0, -4.1 uV/K
+     - 30.2, 31.0 ppm/C
+     - 23.9, 21.2 ppm/C
+     - 0.54%, 0.52%
+   * - sf_cold
+     - 17
+     - +48.6, +50.1 uV/K
+     - +17.0, +18.4 uV/K
+     - 40.5, 41.8 ppm/C
+     - 21.1, 21.5 ppm/C
+     - 0.52%, 0.35%
+
+At tt and 1.98 V the bow is now nearly symmetric. VOUT is 3.4 mV low at -40 C and 3.0 mV low
+at 125 C, and it peaks at 27 C. Before, it was 5.4 mV low at -40 C and peaked 0.5 mV high near
+50 C.
+
+The new lengths changed the order in which Magic extracts the core's devices, so with the same
+seeds the extracted runs after the change draw different mismatch for the core than those
+before. On the schematic core the draws are the same, and there the untrimmed spread of trim27
+hardly moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, trim27 at tt, 30 samples
+     - Before, schematic core
+     - After, schematic core
+     - After, extracted core
+   * - Untrimmed error at code 16
+     - -19.8 to +12.1 mV, sigma 8.2 mV
+     - -16.2 to +15.1 mV, sigma 8.0 mV
+     - -21.0 to +14.9 mV, sigma 7.6 mV
+   * - Codes chosen
+     - 12 to 23
+     - 10 to 22
+     - 10 to 24
+   * - Error at code 0 and code 31
+     -
+     - -55.5 to -26.1 mV, +25.9 to +59.5 mV
+     - -59.8 to -26.1 mV, +20.1 to +59.2 mV
+   * - Worst trimmed error, 0.1 and 2 mA
+     - 0.121%
+     - 0.113%
+     - 0.116%
+
+Over temperature, the row vout_pvt_mismatch (pvt, tt, 10 samples, read by
+scripts/pvt_spread.tcl) and `make pvt_mismatch` (30 samples at 1.8 V) give, on the extracted
+core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 10 samples, 1.62 V
+     - 10 samples, 1.98 V
+     - 30 samples, 1.8 V
+   * - Worst error
+     - 0.33 to 0.70%
+     - 0.29 to 0.65%
+     - 0.19 to 0.92%, sigma 0.16%
+   * - Codes
+     - 13 to 19
+     - 13 to 19
+     - 10 to 24
+   * - Slope at 0.1 mA
+     - -45.4 to +21.2 uV/K, mean -8.3 uV/K, sigma 24.6 uV/K
+     - -42.5 to +24.8 uV/K, mean -6.1 uV/K, sigma 25.1 uV/K
+     - -59.9 to +56.5 uV/K, mean +3.8 uV/K, sigma 28.1 uV/K
+   * - Box-method TC
+     - mean 26.2 ppm/C, worst 43.1 ppm/C
+     - mean 25.7 ppm/C, worst 41.1 ppm/C
+     - mean 26.7 ppm/C, worst 53.3 ppm/C
+   * - Slope against code
+     - correlation 0.74, 9.1 uV/K a step
+     - correlation 0.73, 9.1 uV/K a step
+     - correlation 0.76, 7.4 uV/K a step
+
+The mean box-method TC of the 30 samples fell from 36.0 to 26.7 ppm/C, and the mean slope from
++35.7 to +3.8 uV/K. The slope sigma (27.7 and 28.1 uV/K) did not change, because it is the
+non-PTAT spread above. The worst error over temperature rose from 0.77 to 0.92% in the
+30-sample run. Its worst sample (code 10) now has a slope of -60 uV/K, and its negative slope
+adds to the bow at 125 C instead of cancelling it.

@@ -126,7 +126,8 @@ Results
 Both runs are on the macro at tt with nominal devices, the bandgap core extracted from its
 layout (capacitance only) and the other blocks as schematics. The header loads the kit's tt
 section of sky130.lib.spice. They were made with ``make trim_macro`` and ``make drift``,
-outside CI.
+outside CI, before the divider was centred (doc/mismatch_temperature.rst), and have not been
+repeated since.
 
 .. list-table::
    :header-rows: 1

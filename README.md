@@ -140,12 +140,15 @@ All figures below come from one clean-clone run of `.ci/run` (`make check`, sign
 such a row as met "on the schematic" because not every block is drawn. Corners are tt (1.8 V,
 27 C), ss_hot (ss, 1.62 V, 125 C, res and cap high), ss_cold (the same at -40 C), ff_cold (ff,
 1.98 V, -40 C, res and cap low) and sf_cold (sf, 1.62 V, -40 C, res and cap high). Benches are
-in benches/.
+in benches/. After the divider was centred (doc/mismatch_temperature.rst), trim27, pvt,
+startup and signoff/bg_core.toml were rerun on their own (`signoff sim` on the extracted core,
+at every corner and with the rows' samples), and their rows show those runs. The other rows are
+from the CI run.
 
 | Row | Limit | Worst | Where (bench, corner) | Status |
 |---|---|---|---|---|
-| VOUT at 27 C after trim, 30 mismatch samples, 0.1 and 2 mA | at most 0.5% | 0.118% | trim27, tt, sample 22 | met |
-| VOUT over supply, load and -40 to 125 C with the 27 C code | at most 2.5% | 0.54% | pvt, ff_cold, 1.62 V | met |
+| VOUT at 27 C after trim, 30 mismatch samples, 0.1 and 2 mA | at most 0.5% | 0.116% | trim27, tt, sample 5 | met |
+| VOUT over supply, load and -40 to 125 C with the 27 C code | at most 2.5% | 0.52% | pvt, ff_cold, 1.62 V | met |
 | EN to VOUT within 1%, 2 mA, CLK 3.6 MHz | at most 15 us | 11.31 us | enable, sf_cold | met |
 | Overshoot after EN | at most 5% | 0.001% | enable, ss_hot | met |
 | Regulator phase margin, 0.1 and 2 mA | at least 45 deg | 68.5 deg | loop, ff_cold, 0.1 mA | met |
@@ -155,14 +158,14 @@ in benches/.
 | One burst at typical, worst settled VOUT error | at most 2.5% | 0.026% | burst, tt | met |
 | One burst at every corner | at most 2.5% | 0.54% | burst, sf_cold | met |
 | Bandgap loop phase margin | at least 45 deg | 51.1 deg | bgloop, ff_cold | met |
-| EN to VBG within 1%, after 1 and 100 us off | at most 4 us | 3.57 us | startup, sf_cold, 100 us off | met |
+| EN to VBG within 1%, after 1 and 100 us off | at most 4 us | 3.55 us | startup, sf_cold, 100 us off | met |
 | READY after VOUT settles, CLK at 4.4 MHz (our row) | at least 0 us | 1.07 us | enable, sf_cold | met |
-| EN to VBG at -40 C, 10 mismatch samples (our row) | at most 4 us | 2.77 us | startup, tt at -40 C, sample 3 | met |
-| VBG level after start-up, against 1.2392 V (our row) | at most 4% | 0.66% | startup, sf_cold, 1 us off | met |
-| The same at -40 C, 10 mismatch samples (our row) | at most 4% | 1.00% | startup, tt at -40 C, sample 9 | met |
+| EN to VBG at -40 C, 10 mismatch samples (our row) | at most 4 us | 2.74 us | startup, tt at -40 C, sample 2 | met |
+| VBG level after start-up, against 1.2296 V (our row) | at most 4% | 0.49% | startup, sf_cold, 1 us off | met |
+| The same at -40 C, 10 mismatch samples (our row) | at most 4% | 0.86% | startup, tt at -40 C, sample 9 | met |
 | VBG back after being lifted to VDD for 1 us (our row) | at most 2 mV | 0.026 mV | bgpush, sf_cold | met |
 | Regulator DC loop gain at ff, 1.62 V, 125 C (our row) | at least 40 dB | 46.4 dB | loop, ff_cold at 125 C and 1.62 V, 0.1 mA | met |
-| VOUT over temperature, 10 samples each trimmed at 27 C, 1.62 and 1.98 V (our row) | at most 2.5% | 0.69% | pvt, tt, 1.62 V, sample 4 | met |
+| VOUT over temperature, 10 samples each trimmed at 27 C, 1.62 and 1.98 V (our row) | at most 2.5% | 0.70% | pvt, tt, 1.62 V, sample 3 | met |
 | Error amplifier offset, sigma of 30 samples (our row) | at most 3 mV | 2.86 mV | ea_offset, tt | met |
 | Sequencer testbench failures, reset test unknown outputs | 0 | 0, 0 | logic (Icarus, RTL) | met |
 | PSRR at 100 kHz, 0.1 and 2 mA (stretch) | at least 30 dB | 4.6 dB | psrr, ss_hot, 0.1 mA | missed |
@@ -170,29 +173,30 @@ in benches/.
 | Model against extracted transistors | at most 3 mV | | model | not built |
 | Sequencer flow: violations, setup and hold slack | 0, at least 0 ns | | flow | not in this run (Sequencer flow) |
 
-The drawn core alone (signoff/bg_core.toml, SIGNOFF PASS in the same run, at tt, ss_hot and
-ff_cold on its extracted netlist, with the OTA and bias as schematics):
+The drawn core alone (signoff/bg_core.toml, SIGNOFF PASS in its own run after the divider was
+centred, at tt, ss_hot and ff_cold on its extracted netlist, with the OTA and bias as
+schematics):
 
 | Row or check | Limit | Worst | Where |
 |---|---|---|---|
 | DRC, KLayout deck and Magic's full rules | 0 errors | 0 | drc |
 | LVS | match | match, 258 devices | lvs |
-| VDIV step per code at 27 C | 2.1 to 3.0 mV | 2.75 to 2.78 mV | core, every corner |
+| VDIV step per code at 27 C | 2.1 to 3.0 mV | 2.69 to 2.71 mV | core, every corner |
 | VDIV rises with every code | monotonic | monotonic | core, every corner |
-| VDIV at code 16, error from 1.200 V | at most 14 mV | 0.64 mV | core, ff_cold |
-| VDIV at the corner's temperature with the 27 C code | at most 7.5 mV | 6.16 mV | core, ff_cold |
-| Area, extracted wiring capacitance | | 63,524 um2, 2,250 fF | pex |
+| VDIV at code 16, error from 1.200 V | at most 14 mV | 0.63 mV | core, ff_cold |
+| VDIV at the corner's temperature with the 27 C code | at most 7.5 mV | 4.08 mV | core, ff_cold |
+| Area, extracted wiring capacitance | | 63,524 um2, 2,249 fF | pex |
 
-Other figures of the same run:
+Other figures, from the same runs:
 
 | Figure | Value | Bench |
 |---|---|---|
-| Untrimmed VOUT error at code 16, 30 samples | -13.8 to +10.8 mV, sigma 6.6 mV | trim27, tt |
-| Codes chosen by the trim | 12 to 21 (nominal part: 16, 17 at sf_cold) | trim27, tt; pvt and burst at every corner |
-| Trim step, code sweep 0 to 31 | 2.69 to 2.84 mV, monotonic in every sample | trim27, tt |
-| Trim range about the target | -54 to -31 mV at code 0, +30 to +56 mV at code 31 | trim27, tt |
-| VOUT slope over -40 to 125 C at 0.1 mA | +31 uV/K (tt), +34 uV/K (ss), +23 uV/K (ff), +49 uV/K (sf) | pvt |
-| Slope of 10 trimmed samples, box-method TC | -14.8 to +61.0 uV/K (sigma 23.3), mean 30.0 ppm/C | pvt, tt, 1.62 and 1.98 V |
+| Untrimmed VOUT error at code 16, 30 samples | -21.0 to +14.9 mV, sigma 7.6 mV | trim27, tt |
+| Codes chosen by the trim | 10 to 24 (nominal part: 16, 17 at sf_cold) | trim27, tt; pvt at every corner |
+| Trim step, code sweep 0 to 31 | 2.58 to 2.77 mV, monotonic in every sample | trim27, tt |
+| Trim range about the target | -60 to -26 mV at code 0, +20 to +59 mV at code 31 | trim27, tt |
+| VOUT slope over -40 to 125 C at 0.1 mA, 1.62 V | +0.2 uV/K (tt), +2.9 uV/K (ss), -8.0 uV/K (ff), +17.0 uV/K (sf) | pvt |
+| Slope of 10 trimmed samples, box-method TC | -45.4 to +24.8 uV/K (sigma 24.6 and 25.1), mean 25.9 ppm/C | pvt, tt, 1.62 and 1.98 V |
 | PG at 2 mA and 1.62 V, lowest over temperature | 0.42 V (sf), 0.45 V (ss), 0.47 V (tt), 0.49 V (ff) | pvt |
 | Regulator unity-gain frequency and gain margin | 159 to 294 kHz, 31.9 dB at least | loop |
 | Bandgap loop unity-gain frequency and gain margin | 297 to 486 kHz, 9.7 dB at least | bgloop |
