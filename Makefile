@@ -2,18 +2,19 @@ CONFIG := signoff/livewake_ldo.toml
 
 .PHONY: all cells check burst clean layout layout_png
 
-all: cells seq layout
+all: cells seq layout model
 
 include mk/seq.mk
 include mk/crossings.mk
 include mk/tcl.mk
+include mk/model.mk
 
 # bg_core.spice is typed out by its script and committed, so it must still match the script.
 cells:
 	tclsh cells/bg_core.tcl | diff - cells/bg_core.spice
 
 # Only the last line of signoff run is the verdict, so the open items are printed first.
-check: cells seq layout test
+check: cells seq layout test model
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 	signoff run signoff/bg_core.toml

@@ -1,0 +1,74 @@
+namespace eval ::samples {
+    # Sigmas of one draw, each from the run or kit figure named beside it
+    variable unit_resistor [expr {2.06e-2/sqrt(1.41*76)}] ;# res_high_po 2.06%/sqrt(w l), core unit
+    variable sigmas [dict create \
+        is_q1_error     [expr {1.66e-2*0.13}] \
+        is_q2_error     [expr {1.66e-2*0.13/sqrt(8)}] \
+        r1a_error       [expr {$unit_resistor/sqrt(7)}] \
+        r1b_error       [expr {$unit_resistor/sqrt(3)}] \
+        r2_top_error    [expr {$unit_resistor/sqrt(7)}] \
+        r2_bottom_error [expr {$unit_resistor/sqrt(4)}] \
+        divider_error   [expr {0.032*hypot(2.06e-2/sqrt(0.69*40.4), 2.06e-2/sqrt(0.69*37*33))}] \
+        ota_mismatch    0.431e-3 \
+        ea_mismatch     2.86e-3 \
+    ]
+    # is_q*: the kit's pnp_05v5 IS mismatch, 1.66% for the small device and 0.13 of that for
+    #   W3p40L3p40, over the square root of the unit count (Q2 is eight units)
+    # r*: the unit sigma over the square root of the units in each part of the strings
+    # divider_error: the ratio moves by (1 - VDIV/VBG) times the top and bottom errors
+    # ota_mismatch: offset bench, 100 samples, input-referred sigma (doc/offset_budget.rst)
+    # ea_mismatch: ea_offset bench, 30 samples, sigma of the CI run in the README
+}
+
+# Fixed-seed normal draws, Box-Muller on Tcl's own generator
+proc ::samples::normal {} {
+    set u [expr {max(rand(), 1e-12)}]
+    set v [expr {rand()}]
+    return [expr {sqrt(-2*log($u))*cos(2*acos(-1)*$v)}]
+}
+
+proc ::samples::draw {count seed} {
+    variable sigmas
+    expr {srand($seed)}
+    set draws {}
+    for {set i 0} {$i < $count} {incr i} {
+        set sample [dict create]
+        dict for {name sigma} $sigmas {
+            dict set sample $name [expr {$sigma*[normal]}]
+        }
+        lappend draws $sample
+    }
+    return $draws
+}
+
+# .model card for the nominal part or one sample
+proc ::samples::card {name parameters {sample {}}} {
+    set merged [dict merge $parameters $sample]
+    set fields {}
+    dict for {key value} $merged {
+        lappend fields "+ $key=$value"
+    }
+    return ".model $name livewake_ldo\n[join $fields \n]"
+}
+
+# Five trim pins for a code, tied to vdd or ground
+proc ::samples::pins {code} {
+    set pins {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend pins [expr {($code >> $bit) & 1 ? "vdd" : "0"}]
+    }
+    return [join $pins]
+}
+
+proc ::samples::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values]/double([llength $values])}]
+}
+
+proc ::samples::sigma {values} {
+    set mean [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean)**2}]
+    }
+    return [expr {sqrt($sum/([llength $values] - 1))}]
+}
