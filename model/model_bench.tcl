@@ -180,6 +180,71 @@ proc table_lookup {table code} {
     return [lindex $table $code]
 }
 
+# Each sample is trimmed at 27 C, 1.8 V and 1 mA by the production search on its own table of
+# 32 codes, then swept at 0.1 and 2 mA over temperature at the corner's supply. Samples go in
+# batches, each one deck for the codes and one for the temperatures.
+proc run_samples {parameters nominal draws vdd temperatures} {
+    set batch 250
+    set errors_27 {}
+    set untrimmed {}
+    set sample_codes {}
+    set passed_27 0
+    set passed_pvt 0
+    set tcs {}
+    set slopes {}
+    for {set first 0} {$first < [llength $draws]} {incr first $batch} {
+        set last [expr {min($first + $batch, [llength $draws]) - 1}]
+        set cards [list $nominal]
+        set instances {}
+        for {set index $first} {$index <= $last} {incr index} {
+            lappend cards [::samples::card s$index $parameters [lindex $draws $index]]
+            for {set code 0} {$code < 32} {incr code} {
+                lappend instances [list ${index}_$code s$index $code 1.2k]
+            }
+        }
+        set table [model_run sample_codes_$first "model samples from $first, every code at 27 C, 1.8 V, 1 mA" \
+            $cards $instances 1.8 27]
+
+        set instances {}
+        set batch_errors {}
+        for {set index $first} {$index <= $last} {incr index} {
+            set row {}
+            for {set code 0} {$code < 32} {incr code} {
+                lappend row [lindex [dict get $table ${index}_$code] 0]
+            }
+            set result [::trim::search [list table_lookup $row]]
+            set error [expr {abs([dict get $result error_pct])}]
+            lappend batch_errors $error
+            lappend untrimmed [expr {1e3*([lindex $row $::blocks::middle_code] - 1.2)}]
+            set code [dict get $result code]
+            lappend sample_codes $code
+            lappend instances [list ${index}_light s$index $code 12k] [list ${index}_heavy s$index $code 600]
+        }
+        set swept [model_run sample_temperatures_$first "model samples from $first over temperature at their codes" \
+            $cards $instances $vdd $temperatures]
+
+        for {set index $first} {$index <= $last} {incr index} {
+            set error [lindex $batch_errors [expr {$index - $first}]]
+            set light [dict get $swept ${index}_light]
+            set heavy [dict get $swept ${index}_heavy]
+            set worst 0.0
+            foreach volts [concat $light $heavy] {
+                set worst [expr {max($worst, abs($volts - 1.2)/1.2*100)}]
+            }
+            if {$error <= 0.5} {
+                incr passed_27
+            }
+            if {$worst <= 2.5} {
+                incr passed_pvt
+            }
+            lappend tcs [::fit::box_tc $temperatures $light]
+            lappend slopes [expr {([lindex $light end] - [lindex $light 0])/([lindex $temperatures end] - [lindex $temperatures 0])*1e6}]
+        }
+    }
+    return [dict create passed_27 $passed_27 passed_pvt $passed_pvt tcs $tcs slopes $slopes \
+        untrimmed $untrimmed sample_codes $sample_codes]
+}
+
 proc main {} {
     global env root sample_count
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER} {
@@ -241,59 +306,8 @@ proc main {} {
     set dvout [expr {1e3*[::fit::worst_difference $model_vout $transistor_vout]}]
 
     # MISMATCH SAMPLES
-    set draws [::samples::draw $sample_count $seed]
-    set cards [list $nominal]
-    set instances {}
-    set index 0
-    foreach draw $draws {
-        lappend cards [::samples::card s$index $parameters $draw]
-        for {set code 0} {$code < 32} {incr code} {
-            lappend instances [list ${index}_$code s$index $code 1.2k]
-        }
-        incr index
-    }
-    set table [model_run sample_codes "model samples, every code at 27 C, 1.8 V, 1 mA" $cards $instances 1.8 27]
-    set errors_27 {}
-    set untrimmed {}
-    set sample_codes {}
-    set instances {}
-    for {set index 0} {$index < $sample_count} {incr index} {
-        set row [lmap code [lsort -integer [lmap key [dict keys $table] {
-            if {![string match ${index}_* $key]} continue
-            string range $key [string length ${index}_] end
-        }]] {lindex [dict get $table ${index}_$code] 0}]
-        set result [::trim::search [list table_lookup $row]]
-        lappend errors_27 [expr {abs([dict get $result error_pct])}]
-        lappend untrimmed [expr {1e3*([lindex $row $::blocks::middle_code] - 1.2)}]
-        set code [dict get $result code]
-        lappend sample_codes $code
-        lappend instances [list ${index}_light s$index $code 12k] [list ${index}_heavy s$index $code 600]
-    }
-    set swept [model_run sample_temperatures "model samples over temperature at their codes" $cards $instances \
-        $vdd $temperatures]
-    set passed_27 0
-    set passed_pvt 0
-    set tcs {}
-    set slopes {}
-    foreach error $errors_27 index [lsort -integer [lmap key [dict keys $swept] {
-        if {![string match *_light $key]} continue
-        string range $key 0 end-6
-    }]] {
-        set light [dict get $swept ${index}_light]
-        set heavy [dict get $swept ${index}_heavy]
-        set worst 0.0
-        foreach volts [concat $light $heavy] {
-            set worst [expr {max($worst, abs($volts - 1.2)/1.2*100)}]
-        }
-        if {$error <= 0.5} {
-            incr passed_27
-        }
-        if {$worst <= 2.5} {
-            incr passed_pvt
-        }
-        lappend tcs [::fit::box_tc $temperatures $light]
-        lappend slopes [expr {([lindex $light end] - [lindex $light 0])/([lindex $temperatures end] - [lindex $temperatures 0])*1e6}]
-    }
+    set samples [run_samples $parameters $nominal [::samples::draw $sample_count $seed] $vdd $temperatures]
+    dict with samples {}
 
     # FIGURES
     puts [format "dvout_mv = %.4f" $dvout]
