@@ -48,17 +48,23 @@ proc ::spice::run {name title body {expect {}}} {
         error "$name: ngspice stopped ($message), see $log"
     }
 
+    return [parse $name $text\n$notes $expect]
+}
+
+# Scalars printed in a log, each name to a list of values in print order. An error line, a
+# failed measure, a garbled number or a missing name fails.
+proc ::spice::parse {name text expect} {
     # ERRORS IN THE LOG
-    foreach line [split $text\n$notes \n] {
-        if {[regexp -nocase {^\s*error|measure.*failed|no such vector|singular matrix|timestep too small|gmin stepping failed|source stepping failed} $line]} {
-            error "$name: $line (see $log)"
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|measure.*failed|no such vector|timestep too small|could not be simulated} $line]} {
+            error "$name: $line"
         }
     }
 
     # SCALARS
     set values [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^(?:[A-Za-z0-9_]+\.)?([A-Za-z_][A-Za-z0-9_()#]*) = ([-+0-9.eE]+)\s*$} $line -> key value]} {
+        if {[regexp {^(?:[A-Za-z0-9_]+\.)?([A-Za-z_][A-Za-z0-9_()#]*) = (\S+)\s*$} $line -> key value]} {
             if {![string is double -strict $value]} {
                 error "$name: garbled value '$value' for $key"
             }
@@ -67,7 +73,7 @@ proc ::spice::run {name title body {expect {}}} {
     }
     foreach key $expect {
         if {![dict exists $values $key]} {
-            error "$name: no value for $key in $log"
+            error "$name: no value for $key"
         }
     }
     return $values

@@ -1,0 +1,154 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model spice.tcl]
+source [file join $root model fit.tcl]
+source [file join $root model samples.tcl]
+
+proc case_text {name} {
+    set channel [open [file join $::root tests cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A law close to the kit's unit, and a core near the drawn ratios
+set law [dict create pnp_n 1.015 pnp_is 5.7e-18 pnp_xti 5.6 pnp_eg 1.11]
+set core [dict merge $law [dict create r1 177800 r_tc1 5e-4 r_tc2 1.2e-6 tap_a 0.7 tap_b0 0.69 \
+    tap_b_step 3.2e-4 branch_b 1.1 tap_tc 0 tracking_tc 0 tracking_tc2 0]]
+
+# LOG PARSING
+test parse-good "names with plot prefixes and node voltages, in print order" -body {
+    set values [::spice::parse good [case_text model_good.log] {d_celsius d_vout2 v(o3_light)}]
+    list [dict get $values d_celsius] [dict get $values v(o3_light)]
+} -result {{-4.000000000e+01 1.250000000e+02} {1.1913518460e+00 1.2001672506e+00}}
+
+test parse-garbled "a garbled number fails" -body {
+    ::spice::parse garbled [case_text model_garbled.log] {d_celsius d_vout2}
+} -returnCodes error -match glob -result {*garbled value*}
+
+test parse-failed-measure "a failed measure fails even though its name was printed" -body {
+    ::spice::parse failed [case_text model_failed.log] {b_vbg}
+} -returnCodes error -match glob -result {*measure*failed*}
+
+test parse-empty "an empty log fails" -body {
+    ::spice::parse empty [case_text model_empty.log] {d_celsius}
+} -returnCodes error -result {empty: no value for d_celsius}
+
+test parse-missing "a name that was not printed fails" -body {
+    ::spice::parse good [case_text model_good.log] {d_pg1}
+} -returnCodes error -result {good: no value for d_pg1}
+
+# PNP LAW
+test pnp-law-recovered "the law is found again from VBE at two currents over temperature" -body {
+    set points {}
+    foreach celsius {-40 -10 27 65 95 125} {
+        foreach current {3e-6 0.375e-6} {
+            lappend points [list $celsius $current [::fit::vbe $law $current [expr {$celsius + 273.15}]]]
+        }
+    }
+    set found [::fit::pnp_law $points]
+    list [format %.4f [dict get $found pnp_n]] [format %.3f [dict get $found pnp_xti]] \
+        [format %.4f [dict get $found pnp_eg]] [format %.3g [dict get $found pnp_is]] \
+        [expr {[dict get $found worst_v] < 1e-9}]
+} -result {1.0150 5.600 1.1100 5.7e-18 1}
+
+test vbe-temperature "VBE falls by about 2 mV/K near 27 C" -body {
+    set slope [expr {([::fit::vbe $law 3e-6 310.15] - [::fit::vbe $law 3e-6 290.15])/20}]
+    expr {$slope < -1.5e-3 && $slope > -2.5e-3}
+} -result 1
+
+# CORE BALANCE
+# With no offset the balance has a closed form: with u = (R2 above TB)/R1A and s = (R2 + R3)/R1,
+# I1 R1 = n VT ln(8u) / (s/u - 1), and VBG = VBE1(I1) + I1 R1.
+test core-closed-form "the Newton balance matches the closed form" -body {
+    set kelvin 300.15
+    set vt [::fit::thermal_voltage $kelvin]
+    set code 16
+    set u [expr {(0.69 + 3.2e-4*$code)/0.7}]
+    set s [expr {1.1}]
+    set drop [expr {1.015*$vt*log(8*$u)/($s/$u - 1)}]
+    set expected [expr {[::fit::vbe $law [expr {$drop/177800}] $kelvin] + $drop}]
+    format %.6f [expr {[::fit::core_vbg $core 27 $code] - $expected}]
+} -result 0.000000
+
+test core-code-rises "VBG rises with the code" -body {
+    expr {[::fit::core_vbg $core 27 17] - [::fit::core_vbg $core 27 16] > 1e-3}
+} -result 1
+
+test core-gain-sign "a positive V(TA) - V(TB) lowers VBG, by more than ten" -body {
+    set gain [::fit::core_gain $core 27 16]
+    expr {$gain < -10 && $gain > -30}
+} -result 1
+
+# FITS
+test polynomial "a quadratic is found again" -body {
+    set xs {-67 -37 0 23 53 98}
+    set ys [lmap x $xs {expr {2.0 - 0.5*$x + 0.01*$x*$x}}]
+    lmap c [::fit::polynomial $xs $ys 2] {format %.6f $c}
+} -result {2.000000 -0.500000 0.010000}
+
+test least-squares "the damped search finds two parameters of a curve" -body {
+    proc curve_residuals {points parameters} {
+        lmap point $points {
+            lassign $point x y
+            expr {[dict get $parameters a]*exp([dict get $parameters b]*$x) - $y}
+        }
+    }
+    set points [lmap x {0 1 2 3 4} {list $x [expr {3.0*exp(-0.4*$x)}]}]
+    set found [::fit::least_squares [list curve_residuals $points] {a 1.0 b -0.1} {a b}]
+    list [format %.4f [dict get $found a]] [format %.4f [dict get $found b]]
+} -result {3.0000 -0.4000}
+
+# FIGURES
+test worst-first-larger "the larger difference first" -body {
+    format %.4f [::fit::worst_difference {1.2030 1.2000 1.1990} {1.2000 1.2005 1.1995}]
+} -result 0.0030
+
+test worst-last-larger "the larger difference last, and negative" -body {
+    format %.4f [::fit::worst_difference {1.2000 1.2005 1.1995} {1.2000 1.2003 1.2035}]
+} -result 0.0040
+
+test worst-unequal "unequal lists fail" -body {
+    ::fit::worst_difference {1.2 1.2} {1.2}
+} -returnCodes error -match glob -result {*2 against 1*}
+
+test worst-empty "empty lists fail" -body {
+    ::fit::worst_difference {} {}
+} -returnCodes error -match glob -result {*0 against 0*}
+
+# A 30 ppm/C ramp over 165 K, rising and falling, and a bow with its top in the middle
+test box-rising "a rising ramp of 30 ppm/C" -body {
+    set celsius {-40 0 27 80 125}
+    format %.3f [::fit::box_tc $celsius [lmap t $celsius {expr {1.2*(1 + 30e-6*($t - 27))}}]]
+} -result 30.000
+
+test box-falling "a falling ramp of 30 ppm/C" -body {
+    set celsius {-40 0 27 80 125}
+    format %.3f [::fit::box_tc $celsius [lmap t $celsius {expr {1.2*(1 - 30e-6*($t - 27))}}]]
+} -result 30.000
+
+test box-bow "a bow uses its highest and lowest point, not the ends" -body {
+    format %.3f [::fit::box_tc {-40 42.5 125} {1.1990 1.2020 1.1995}]
+} -result 15.152
+
+test box-single "one temperature fails" -body {
+    ::fit::box_tc {27} {1.2}
+} -returnCodes error -match glob -result {*1 temperatures*}
+
+# DRAWS
+test draws-repeat "a seed gives the same draws again" -body {
+    expr {[::samples::draw 3 7] eq [::samples::draw 3 7]}
+} -result 1
+
+test draws-sigma "the OTA offset sigma comes back within 5% over 4000 draws" -body {
+    set values [lmap draw [::samples::draw 4000 11] {dict get $draw ota_mismatch}]
+    expr {abs([::samples::sigma $values]/0.431e-3 - 1) < 0.05}
+} -result 1
+
+test pins "code 19 is 10011 from TRIM0 up" -body {
+    ::samples::pins 19
+} -result {vdd vdd 0 0 vdd}
+
+cleanupTests
