@@ -238,12 +238,27 @@ op
 let e_bleed = abs(i(vout2))
 print e_current e_gm e_cpg e_cmiller e_bleed
 .endc}]
-    set values [::spice::run amplifier "error amplifier transconductance, PG capacitance, bleeder" $body \
-        {e_current e_gm e_cpg e_cmiller e_bleed}]
+
+    # Fast path: current into PG with VOUT moved either side of VREF
+    set offsets {-0.15 -0.12 -0.09 -0.07 -0.05 -0.04 -0.03 -0.025 -0.02 -0.01 0 0.01 0.02 0.025 0.03 0.04 0.05
+        0.07 0.09 0.12 0.15}
+    set fast "alter vpg2 dc = $pg\ndc vout2 [expr {$vref - 0.16}] [expr {$vref + 0.16}] 0.001\nlet ifast = -i(vpg2)\n"
+    foreach offset $offsets {
+        append fast "meas dc f_current find ifast at=[expr {$vref + $offset}]\nprint f_current\n"
+    }
+    set body [string map [list "print e_current e_gm e_cpg e_cmiller e_bleed\n.endc" \
+        "print e_current e_gm e_cpg e_cmiller e_bleed\n$fast.endc"] $body]
+    set values [::spice::run amplifier "error amplifier transconductance, PG capacitance, bleeder, fast path" \
+        $body {e_current e_gm e_cpg e_cmiller e_bleed f_current}]
     set small [dict create]
     foreach name {e_current e_gm e_cpg e_cmiller e_bleed} {
         dict set small $name [lindex [dict get $values $name] 0]
     }
+    set currents [dict get $values f_current]
+    if {[llength $currents] != [llength $offsets]} {
+        error "amplifier: [llength $currents] fast path points for [llength $offsets] offsets"
+    }
+    dict set small fast [lmap offset $offsets current $currents {list $offset $current}]
     return [dict create rows $rows small $small]
 }
 

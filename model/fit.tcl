@@ -119,6 +119,30 @@ proc ::fit::core_gain {parameters celsius code} {
     return [expr {([core_vbg $parameters $celsius $code 1e-3] - [core_vbg $parameters $celsius $code -1e-3])/2e-3}]
 }
 
+# FAST PATH, AS IN THE MODEL
+# Dead up to the window, then a transconductance that saturates at a largest current. The
+# softplus of 1 mV rounds the corner.
+proc ::fit::softplus {x} {
+    set scale 0.001
+    if {$x > 0} {
+        return [expr {$x + $scale*log(1 + exp(-$x/$scale))}]
+    }
+    return [expr {$scale*log(1 + exp($x/$scale))}]
+}
+
+proc ::fit::fast_current {parameters excess} {
+    dict with parameters {}
+    return [expr {$current*tanh($gm*[softplus [expr {$excess - $window}]]/$current)}]
+}
+
+# points: {excess current}, residuals in uA
+proc ::fit::fast_residuals {points parameters} {
+    lmap point $points {
+        lassign $point excess current
+        expr {([fast_current $parameters $excess] - $current)*1e6}
+    }
+}
+
 # DAMPED GAUSS-NEWTON
 # residuals: command prefix called with a parameter dict, returning a list of residuals.
 # Only the names in free move. Stops after a fixed count of steps.

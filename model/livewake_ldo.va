@@ -62,6 +62,12 @@ parameter real pass_k_2 = 0;
 parameter real pass_vth_0 = 0.8;                     // V
 parameter real pass_vth_1 = 0;
 parameter real pass_vth_2 = 0;
+parameter real droop_window = 0.02;                   // V, VOUT below VREF before PG is pulled down
+parameter real droop_gm = 1e-3 from (0:inf);
+parameter real droop_current = 50e-6 from (0:inf);
+parameter real rise_window = 0.02;                    // V, VOUT above VREF before PG is pulled up
+parameter real rise_gm = 1e-4 from (0:inf);
+parameter real rise_current = 5e-6 from (0:inf);
 parameter real bleed_current = 20e-6 from [0:inf);
 parameter real pulldown_resistance = 100 from (0:inf);
 
@@ -75,6 +81,18 @@ real r1a, r1b, r2_top, r2_rest, ota_offset, ea_offset;
 real is_ratio, i1, i2, f, df, n_iter;
 real vbe1, vbg_dc, vdiv;
 real en_bg, en_ea, ss, pd_on, vin, vsg, pass_k, pass_vth, overdrive;
+
+// Rounds the corner of the fast path's dead zone over 1 mV
+analog function real softplus;
+    input x;
+    real x;
+    begin
+        if (x > 0)
+            softplus = x + 0.001*ln(1 + exp(-x/0.001));
+        else
+            softplus = 0.001*ln(1 + exp(x/0.001));
+    end
+endfunction
 
 analog function real logic_level;
     input v, supply;
@@ -162,6 +180,10 @@ analog begin
     I(pg, VSS) <+ ddt(pg_capacitance*V(pg, VSS));
     I(pg, VOUT) <+ ddt(miller_capacitance*V(pg, VOUT));
     I(VDD, pg) <+ (1 - en_ea)*V(VDD, pg)*1e-3;
+
+    // FAST PATH
+    I(pg, VSS) <+ en_ea*droop_current*tanh(droop_gm*softplus(V(vref) - V(VOUT, VSS) - droop_window)/droop_current);
+    I(VDD, pg) <+ en_ea*rise_current*tanh(rise_gm*softplus(V(VOUT, VSS) - V(vref) - rise_window)/rise_current);
 
     // PASS DEVICE
     pass_k = `POLY(pass_k_0, pass_k_1, pass_k_2, dt);

@@ -131,6 +131,29 @@ proc fit_parameters {vdd celsius_corner core devices bandgap regulator ref_tau} 
     dict set parameters pg_capacitance [expr {[dict get $small e_cpg] - [dict get $small e_cmiller]}]
     dict set parameters bleed_current $bleed
 
+    # Fast path, droop and rise sides apart
+    set droop {}
+    set rise {}
+    foreach point [dict get $small fast] {
+        lassign $point offset current
+        if {$offset < 0} {
+            lappend droop [list [expr {-$offset}] $current]
+        } elseif {$offset > 0} {
+            lappend rise [list $offset [expr {-$current}]]
+        }
+    }
+    foreach side {droop rise} points [list $droop $rise] {
+        set largest [tcl::mathfunc::max {*}[lmap point $points {lindex $point 1}]]
+        if {$largest <= 0} {
+            error "fast path: no $side current in the sweep"
+        }
+        set start [dict create window 0.02 gm [expr {$largest/0.1}] current [expr {1.2*$largest}]]
+        set found [::fit::least_squares [list ::fit::fast_residuals $points] $start {window gm current}]
+        dict for {key value} $found {
+            dict set parameters ${side}_$key $value
+        }
+    }
+
     # Two equal poles reach 99% in 6.64 time constants
     dict set parameters bg_tau [expr {[dict get $bandgap settle]/6.64}]
     dict set parameters ref_tau $ref_tau
