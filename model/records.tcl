@@ -93,8 +93,11 @@ proc main {} {
     append body "Vload load_control 0 PWL([join $load])\n"
     append body {
 * SEQUENCER IN ICARUS
+* The input bridge has one threshold. With a band between in_low and in_high an edge passes
+* through X, and Verilog takes both 0 to X and X to 1 as rising edges, which clocked the
+* counter twice on some edges and ended RAMP after 26 CLK in place of 32.
 abridge_in [en clock] [en_d clock_d] logic_in
-.model logic_in adc_bridge in_low=0.8 in_high=1.0
+.model logic_in adc_bridge in_low=0.9 in_high=0.9
 acosim [en_d clock_d] [en_bias_d en_bg_d en_ea_d ss_n_d pd_d ready_d] sequencer
 abridge_out [en_bg_d en_ea_d ss_n_d pd_d ready_d] [en_bg en_ea ss_n pd ready] logic_out
 .model logic_out dac_bridge out_low=0 out_high=1.8 t_rise=1n t_fall=1n
