@@ -101,6 +101,27 @@ test least-squares "the damped search finds two parameters of a curve" -body {
     list [format %.4f [dict get $found a]] [format %.4f [dict get $found b]]
 } -result {3.0000 -0.4000}
 
+# FAST PATH
+set fast [dict create window 0.02 gm 8e-4 current 80e-6]
+
+test fast-dead "nothing at rest, and under 10 nA 5 mV inside the window" -body {
+    expr {[::fit::fast_current $fast 0.0] < 1e-12 && [::fit::fast_current $fast 0.015] < 1e-8}
+} -result 1
+
+test fast-saturates "the current saturates at its largest value" -body {
+    format %.1f [expr {[::fit::fast_current $fast 1.0]*1e6}]
+} -result 80.0
+
+test fast-fit "window, transconductance and largest current are found again" -body {
+    set points [lmap excess {0.01 0.02 0.025 0.03 0.04 0.05 0.07 0.09 0.12 0.15} {
+        list $excess [::fit::fast_current $fast $excess]
+    }]
+    set found [::fit::least_squares [list ::fit::fast_residuals $points] \
+        {window 0.015 gm 5e-4 current 60e-6} {window gm current}]
+    list [format %.4f [dict get $found window]] [format %.2e [dict get $found gm]] \
+        [format %.2e [dict get $found current]]
+} -result {0.0200 8.00e-04 8.00e-05}
+
 # FIGURES
 test worst-first-larger "the larger difference first" -body {
     format %.4f [::fit::worst_difference {1.2030 1.2000 1.1990} {1.2000 1.2005 1.1995}]
