@@ -231,3 +231,35 @@ Bandgap phase margin lost to the tap wiring
    degrees at tt and 55.8 at ff_cold extracted (70.1 and 65.9 on the schematic). At 30 um the
    margin grew further, but the start-up after 100 us off at ss_cold slowed to 3.86 us,
    against 3.31 us at 28 um.
+
+Verilog-A model
+---------------
+
+These were met while model/model_bench.tcl and model/records.tcl were brought up, at tt with
+the extracted core.
+
+Core balance 4.5 mV off at 125 C
+   The VBE law was first fitted at 0.3 to 10 uA, and the core resistors were taken to track.
+   Against the forced core the model was 0.9 mV high at -40 C and 4.5 mV low at 125 C. Fitting
+   the law at the core's own two currents brought the law within 0.09 mV but left the core as
+   it was. The short trim resistors carry more contact head than the 76 um units, so the Q2
+   string has its own TC. A linear TC above the tap and a quadratic TC below it, fitted on
+   the forced core, brought the balance within 0.75 mV.
+
+Model without the fast path
+   The first regulator had only the error amplifier. Three bursts of the record woke in
+   10.8 to 11.1 us with 87 mV excursions on the load steps, and READY rose before VOUT was
+   within 1%. The transistors' fast path slews PG well beyond the error amplifier's 8.7 uA.
+   A dead-zone transconductance on each side, fitted on a sweep of pass_stage, gave 8.7 us
+   and 60 mV.
+
+RAMP of 26 CLK in d_cosim
+   The adc_bridge in front of the sequencer had in_low = 0.8 V and in_high = 1.0 V. An edge
+   that a time step left inside that band passed through X, and Verilog takes both 0 to X and
+   X to 1 as rising edges, so some clock edges counted twice. The bridge now has one
+   threshold at 0.9 V, and RAMP lasts 32 CLK as in tb/ldo_seq_tb.sv.
+
+Printed values split by ngspice's notes
+   ngspice writes its gmin-stepping notes to stderr, and with both streams in one log a note
+   landed inside a printed value, so a temperature lost one point. The decks now write stderr
+   to a file of its own, which is still searched for errors.

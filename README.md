@@ -181,6 +181,9 @@ Commands
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
 | `make pvt_mismatch` | pvt over 30 mismatch samples at tt and 1.8 V, then scripts/pvt_spread.tcl prints the spread, the mean box-method TC and the slope against code (doc/mismatch_temperature.rst) |
 | `make logic` | the self-checking sequencer testbench and its reset test in Icarus |
+| `make model` | compiles model/livewake_ldo.va with OpenVAF into build/model/livewake_ldo.osdi (part of `make check`) |
+| `make trim_yield` | the model bench at typical with 3000 mismatch samples, each trimmed at 27 C by the production search (doc/model.rst) |
+| `make records` | 30 duty-cycled bursts of the model with rtl/ldo_seq.sv in Icarus through d_cosim: wake time, settled error and load-step excursions (doc/model.rst) |
 
 The project needs the `signoff` command of this machine, with ngspice 45, Yosys, Icarus Verilog,
 Magic, Netgen, KLayout, tclsh with tcllib, and the sky130A PDK under `PDK_ROOT`. The last line that `signoff run` prints
