@@ -10,6 +10,10 @@ set sample_count 200
 if {[info exists env(MODEL_SAMPLES)]} {
     set sample_count $env(MODEL_SAMPLES)
 }
+if {![string is integer -strict $sample_count] || $sample_count < 2} {
+    puts stderr "model bench: MODEL_SAMPLES must be a count of at least 2, not '$sample_count'"
+    exit 1
+}
 
 # FIT FROM THE BLOCK RUNS
 proc fit_parameters {vdd celsius_corner core devices bandgap regulator ref_tau} {
