@@ -279,9 +279,12 @@ proc main {} {
             error "$name is not set"
         }
     }
-    set osdi [file join $root build model livewake_ldo.osdi]
-    if {![file exists $osdi]} {
-        error "$osdi is missing (make model)"
+    # The model is compiled again into the run folder, so that a run never uses an object
+    # older than model/livewake_ldo.va, also in the copies that the fault check makes.
+    set osdi [file join $env(SIGNOFF_DIR) livewake_ldo.osdi]
+    file delete $osdi
+    if {[catch {exec -ignorestderr openvaf [file join $root model livewake_ldo.va] -o $osdi} message] || ![file exists $osdi]} {
+        error "openvaf did not compile model/livewake_ldo.va: $message"
     }
     set vdd $env(SIGNOFF_VDD)
     set celsius_corner $env(SIGNOFF_TEMP)
