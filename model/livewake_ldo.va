@@ -182,8 +182,10 @@ analog begin
     I(VDD, pg) <+ (1 - en_ea)*V(VDD, pg)*1e-3;
 
     // FAST PATH
-    I(pg, VSS) <+ en_ea*droop_current*tanh(droop_gm*softplus(V(vref) - V(VOUT, VSS) - droop_window)/droop_current);
-    I(VDD, pg) <+ en_ea*rise_current*tanh(rise_gm*softplus(V(VOUT, VSS) - V(vref) - rise_window)/rise_current);
+    I(pg, VSS) <+ en_ea*droop_current
+        *tanh(droop_gm*softplus(V(vref) - V(VOUT, VSS) - droop_window)/droop_current);
+    I(VDD, pg) <+ en_ea*rise_current
+        *tanh(rise_gm*softplus(V(VOUT, VSS) - V(vref) - rise_window)/rise_current);
 
     // PASS DEVICE
     pass_k = `POLY(pass_k_0, pass_k_1, pass_k_2, dt);
