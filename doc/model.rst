@@ -1,0 +1,467 @@
+Verilog-A model
+===============
+
+model/livewake_ldo.va describes the macro as the bandgap's equations and the regulator's loop.
+OpenVAF compiles it into build/model/livewake_ldo.osdi (`make model`, part of `make check`),
+and ngspice loads it with pre_osdi. It is continuous in time and uses no cross, timer,
+transition, idtmod or absdelay. Every parameter of the nominal part is fitted by
+model/model_bench.tcl from block runs of the same corner, so the model is only ever used with
+the parameter file of the run that made it.
+
+The sequencer is not part of the model. Its outputs are inputs of the model, and the records
+below drive them from rtl/ldo_seq.sv in Icarus.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - supply of the macro, which also sets the logic threshold (VDD/2) of every input
+   * - VOUT
+     - output
+     - regulated output; the 500 pF domain capacitance and the load are outside
+   * - EN_BG
+     - input
+     - bias and bandgap on
+   * - EN_EA
+     - input
+     - error amplifier, fast path and bleeder on; low holds PG at VDD
+   * - SS_N
+     - input
+     - low holds VREF at 0 V, high lets it follow VDIV through Rf Cf
+   * - PD
+     - input
+     - pull-down on VOUT
+   * - TRIM0 to TRIM4
+     - input
+     - trim code, as on the macro
+
+The code comes in on five pins rather than as a parameter. The model then drops into a deck
+in place of the macro with the same trim pins, and a table of samples and codes only ties pins
+to VDD or ground. Each pin is read through a tanh of 20 mV around VDD/2, so a static code is
+exact and the model stays smooth.
+
+Bandgap
+-------
+
+One pnp_05v5_W3p40L3p40 unit follows the saturation-current law, written for the emitter
+current because the core's resistors carry emitter current:
+
+   VBE(I, T) = n VT ln(I/IS) - XTI VT ln(T/T0) - EG (T/T0 - 1),   T0 = 300.15 K
+
+Q1 is one unit and Q2 eight. The core resistors are taken as ratios of R1 = R1A + R1B,
+scaled by R1 (1 + TC1 dT + TC2 dT^2) with dT = T - T0:
+
+- R1A = a R1 and R1B = (1 - a) R1 on the Q1 branch,
+- R2top(k) = (b0 + bstep k) R1 (1 + TCtap dT), the part of the Q2 string above the tap that
+  code k selects for TB,
+- R2rest(k) = (B - b0 - bstep k) R1 (1 + TCtrack dT + TCtrack2 dT^2), the rest of R2 and R3,
+  with B = (R2 + R3)/R1.
+
+With the OTA holding V(TA) - V(TB) at its offset Vos, the balance is
+
+   VBG = VBE1(I1) + I1 (R1A + R1B)
+
+   VBG = VBE2(I2) + I2 (R2top + R2rest),   VBE2 with 8 IS (1 + eQ2)/(1 + eQ1)
+
+   I2 R2top - I1 R1A = Vos
+
+The model solves the last two lines for I1 by twelve Newton steps from 1 uA, which converge
+because the residual is nearly linear in I1, and takes VBG from the first. The IS mismatch
+eQ1, eQ2 enters only the ratio in Delta-VBE, so it is a PTAT error that the trim removes. A
+gradient (Q1 warmer than Q2 by dTg) evaluates each VBE at its own temperature.
+
+The divider gives VDIV = d (1 + TCd dT)(1 + ed) VBG. Vos is the nominal OTA offset, a
+quadratic in dT, plus a mismatch term. The bandgap turns on through two equal poles (tau_bg
+each) and VREF follows VDIV with the time constant of Rf Cf while SS_N is high.
+
+The two TCs of the Q2 string are needed because the short trim resistors (the 7 um section and
+the 7.5 um segments) carry a larger share of contact head, which has its own TC, so the Q2
+string does not track R1. Without them the model missed the forced core by 4.5 mV at 125 C.
+
+Regulator
+---------
+
+- Error amplifier: a current Imax tanh(gm (VREF + Vea - VOUT)/Imax) out of PG, and gm/A times
+  (V(PG) - VDD/2) for its finite gain A. Vea, the nominal offset, is a quadratic in dT plus a
+  mismatch term, fitted with the same VDD/2 reference so that VOUT at 1 mA is exact.
+- PG carries the Miller capacitor to VOUT and the rest of its capacitance to ground.
+- Pass device: K softplus(VSG - Vth)^2 with a 30 mV softplus, K and Vth quadratic in dT.
+- Fast path: no current until VOUT is a window away from VREF, then a transconductance that
+  saturates at a largest current. Droop (PG pulled down) and rise (PG pulled up) have their
+  own window, transconductance and current. A softplus of 1 mV rounds the corner and leaves
+  less than 1 pA at rest.
+- Bleeder while EN_EA is high, collapsing below about 50 mV, and the pull-down while PD is
+  high.
+
+Parameters and block runs
+-------------------------
+
+model/model_bench.tcl runs seven small decks through the corner's $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, in which bg_core is the extracted layout and the other blocks are
+schematics. Each deck is written to the run folder with its log.
+
+.. list-table:: Block runs
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - What is read
+   * - core
+     - bg_core with VBG forced by a source, swept 1.00 to 1.50 V
+     - the balance V(TA) = V(TB) for every code at 27 C and over -40 to 125 C at code 16;
+       the slope of V(TA) - V(TB) there; VDIV and the current drawn
+   * - devices
+     - one pnp unit at the Q1 current and one at the current of a Q2 unit, following half
+       the current of the forced core over temperature; one core resistor unit
+     - VBE over temperature; the unit resistance
+   * - bandgap
+     - bias, bg_ota and bg_core on at code 16, loaded by ref_filter
+     - V(TA) - V(TB) over temperature (OTA offset)
+   * - bandgap_wake
+     - the same, EN through 1 kOhm with 10 ns edges, at the corner's temperature
+     - first time VBG reaches 99% of its final value
+   * - regulator
+     - bias, ea and pass_stage with VREF from a source at the core's VDIV, loads of 600 Ohm,
+       1.2 kOhm and 12 kOhm
+     - VOUT - VREF and PG over temperature
+   * - amplifier
+     - ea with PG and FB held; pass_stage with PG and VOUT held
+     - gm and largest output current of ea; PG capacitance by AC at 1 MHz with VOUT and with
+       PG driven; bleeder current; fast-path current with VOUT swept 150 mV either side
+   * - filter
+     - ref_filter with VDIV from a source, SS_N through 1 kOhm
+     - 63% time of VREF
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameters
+     - From
+   * - pnp_n, pnp_is, pnp_xti, pnp_eg
+     - devices, linear least squares over both currents and 13 temperatures
+   * - r1, r_tc1, r_tc2
+     - devices: ten resistor units at 27 C, and a quadratic over temperature
+   * - tap_a, tap_b0, tap_b_step, branch_b, tap_tc, tracking_tc, tracking_tc2
+     - core: least squares on VBG at balance (32 codes and 13 temperatures) and the gain
+       from the OTA input to VBG (the inverse of the slope)
+   * - divider, divider_tc
+     - core: VDIV/VBG at balance over temperature
+   * - ota_offset_0, _1, _2
+     - bandgap: quadratic over temperature
+   * - ea_gain
+     - regulator at 27 C: PG step over VOUT step between 0.1 and 2 mA
+   * - ea_offset_0, _1, _2
+     - regulator at 1 mA, less (PG - VDD/2)/A, quadratic over temperature
+   * - pass_k_*, pass_vth_*
+     - regulator: square law through the 1 and 2 mA points (load plus bleeder) at each
+       temperature, then quadratics
+   * - ea_gm, ea_current, pg_capacitance, miller_capacitance, bleed_current
+     - amplifier, at the corner's temperature
+   * - droop_*, rise_*
+     - amplifier: least squares on each side of the fast-path sweep
+   * - bg_tau
+     - bandgap_wake: the 99% time over 6.64, the 99% time of two equal poles
+   * - ref_tau
+     - filter
+
+The mismatch parameters (is_q1_error, is_q2_error, r1a_error, r1b_error, r2_top_error,
+r2_bottom_error, divider_error, ota_mismatch, ea_mismatch) are zero for the nominal part, and
+so are tracking_tc beyond its fitted value and the gradient.
+
+The fit residuals are printed by every run (pnp_law_worst_mv, core_fit_worst_mv,
+bandgap_fit_worst_mv). At tt the VBE law is within 0.09 mV, the core balance within 0.75 mV
+and the bandgap block within 0.67 mV. The largest core residue is at 125 C, where the forced
+core turns up by 0.7 mV over the last 15 K and the model does not.
+
+Agreement with the transistors
+------------------------------
+
+The transistors are ldo_analog with the extracted core, as benches/pvt.sp runs it. Every code
+is simulated at 27 C, 1.8 V and 1 mA, ::trim::search of tcl/trim.tcl picks the code from that
+table, and VOUT is then simulated at that code over -40 to 125 C (13 temperatures) at the
+corner's supply and 1 mA. The model runs the same temperatures at the same code, supply and
+load. dvout_mv is the largest difference. The model's own code comes from the same search on
+a table of the model.
+
+.. list-table:: Model bench, CI sample count (200), extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Code, transistors and model
+     - dvout_mv
+     - Nominal box-method TC, model
+     - tc_mean_ppm, 200 samples
+   * - tt
+     - 16
+     - 0.60
+     - 29.5 ppm/C
+     - 33.2 ppm/C
+   * - ss_hot
+     - 16
+     - 0.76
+     - 28.4 ppm/C
+     - 32.0 ppm/C
+   * - ss_cold
+     - 16
+     - 0.76
+     - 28.4 ppm/C
+     - 32.0 ppm/C
+   * - ff_cold
+     - 16
+     - 0.25
+     - 31.0 ppm/C
+     - 35.0 ppm/C
+   * - sf_cold
+     - 17
+     - 0.71
+     - 36.8 ppm/C
+     - 39.7 ppm/C
+
+The row model_agreement (at most 3 mV at tt) is met with 0.60 mV. One run of the bench
+takes about 2 minutes on one thread (2.0 to 2.1 minutes at each of the five corners in one
+sequential run), of which the table of 200 samples at 32 codes takes about 70 s. The model's
+own trim picks the transistors' code at every corner.
+
+.. list-table:: VOUT over temperature at tt, code 16 (model bench, tt)
+   :header-rows: 1
+
+   * - Temperature
+     - Model
+     - Transistors
+   * - -40 C
+     - 1.194514 V
+     - 1.194339 V
+   * - -25 C
+     - 1.196215 V
+     - 1.196079 V
+   * - -10 C
+     - 1.197585 V
+     - 1.197497 V
+   * - 5 C
+     - 1.198651 V
+     - 1.198609 V
+   * - 20 C
+     - 1.199439 V
+     - 1.199425 V
+   * - 27 C
+     - 1.199718 V
+     - 1.199708 V
+   * - 35 C
+     - 1.199972 V
+     - 1.199957 V
+   * - 50 C
+     - 1.200272 V
+     - 1.200215 V
+   * - 65 C
+     - 1.200362 V
+     - 1.200209 V
+   * - 80 C
+     - 1.200260 V
+     - 1.199963 V
+   * - 95 C
+     - 1.199986 V
+     - 1.199554 V
+   * - 110 C
+     - 1.199560 V
+     - 1.199215 V
+   * - 125 C
+     - 1.198998 V
+     - 1.199598 V
+
+Trim yield and spread
+---------------------
+
+Each mismatch sample draws the model's mismatch parameters with a fixed seed (SIGNOFF_SEED, or
+1 when a run has none) and these sigmas:
+
+.. list-table:: Sigmas of the draws
+   :header-rows: 1
+
+   * - Parameter
+     - Sigma
+     - Source
+   * - is_q1_error, is_q2_error
+     - 0.216%, 0.076%
+     - the kit's pnp_05v5 IS mismatch (1.66% for the small device, 0.13 of that for
+       W3p40L3p40), over the square root of the units (one and eight)
+   * - r1a_error, r1b_error, r2_top_error, r2_bottom_error
+     - 0.075%, 0.115%, 0.075%, 0.100%
+     - the kit's res_high_po mismatch, 2.06%/sqrt(w l) for a 1.41 by 76 um unit, over the
+       square root of the units in each part (7, 3, 7, 4)
+   * - divider_error
+     - 0.013%
+     - the same for the divider's top and bottom, times 1 - VDIV/VBG
+   * - ota_mismatch
+     - 0.431 mV
+     - offset bench, tt, 100 samples, input-referred sigma (doc/offset_budget.rst)
+   * - ea_mismatch
+     - 2.86 mV
+     - ea_offset bench, tt, 30 samples, sigma in the CI run of the README's results
+
+Each sample is trimmed at 27 C, 1.8 V and 1 mA by ::trim::search on a table of all 32 codes,
+which one ngspice run makes for 250 samples at a time (8000 model instances). The samples are
+then simulated at their codes at 0.1 and 2 mA over -40 to 125 C at the corner's supply.
+yield_27c_pct is the share within 0.5% at 27 C and yield_pvt_pct the share within 2.5% over
+temperature and load. tc_mean_ppm is the mean box-method TC at 0.1 mA, as benches/pvt.sp
+defines it.
+
+.. list-table:: Trim yield and spread at tt
+   :header-rows: 1
+
+   * - Figure
+     - Model, 200 samples (CI)
+     - Model, 3000 samples (make trim_yield)
+     - Transistors
+   * - Within 0.5% at 27 C
+     - 100.0%
+     - 100.0%
+     - every one of 30 samples (trim27, tt)
+   * - Within 2.5% over -40 to 125 C, 0.1 and 2 mA
+     - 100.0%
+     - 100.0%
+     - every one of 30 samples (make pvt_mismatch)
+   * - Untrimmed VOUT at code 16, sigma
+     - 8.72 mV
+     - 8.63 mV
+     - 9.34 mV
+   * - Codes chosen
+     - 8 to 23
+     - 6 to 26
+     - 12 to 21
+   * - Trimmed slope at 0.1 mA, sigma
+     - 25.1 uV/K
+     - 26.0 uV/K
+     - 27.7 uV/K
+   * - Trimmed slope at 0.1 mA, mean
+     - 27.9 uV/K
+     - 28.5 uV/K
+     - 35.7 uV/K
+   * - Box-method TC, mean (tc_mean_ppm)
+     - 33.2 ppm/C
+     - 33.7 ppm/C
+     - 36.0 ppm/C
+
+The transistor column is from make pvt_mismatch (30 samples, doc/mismatch_temperature.rst)
+for the slopes and TC, and from the offset bench (100 samples, doc/offset_budget.rst) for the
+untrimmed spread. The model's untrimmed spread and its trimmed slope spread are within 10% of
+the transistors'. Its mean slope is 7 uV/K lower, which 30 transistor samples (a mean known
+to about 5 uV/K) cannot tell apart, and the nominal parts agree: a box-method TC of 29.5 ppm/C
+in the model and 29.7 ppm/C in the transistors at tt. The trimmed slope of the model is mostly the OTA offset times 16 and the
+error amplifier offset, each left as offset x (T/300 K - 1) by the trim, which is the same
+reading as the offset budget's.
+
+`make trim_yield` took 26 minutes. Its first run stopped in its last batch, because the
+compiled model was taken out of build/model while it ran. The bench has since compiled its
+own copy into the run folder, and the figures above are from the second run.
+
+The stretch row tc_box_mean (at most 30 ppm/C) misses at every corner and stays on
+signoff/pending. The nominal part alone has a box-method TC of 28 to 37 ppm/C, because the
+27 C trim lands VBG above its zero-TC value (the divider was sized on the first circuit), and
+the mismatch adds the slope spread on top.
+
+Duty-cycled records
+-------------------
+
+`make records` runs the model bench at tt with two samples for its parameters and the model's
+own code, compiles rtl/ldo_seq.sv with the kit's cell models and model/ldo_seq_cosim.sv for
+Icarus, and runs model/records.tcl. That deck puts the sequencer in d_cosim
+(simulation="ivlng", one input vector EN CLK and one output vector), the model with 500 pF and
+a load that follows a PWL control, CLK at 4 MHz with 2 ns edges through 1 kOhm, and EN from a
+seeded PWL with 10 ns edges through 1 kOhm. Each of the 30 bursts wakes at 0.1 or 2 mA, holds
+that load for 20 us, then steps two to four times between 0.1 and 2 mA with 1 us edges,
+10 to 30 us apart, before EN falls. The off time is 200 us to 1 ms (seed 7, 20.0 ms of
+record, about 2 minutes).
+
+.. list-table:: Records, model with the sequencer in Icarus, tt, code 16 (make records)
+   :header-rows: 1
+
+   * - Figure
+     - Min
+     - Typical (median)
+     - Max
+   * - Wake time, EN to within 1%, all bursts
+     - 8.715 us
+     - 8.885 us
+     - 9.015 us
+   * - Wake time at 0.1 mA
+     - 8.715 us
+     - 8.834 us
+     - 8.951 us
+   * - Wake time at 2 mA
+     - 8.782 us
+     - 8.926 us
+     - 9.015 us
+   * - READY after VOUT within 1%
+     - 3.720 us
+     - 3.790 us
+     - 3.796 us
+   * - Settled VOUT error while regulating
+     - 0.021 %
+     - 0.023 %
+     - 0.027 %
+   * - Largest VOUT deviation while regulating
+     - 59.656 mV
+     - 59.801 mV
+     - 59.829 mV
+
+The wake time is EN to the first time VOUT reaches 1.188 V. VOUT never exceeded 1.212 V after
+EN in any burst (the script fails otherwise), so that is also the time to within 1%. The
+settled error is the mean VOUT over the last 2 us of each load level after READY. The largest
+deviation is the largest distance of VOUT from 1.200 V between READY and EN falling, steps
+included.
+
+The enable bench on the transistors at tt gives 9.80 us at 3.6 MHz and 8.91 us at 4.4 MHz,
+against 8.7 to 9.0 us from the model at 4 MHz. Its READY margin is 4.21 and 2.59 us, against
+3.7 to 3.8 us here. The ldstep bench on the transistors at tt gives 70.9 mV of undershoot and
+86.3 mV of overshoot on the release, against the model's largest deviation of 60 mV (enable
+and ldstep, tt, extracted core). The model's load steps are therefore milder than the
+transistors', and of the records only the wake time and the settled error stand for the
+macro.
+
+Planted fault
+-------------
+
+tests/faults/fault_circuit_model.patch draws the diode-side load XMLB of bg_ota 18 um long
+instead of 20 um. The 11% current mismatch in the OTA's load is a systematic offset that the
+core multiplies by about 16. The model takes it through the bandgap block run, its untrimmed
+VOUT leaves the trim range, and the row model_trim_yield_27c (every one of the 200 model
+samples within 0.5% at 27 C) fails.
+
+.. list-table:: Fault, model bench at tt, 200 samples
+   :header-rows: 1
+
+   * - Figure
+     - Clean
+     - Patched copy
+   * - yield_27c_pct (row model_trim_yield_27c, at least 100%)
+     - 100.0%
+     - 0.0%
+   * - yield_pvt_pct
+     - 100.0%
+     - 8.5%
+   * - Code, transistors and model
+     - 16
+     - 0
+   * - dvout_mv
+     - 0.60
+     - 1.27
+   * - tc_mean_ppm
+     - 33.2
+     - 71.3
+
+Limits of the model
+-------------------
+
+- The bandgap and the error amplifier have no supply dependence of their own. Their
+  parameters come from block runs at the corner's supply, and the trim search of the model
+  runs at 1.8 V with those parameters.
+- The bandgap settles through two equal poles fitted to its first 99% time, which is well
+  inside the 4 us of BG. The start-up branch and the zero-current state are not modelled.
+- The mismatch sigmas are typical-process figures, applied at every corner.
+- The pull-down (100 Ohm), the PG hold (1 mS) and the VREF hold (10 ns) are set values, not
+  fitted. They only decide how fast VOUT, PG and VREF reach their off levels, which happens
+  well inside the 200 us between bursts.
