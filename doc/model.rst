@@ -3,7 +3,8 @@ Verilog-A model
 
 model/livewake_ldo.va describes the macro as the bandgap's equations and the regulator's loop.
 OpenVAF compiles it into build/model/livewake_ldo.osdi (`make model`, part of `make check`),
-and ngspice loads it with pre_osdi. It is continuous in time and uses no cross, timer,
+and ngspice loads it with pre_osdi. The model bench compiles its own copy into its run folder
+on every run. The model is continuous in time and uses no cross, timer,
 transition, idtmod or absdelay. Every parameter of the nominal part is fitted by
 model/model_bench.tcl from block runs of the same corner, so the model is only ever used with
 the parameter file of the run that made it.
@@ -370,7 +371,7 @@ Duty-cycled records
 own code, compiles rtl/ldo_seq.sv with the kit's cell models and model/ldo_seq_cosim.sv for
 Icarus, and runs model/records.tcl. That deck puts the sequencer in d_cosim
 (simulation="ivlng", one input vector EN CLK and one output vector), the model with 500 pF and
-a load that follows a PWL control, CLK at 4 MHz with 2 ns edges through 1 kOhm, and EN from a
+a behavioural load that follows a PWL control and collapses below about 50 mV, CLK at 4 MHz with 2 ns edges through 1 kOhm, and EN from a
 seeded PWL with 10 ns edges through 1 kOhm. Each of the 30 bursts wakes at 0.1 or 2 mA, holds
 that load for 20 us, then steps two to four times between 0.1 and 2 mA with 1 us edges,
 10 to 30 us apart, before EN falls. The off time is 200 us to 1 ms (seed 7, 20.0 ms of
