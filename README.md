@@ -231,6 +231,9 @@ Commands
 | `make logic` | the self-checking sequencer testbench and its reset test in Icarus |
 | `make flow` | places and routes the sequencer with the stock OpenROAD flow in build/flow and prints its DRC and antenna violations and its worst setup and hold slack over the slow and fast corners |
 | `make flow_png` | runs the flow and redraws doc/ldo_seq_layout.png from its GDS with KLayout |
+| `make model` | compiles model/livewake_ldo.va with OpenVAF into build/model/livewake_ldo.osdi (part of `make check`) |
+| `make trim_yield` | the model bench at typical with 3000 mismatch samples, each trimmed at 27 C by the production search (doc/model.rst) |
+| `make records` | 30 duty-cycled bursts of the model with rtl/ldo_seq.sv in Icarus through d_cosim: wake time, settled error and load-step excursions (doc/model.rst) |
 
 The project needs the `signoff` command of this machine, with ngspice 45, Yosys, Icarus Verilog,
 Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (by default
