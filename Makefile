@@ -36,17 +36,18 @@ layout_png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/bg_core.gds doc/bg_core.png
 
 # DATASHEET CURVES
-# The curves are read from the run folders of the last make check. matplotlib comes from PyPI
-# into a virtual environment under build/, because the machine's Python lacks it.
+# The curves are read from the run folders of the last make check, and the noise curve from a
+# signoff sim of the noise bench, which no row runs. matplotlib comes from PyPI into a virtual
+# environment under build/, because the machine's Python lacks it.
 PLOT_ENV = build/plotenv
-PLOT_RUNS ?= build/signoff/livewake_ldo/spec
+PLOT_RUNS ?= build/signoff/livewake_ldo/spec build/signoff/livewake_ldo.sim.noise/spec
 
 $(PLOT_ENV)/bin/python:
 	python3 -m venv $(PLOT_ENV)
 	$(PLOT_ENV)/bin/pip install -q matplotlib
 
 plots: $(PLOT_ENV)/bin/python
-	$(PLOT_ENV)/bin/python scripts/datasheet_plots.py $(PLOT_RUNS) doc
+	$(PLOT_ENV)/bin/python scripts/datasheet_plots.py doc $(PLOT_RUNS)
 
 burst: seq
 	signoff sim $(CONFIG) burst --corner tt

@@ -1,11 +1,12 @@
 """Datasheet curves from the run folders of a signoff run.
 
-usage: python datasheet_plots.py RUNS OUTDIR
+usage: python datasheet_plots.py OUTDIR RUNS...
 
-RUNS is the spec folder of a signoff run (build/signoff/livewake_ldo/spec after make check, or
-build/signoff/livewake_ldo.sim.BENCH/spec after signoff sim). Every curve is read from the files
-that the benches write beside their logs, so a bench that has not run leaves its plot out and
-is named on stderr; a file that is there but cannot be read stops the script.
+Each RUNS is the spec folder of a signoff run (build/signoff/livewake_ldo/spec after make check,
+or build/signoff/livewake_ldo.sim.BENCH/spec after signoff sim); a bench is read from the first
+folder that holds it. Every curve is read from the files that the benches write beside their
+logs, so a bench that has not run leaves its plot out and is named on stderr; a file that is
+there but cannot be read stops the script.
 """
 
 import glob
@@ -46,14 +47,16 @@ def read_columns(path):
     return {name: [row[i] for row in values] for i, name in enumerate(names)}
 
 
-def runs(root, bench, filename):
-    """(run name, columns) for every run of a bench that wrote the file."""
-    found = []
-    for path in sorted(glob.glob(os.path.join(root, bench, "*", filename))):
-        found.append((os.path.basename(os.path.dirname(path)), read_columns(path)))
-    if not found:
-        print(f"no {filename} under {root}/{bench}: plot left out", file=sys.stderr)
-    return found
+def runs(roots, bench, filename):
+    """(run name, columns) for every run of a bench that wrote the file, from the first root."""
+    for root in roots:
+        paths = sorted(glob.glob(os.path.join(root, bench, "*", filename)))
+        if paths:
+            print(f"{bench}: {os.path.join(root, bench)}")
+            return [(os.path.basename(os.path.dirname(path)), read_columns(path))
+                    for path in paths]
+    print(f"no {filename} of {bench} in {' '.join(roots)}: plot left out", file=sys.stderr)
+    return []
 
 
 def corner_of(run):
@@ -79,8 +82,8 @@ def save(figure, outdir, name):
 
 
 # VOUT OVER TEMPERATURE
-def plot_temperature(root, outdir):
-    found = runs(root, "pvt", "pvt_temperature.txt")
+def plot_temperature(roots, outdir):
+    found = runs(roots, "pvt", "pvt_temperature.txt")
     if not found:
         return
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
@@ -105,8 +108,8 @@ def plot_temperature(root, outdir):
 
 
 # WAKE AND LOAD STEP
-def plot_transient(root, outdir, bench, filename, name, title, window_us):
-    found = runs(root, bench, filename)
+def plot_transient(roots, outdir, bench, filename, name, title, window_us):
+    found = runs(roots, bench, filename)
     if not found:
         return
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
@@ -127,8 +130,8 @@ def plot_transient(root, outdir, bench, filename, name, title, window_us):
 
 
 # LOOP GAIN
-def plot_loop(root, outdir):
-    found = runs(root, "loop", "loop_gain.txt")
+def plot_loop(roots, outdir):
+    found = runs(roots, "loop", "loop_gain.txt")
     if not found:
         return
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
@@ -159,8 +162,8 @@ def plot_loop(root, outdir):
 
 
 # PSRR AND NOISE
-def plot_spectrum(root, outdir, bench, filename, vector, name, title, ylabel, scale):
-    found = runs(root, bench, filename)
+def plot_spectrum(roots, outdir, bench, filename, vector, name, title, ylabel, scale):
+    found = runs(roots, bench, filename)
     if not found:
         return
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
@@ -182,20 +185,21 @@ def plot_spectrum(root, outdir, bench, filename, vector, name, title, ylabel, sc
 
 
 def main():
-    if len(sys.argv) != 3:
+    if len(sys.argv) < 3:
         raise SystemExit(__doc__)
-    root, outdir = sys.argv[1], sys.argv[2]
-    if not os.path.isdir(root):
-        raise SystemExit(f"{root}: no such folder")
-    plot_temperature(root, outdir)
-    plot_transient(root, outdir, "enable", "enable_wave.txt", "wake.png",
+    outdir, roots = sys.argv[1], sys.argv[2:]
+    for folder in roots:
+        if not os.path.isdir(folder):
+            raise SystemExit(f"{folder}: no such folder")
+    plot_temperature(roots, outdir)
+    plot_transient(roots, outdir, "enable", "enable_wave.txt", "wake.png",
                    "EN rising at 1 us, 2 mA load, CLK 3.6 MHz", (0, 20))
-    plot_transient(root, outdir, "ldstep", "ldstep_wave.txt", "load_step.png",
+    plot_transient(roots, outdir, "ldstep", "ldstep_wave.txt", "load_step.png",
                    "Load 0.1 to 2 mA at 5 us and back at 26 us, 1 us edges", (3, 45))
-    plot_loop(root, outdir)
-    plot_spectrum(root, outdir, "psrr", "psrr_curve.txt", "rejection_db", "psrr.png",
+    plot_loop(roots, outdir)
+    plot_spectrum(roots, outdir, "psrr", "psrr_curve.txt", "rejection_db", "psrr.png",
                   "Supply rejection, VDD to VOUT", "PSRR (dB)", 1.0)
-    plot_spectrum(root, outdir, "noise", "noise_density.txt", "onoise_spectrum", "noise.png",
+    plot_spectrum(roots, outdir, "noise", "noise_density.txt", "onoise_spectrum", "noise.png",
                   "Output noise density, estimate from .noise", "noise (nV/sqrt(Hz))", 1e9)
 
 

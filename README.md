@@ -134,48 +134,51 @@ over temperature come from pvt, which trims each sample itself.
 Results
 -------
 
-All figures below come from one clean-clone run of `.ci/run` (`make check`, signoff run on
-8 cores, 20 minutes). Every bench simulates the bandgap core extracted from its layout
-(capacitance only) and the other blocks as schematics with estimated wire loads; signoff prints
-such a row as met "on the schematic" because not every block is drawn. Corners are tt (1.8 V,
-27 C), ss_hot (ss, 1.62 V, 125 C, res and cap high), ss_cold (the same at -40 C), ff_cold (ff,
-1.98 V, -40 C, res and cap low) and sf_cold (sf, 1.62 V, -40 C, res and cap high). Benches are
-in benches/. After the divider was centred (doc/mismatch_temperature.rst), trim27, pvt,
-startup and signoff/bg_core.toml were rerun on their own (`signoff sim` on the extracted core,
-at every corner and with the rows' samples), and their rows show those runs. The other rows are
-from the CI run.
+All figures below come from one clean-clone run of `.ci/run` (`make check`: `make test`, then
+signoff run on both configurations, 8 cores, 30 minutes). Every bench simulates the bandgap
+core extracted from its layout (capacitance only) and the other blocks as schematics with
+estimated wire loads. signoff prints such a row as met "on the schematic", because not every
+block is drawn. Corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, res and cap high),
+ss_cold (the same at -40 C), ff_cold (ff, 1.98 V, -40 C, res and cap low) and sf_cold (sf,
+1.62 V, -40 C, res and cap high). Benches are in benches/. The datasheet (doc/datasheet.md)
+gives the same run's figures as minimum, typical and maximum.
 
 | Row | Limit | Worst | Where (bench, corner) | Status |
 |---|---|---|---|---|
 | VOUT at 27 C after trim, 30 mismatch samples, 0.1 and 2 mA | at most 0.5% | 0.116% | trim27, tt, sample 5 | met |
 | VOUT over supply, load and -40 to 125 C with the 27 C code | at most 2.5% | 0.52% | pvt, ff_cold, 1.62 V | met |
-| EN to VOUT within 1%, 2 mA, CLK 3.6 MHz | at most 15 us | 11.31 us | enable, sf_cold | met |
+| EN to VOUT within 1%, 2 mA, CLK 3.6 MHz | at most 15 us | 11.15 us | enable, sf_cold | met |
 | Overshoot after EN | at most 5% | 0.001% | enable, ss_hot | met |
-| Regulator phase margin, 0.1 and 2 mA | at least 45 deg | 68.5 deg | loop, ff_cold, 0.1 mA | met |
-| Undershoot, 0.1 to 2 mA in 1 us | at most 100 mV | 77.7 mV | ldstep, sf_cold | met |
-| Quiescent current, no load | at most 80 uA | 70.4 uA | iq, tt | met |
+| Regulator phase margin, 0.1 and 2 mA | at least 45 deg | 68.6 deg | loop, ff_cold, 0.1 mA | met |
+| Undershoot, 0.1 to 2 mA in 1 us | at most 100 mV | 77.8 mV | ldstep, sf_cold | met |
+| Quiescent current, no load | at most 80 uA | 70.3 uA | iq, tt | met |
 | Off-state supply current at 125 C, CLK at 4.4 MHz | at most 2 uA | 0.56 uA | ioff, ff_cold | met |
-| One burst at typical, worst settled VOUT error | at most 2.5% | 0.026% | burst, tt | met |
-| One burst at every corner | at most 2.5% | 0.54% | burst, sf_cold | met |
-| Bandgap loop phase margin | at least 45 deg | 51.1 deg | bgloop, ff_cold | met |
+| One burst at typical, worst settled VOUT error | at most 2.5% | 0.023% | burst, tt | met |
+| One burst at every corner | at most 2.5% | 0.36% | burst, sf_cold | met |
+| Bandgap loop phase margin | at least 45 deg | 50.4 deg | bgloop, ff_cold | met |
 | EN to VBG within 1%, after 1 and 100 us off | at most 4 us | 3.55 us | startup, sf_cold, 100 us off | met |
-| READY after VOUT settles, CLK at 4.4 MHz (our row) | at least 0 us | 1.07 us | enable, sf_cold | met |
+| Model against extracted transistors, VOUT over -40 to 125 C | at most 3 mV | 0.60 mV | model, tt | met |
+| Sequencer testbench failures, reset test unknown outputs | 0 | 0, 0 | logic (Icarus, RTL) | met |
+| Routed sequencer: DRC and antenna violations | 0 | 0 | flow | met |
+| Routed sequencer: worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 178.6 ns, 0.209 ns | flow | met |
+| READY after VOUT settles, CLK at 4.4 MHz (our row) | at least 0 us | 1.22 us | enable, sf_cold | met |
 | EN to VBG at -40 C, 10 mismatch samples (our row) | at most 4 us | 2.74 us | startup, tt at -40 C, sample 2 | met |
 | VBG level after start-up, against 1.2296 V (our row) | at most 4% | 0.49% | startup, sf_cold, 1 us off | met |
 | The same at -40 C, 10 mismatch samples (our row) | at most 4% | 0.86% | startup, tt at -40 C, sample 9 | met |
-| VBG back after being lifted to VDD for 1 us (our row) | at most 2 mV | 0.026 mV | bgpush, sf_cold | met |
+| VBG back after being lifted to VDD for 1 us (our row) | at most 2 mV | 0.021 mV | bgpush, sf_cold | met |
 | Regulator DC loop gain at ff, 1.62 V, 125 C (our row) | at least 40 dB | 46.4 dB | loop, ff_cold at 125 C and 1.62 V, 0.1 mA | met |
 | VOUT over temperature, 10 samples each trimmed at 27 C, 1.62 and 1.98 V (our row) | at most 2.5% | 0.70% | pvt, tt, 1.62 V, sample 3 | met |
 | Error amplifier offset, sigma of 30 samples (our row) | at most 3 mV | 2.86 mV | ea_offset, tt | met |
-| Sequencer testbench failures, reset test unknown outputs | 0 | 0, 0 | logic (Icarus, RTL) | met |
+| Model samples within 0.5% at 27 C after the production search, 200 samples (our row) | at least 100% | 100% | model, every corner | met |
 | PSRR at 100 kHz, 0.1 and 2 mA (stretch) | at least 30 dB | 4.6 dB | psrr, ss_hot, 0.1 mA | missed |
-| Mean trimmed TC (stretch, model) | at most 30 ppm/C | | model | not built |
-| Model against extracted transistors | at most 3 mV | | model | not built |
-| Sequencer flow: violations, setup and hold slack | 0, at least 0 ns | | flow | not in this run (Sequencer flow) |
+| Mean box-method TC of trimmed samples (stretch, model) | at most 30 ppm/C | 31.0 ppm/C | model, ff_cold (26.0 to 27.3 elsewhere) | missed |
 
-The drawn core alone (signoff/bg_core.toml, SIGNOFF PASS in its own run after the divider was
-centred, at tt, ss_hot and ff_cold on its extracted netlist, with the OTA and bias as
-schematics):
+The three planted faults of signoff/livewake_ldo.toml were each caught in the same run
+(fault_circuit by startup_level, fault_logic by logic_bench, fault_circuit_model by
+model_trim_yield_27c), and the layout fault of signoff/bg_core.toml by LVS.
+
+The drawn core alone (signoff/bg_core.toml, SIGNOFF PASS in the same run, at tt, ss_hot and
+ff_cold on its extracted netlist, with the OTA and bias as schematics):
 
 | Row or check | Limit | Worst | Where |
 |---|---|---|---|
@@ -187,30 +190,33 @@ schematics):
 | VDIV at the corner's temperature with the 27 C code | at most 7.5 mV | 4.08 mV | core, ff_cold |
 | Area, extracted wiring capacitance | | 63,524 um2, 2,249 fF | pex |
 
-Other figures, from the same runs:
+Other figures of the same run:
 
 | Figure | Value | Bench |
 |---|---|---|
-| Untrimmed VOUT error at code 16, 30 samples | -21.0 to +14.9 mV, sigma 7.6 mV | trim27, tt |
+| Untrimmed VOUT error at code 16, 30 samples | -21.0 to +14.9 mV, sigma 7.5 mV | trim27, tt |
 | Codes chosen by the trim | 10 to 24 (nominal part: 16, 17 at sf_cold) | trim27, tt; pvt at every corner |
-| Trim step, code sweep 0 to 31 | 2.58 to 2.77 mV, monotonic in every sample | trim27, tt |
+| Trim step, code sweep 0 to 31 | 2.58 to 2.78 mV, monotonic in every sample | trim27, tt |
 | Trim range about the target | -60 to -26 mV at code 0, +20 to +59 mV at code 31 | trim27, tt |
 | VOUT slope over -40 to 125 C at 0.1 mA, 1.62 V | +0.2 uV/K (tt), +2.9 uV/K (ss), -8.0 uV/K (ff), +17.0 uV/K (sf) | pvt |
-| Slope of 10 trimmed samples, box-method TC | -45.4 to +24.8 uV/K (sigma 24.6 and 25.1), mean 25.9 ppm/C | pvt, tt, 1.62 and 1.98 V |
+| Slope of 10 trimmed samples, box-method TC | -45.4 to +24.8 uV/K (sigma 23.6 over both supplies), mean 25.9 ppm/C | pvt, tt, 1.62 and 1.98 V |
 | PG at 2 mA and 1.62 V, lowest over temperature | 0.42 V (sf), 0.45 V (ss), 0.47 V (tt), 0.49 V (ff) | pvt |
-| Regulator unity-gain frequency and gain margin | 159 to 294 kHz, 31.9 dB at least | loop |
-| Bandgap loop unity-gain frequency and gain margin | 297 to 486 kHz, 9.7 dB at least | bgloop |
+| Regulator unity-gain frequency and gain margin | 159 to 294 kHz, 31.5 dB at least | loop |
+| Bandgap loop unity-gain frequency and gain margin | 300 to 489 kHz, 9.6 dB at least | bgloop |
 | Overshoot on the 2 to 0.1 mA release | 44 to 109 mV | ldstep |
-| VBG back within 1% after the push | 0.97 to 1.71 us | bgpush |
+| VBG back within 1% after the push | 0.98 to 1.74 us | bgpush |
 | Wake to READY at 4 MHz | 12.5 us after EN | burst |
+| Model against transistors, VOUT over temperature | 0.26 mV (ff_cold) to 0.76 mV (ss) | model |
+| Model's mean box-method TC, nominal part | 17.7 to 24.8 ppm/C | model |
+| Model's trim yield over -40 to 125 C, 200 samples | 100% at every corner | model |
 
 Quiescent current at tt by block, from copies of the blocks on their own supply ammeters in the
-iq deck (iq, tt; the row is the whole macro's 70.4 uA):
+iq deck (iq, tt; the row is the whole macro's 70.3 uA):
 
 | Block | Current |
 |---|---|
 | bias, with the reference currents it hands out | 7.7 uA |
-| bandgap core and OTA | 12.1 uA |
+| bandgap core and OTA | 12.0 uA |
 | error amplifier | 28.7 uA |
 | bleeder | 19.6 uA |
 | fast path and gate hold | 1.5 uA |
@@ -234,10 +240,11 @@ Commands
 | `make model` | compiles model/livewake_ldo.va with OpenVAF into build/model/livewake_ldo.osdi (part of `make check`) |
 | `make trim_yield` | the model bench at typical with 3000 mismatch samples, each trimmed at 27 C by the production search (doc/model.rst) |
 | `make records` | 30 duty-cycled bursts of the model with rtl/ldo_seq.sv in Icarus through d_cosim: wake time, settled error and load-step excursions (doc/model.rst) |
+| `make plots` | redraws the datasheet's curves (doc/*.png but the layouts) with scripts/datasheet_plots.py from the run folders of the last `make check` and a `signoff sim` of the noise bench; installs matplotlib from PyPI into build/plotenv |
 
 The project needs the `signoff` command of this machine, with ngspice 45, Yosys, Icarus Verilog,
-Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (by default
-/opt/orfs/flow), tclsh with tcllib, and the sky130A PDK under `PDK_ROOT`. The last line that `signoff run` prints
+Magic, Netgen, KLayout, OpenVAF, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (by
+default /opt/orfs/flow), tclsh with tcllib, and the sky130A PDK under `PDK_ROOT`. The last line that `signoff run` prints
 is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending, which also lists every part of the macro that is not built yet.
 
@@ -259,6 +266,9 @@ described in doc/production_trim.rst, with the figures of their runs.
 Documents
 ---------
 
+- doc/datasheet.md: the macro's datasheet, with its curves.
+- doc/model.rst: the Verilog-A model, the block runs that give its parameters, its agreement with the transistors, trim yield and duty-cycled records.
+- doc/production_trim.rst: the production trim procedure and the drift measurement, with their runs.
 - doc/design_review.rst: the findings of the two reviews of the plan, with the run that covers each.
 - doc/design_failures.rst: each failure met while designing, with its cause and fix.
 - doc/offset_budget.rst: the share of each block in the untrimmed VOUT error, and what the trim leaves.

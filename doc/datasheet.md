@@ -1,0 +1,207 @@
+# livewake_ldo datasheet
+
+livewake_ldo is a capacitor-less 1.2 V linear regulator hard macro in SKY130 for an always-on
+domain that is powered in bursts. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C
+with 1.8 V devices only, and uses the domain's own 500 pF of decoupling as its output
+capacitor. A pnp_05v5 bandgap sets the reference. It is trimmed once, at 27 C, by a 5-bit code
+on its PTAT resistor, so that the errors of the pnp pair, which are proportional to absolute
+temperature, are cancelled at every temperature.
+
+Every figure below names the run that made it and what was simulated:
+
+- *extracted core*: transistors, with the bandgap core (pnp array, resistor strings, trim
+  string and selector, divider) extracted from its layout with capacitance only, and the other
+  blocks as schematics with estimated wire loads. This is what every signoff bench simulates.
+- *model*: the Verilog-A model in model/, whose parameters come from block runs at the same
+  corner (doc/model.rst).
+
+Corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, resistors and capacitors high),
+ss_cold (the same at -40 C), ff_cold (ff, 1.98 V, -40 C, low) and sf_cold (sf, 1.62 V, -40 C,
+high). Benches sweep temperature or supply themselves where a row asks for it. Mismatch
+samples use the PDK's mismatch models at tt with fixed seeds.
+
+## Using the macro
+
+- Connect VOUT to the domain. Its own 500 pF of decoupling is the output capacitor with which
+  every bench was run (cap_mim_m3_1 in the benches), and other values were not simulated.
+- Hold EN low until VDD is valid. With EN low every branch is off, the clock is gated and VOUT
+  is pulled down.
+- Raise EN with CLK running. The sequencer enables bias and bandgap for 16 clocks (BG), then
+  the error amplifier and the soft start of the reference for 32 clocks (RAMP), and raises
+  READY. READY is a timer and not a voltage monitor. VOUT is within 1% before READY rises at
+  every corner (row ready_after_settle).
+- Drive TRIM4..TRIM0 with the code found by the production trim. The code must be static.
+- Load the output with 0.1 to 2 mA. The regulator sources current only.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | supply of every block, the sequencer included |
+| VSS | supply | 0 V | ground and substrate |
+| VOUT | output | 1.200 V | regulated output, 0.1 to 2 mA into the domain's 500 pF |
+| EN | input | VDD logic | high wakes the macro, low turns it off at once |
+| CLK | input | VDD logic | sequencer clock, 4 MHz +-10% |
+| TRIM4..TRIM0 | input | VDD logic | static trim code, a higher code gives a higher VOUT |
+| READY | output | VDD logic | the wake sequence has ended |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Load current | 0.1 | | 2 | mA |
+| Output capacitance (domain decoupling) | | 500 | | pF |
+| CLK frequency | 3.6 | 4.0 | 4.4 | MHz |
+| Trim code | 0 | 16 | 31 | |
+
+## Electrical characteristics
+
+All figures come from the CI run of the README's results (`make check` on a clean clone) unless
+another run is named. Min and max are over the five corners and, where a row has them, the
+mismatch samples. Typ is the nominal part at tt. Every transistor figure is on the extracted
+core, and the mean trimmed TC is the model's.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| VOUT error after trim | 27 C, 1.8 V, 0.1 and 2 mA, 30 samples | 0.004 | | 0.116 | % | trim27, tt, samples |
+| VOUT error over temperature with the 27 C code | -40 to 125 C, 0.1 and 2 mA, 1.62 and 1.98 V | | 0.33 | 0.52 | % | pvt, every corner (worst ff_cold, 1.62 V) |
+| The same, 10 samples each trimmed at 27 C | as above, tt | 0.29 | | 0.70 | % | pvt, tt, samples |
+| Box-method TC, nominal part | -40 to 125 C, 0.1 mA | 16.0 | 16.5 | 24.0 | ppm/C | pvt, every corner |
+| Mean box-method TC of trimmed samples | -40 to 125 C, 200 model samples | 26.0 | 27.3 | 31.0 | ppm/C | model, every corner |
+| Load regulation | 0.1 to 2 mA, 27 C | | 0.08 | 0.10 | mV | pvt, every corner |
+| Trim step | code 0 to 31, 27 C | 2.58 | | 2.78 | mV | trim27, tt, samples |
+| Trim range about 1.200 V | code 0 and code 31 | -59.8 | | +59.2 | mV | trim27, tt, samples |
+| Untrimmed VOUT error at code 16 | 27 C, 30 samples | -21.0 | | +14.9 | mV | trim27, tt, samples (sigma 7.5 mV) |
+| EN to VOUT within 1% | 2 mA, CLK 3.6 MHz | 8.55 | 9.67 | 11.15 | us | enable |
+| Overshoot after EN | 2 mA | | 0 | 0.001 | % | enable |
+| EN to READY | CLK 4 MHz | | 12.5 | | us | burst, tt |
+| READY after VOUT within 1% | CLK 4.4 MHz | 1.22 | 2.72 | 3.84 | us | enable |
+| EN to VBG within 1% | after 1 and 100 us off | 2.13 | 2.58 | 3.55 | us | startup |
+| Undershoot, 0.1 to 2 mA in 1 us | | 61.7 | 70.9 | 77.8 | mV | ldstep |
+| Overshoot, 2 to 0.1 mA in 1 us | | 43.8 | 86.3 | 108.8 | mV | ldstep |
+| Regulator phase margin | 0.1 and 2 mA | 68.6 | 69.0 | 88.1 | deg | loop |
+| Regulator unity-gain frequency | 0.1 and 2 mA | 159 | | 294 | kHz | loop |
+| Regulator gain margin | 0.1 and 2 mA | 31.5 | | 42.6 | dB | loop |
+| Bandgap loop phase margin | | 50.4 | 57.5 | 62.8 | deg | bgloop |
+| PSRR at 100 kHz | 0.1 and 2 mA | 4.6 | 7.1 | 10.3 | dB | psrr |
+| Output noise, 10 Hz to 100 kHz (estimate) | 0.1 and 2 mA | 295 | 350 | 430 | uV rms | noise, every corner, signoff sim |
+| Quiescent current | EN high, no load, CLK 4.4 MHz, 27 C | | 70.3 | | uA | iq, tt |
+| Off-state supply current | EN low, CLK 4.4 MHz, 125 C | 0.06 | 0.16 | 0.56 | uA | ioff |
+| Worst VOUT error in one burst | wake, 0.1 to 2 mA and back, shut down | | 0.023 | 0.36 | % | burst |
+
+The specification's stretch rows are missed on PSRR (at least 30 dB at 100 kHz) at every
+corner, and on the mean trimmed TC (at most 30 ppm/C) at ff_cold. PSRR is low because the
+Miller capacitor from PG to VOUT holds PG to VOUT rather than to VDD, so supply ripple reaches
+the gate of the pass device only through the error amplifier.
+
+Quiescent current by block (iq, tt, from copies of the blocks on their own ammeters):
+
+| Block | Current |
+|---|---|
+| bias | 7.7 uA |
+| bandgap core and OTA | 12.0 uA |
+| error amplifier | 28.7 uA |
+| bleeder | 19.6 uA |
+| fast path and gate hold | 1.5 uA |
+| sequencer | 0.8 uA |
+
+## Trim
+
+The production trim is run once, at 27 C, 1.8 V and 1 mA. ::trim::production in tcl/trim.tcl
+simulates the macro in ngspice for each code that its search asks for. The search bisects the
+code range 0 to 31 for the two codes that bracket 1.200 V and keeps the nearer of them, and
+measures each code once. The procedure fails when VOUT is still outside
+0.5% at the chosen code, and logs the code, VOUT, its error and the time taken for every part
+(doc/production_trim.rst). On silicon the same search runs on a measured VOUT.
+
+| Figure | Value | Run |
+|---|---|---|
+| Codes chosen, 30 samples at tt | 10 to 24 | trim27, tt, samples |
+| Code of the nominal part | 16 (17 at sf_cold) | pvt, every corner |
+| Simulations for one trim | 5 | make trim_macro, tt (doc/production_trim.rst) |
+| Model samples within 0.5% at 27 C after the search | 200 of 200 at every corner | model |
+
+## What the trim leaves
+
+The trim moves only the PTAT term of VBG. A PTAT error, such as the Delta-VBE error that
+saturation-current mismatch leaves in the pnp pair and the ratio error of the PTAT resistors,
+is cancelled at every temperature. Any error that is not PTAT is also cancelled at 27 C, but
+returns over temperature as E (T/300 K - 1), which is -22% of it at -40 C and +33% at 125 C.
+These residues set the spread of trimmed parts over temperature:
+
+| Residue | Size | At 27 C before trim | After trim, at -40 C | After trim, at 125 C |
+|---|---|---|---|---|
+| OTA input offset, times about 16 to VOUT | 0.431 mV sigma | -7.0 mV | -1.57 mV | +2.26 mV |
+| Error amplifier offset | 2.86 mV sigma | +2.86 mV | +0.64 mV | -0.93 mV |
+| Resistor tracking, the Q2 string below the tap | 1 ppm/K | 0 | +0.11 mV | -0.27 mV |
+| Resistor tracking, the Q2 string above the tap | 1 ppm/K | 0 | -0.12 mV | +0.31 mV |
+| Q1 warmer than Q2 | 0.1 K | -1.97 mV | -0.33 mV | +0.52 mV |
+
+These come from the model with the parameters of the CI run at tt (model_parameters.spice of
+the model bench), one residue at a time on the nominal part at code 16, with the error at 27 C
+taken out as the trim does it, in proportion to absolute temperature. The sigmas are those
+the model's mismatch samples draw (doc/model.rst): the OTA's from the offset bench (100
+samples) and the error amplifier's from ea_offset in the CI run. The kit gives no TC mismatch
+for res_high_po, so tracking is shown per ppm/K.
+
+A gradient that is there at trim and stays is removed except for the residue above. One that
+changes after trim is not: VOUT moves by about -20 mV per kelvin of Q1 over Q2. The trim is
+made at 1 mA, so the pass device's dissipation at 2 mA (about 0.6 mW more at 1.8 V) must not
+warm one side of the pnp array. Place the macro's core away from the pass device's heat, with
+the array's axis of symmetry facing it.
+
+On trimmed transistor samples the residues give slopes of -45 to +25 uV/K at tt (mean -7,
+sigma 24 uV/K; pvt, tt, 10 samples at 1.62 and 1.98 V) and, over 30 samples at 1.8 V, a mean
+box-method TC of 26.7 ppm/C (make pvt_mismatch, doc/mismatch_temperature.rst).
+
+A chopped bandgap amplifier that removes the OTA's share is planned as later work.
+
+## Output noise
+
+ngspice has no noise analysis of a clocked circuit, so the output noise is an estimate from
+.noise of the regulator in its ON state (benches/noise.sp: ldo_analog with its enables tied,
+the code at 16, the 500 pF and a noiseless load). The res_high_po resistors make thermal
+noise in ngspice (a lone 1.41 by 76 um unit gives the 4kT/R of its 17.8 kOhm), and the MOS
+models add flicker noise. The sequencer is idle in the ON state and is not included.
+
+| Figure | 0.1 mA | 2 mA | Run |
+|---|---|---|---|
+| 10 Hz to 100 kHz, tt | 354 uV rms | 347 uV rms | noise, tt |
+| 10 Hz to 100 kHz, lowest and highest corner | 299 to 430 uV rms | 295 to 417 uV rms | noise, ff_cold and ss_hot |
+| Density at 100 Hz, tt | 4.2 uV/sqrt(Hz) | 4.2 uV/sqrt(Hz) | noise, tt |
+| Density at 10 kHz, tt | 1.17 uV/sqrt(Hz) | 1.17 uV/sqrt(Hz) | noise, tt |
+
+The same band at VREF gives 349 uV rms at tt, so nearly all of it is the reference's. The
+bandgap OTA's noise reaches VOUT with the same gain of about 16 as its offset, and the
+reference filter (130 kOhm and 5 pF, about 245 kHz) passes the whole band. The figures come
+from `signoff sim signoff/livewake_ldo.toml noise --corner tt,ss_hot,ss_cold,ff_cold,sf_cold
+--at iload=100u,2m`, run on the same revision as the CI run.
+
+## Curves
+
+The curves are drawn by `make plots` (scripts/datasheet_plots.py) from the files that the
+benches wrote in the run folders of the CI run, and the noise from the signoff sim above.
+
+![VOUT over temperature](vout_temperature.png)
+
+![Wake](wake.png)
+
+![Load step](load_step.png)
+
+![Loop gain](loop_gain.png)
+
+![PSRR](psrr.png)
+
+![Output noise](noise.png)
+
+## Layout
+
+The bandgap core is drawn (layout/bg_core.tcl) and checked with Magic DRC, KLayout DRC and
+netgen LVS. The other analog blocks are schematics. The sequencer is placed and routed by the
+stock OpenROAD flow for sky130hd (README, Sequencer flow).
+
+![Bandgap core](bg_core.png)
+
+![Sequencer](ldo_seq_layout.png)
