@@ -292,3 +292,41 @@ The mean box-method TC of the 30 samples fell from 36.0 to 26.7 ppm/C, and the m
 non-PTAT spread above. The worst error over temperature rose from 0.77 to 0.92% in the
 30-sample run. Its worst sample (code 10) now has a slope of -60 uV/K, and its negative slope
 adds to the bow at 125 C instead of cancelling it.
+
+Stretch row on the mean trimmed TC
+----------------------------------
+
+The specification's stretch row asks for a mean box-method TC of trimmed samples of at most
+30 ppm/C on the model. In the CI run of the README's results the model bench gives 27.3 ppm/C
+at tt, 26.0 at ss_hot and ss_cold, 26.7 at sf_cold and 31.0 at ff_cold (200 model samples a
+corner, extracted core), so the row misses at ff_cold alone. Its best figure is 31.0 ppm/C at
+the worst corner. Three attempts are recorded:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - OTA pair from 300 to 450 um2, tail 2 uA, loads W = 8 um (doc/offset_budget.rst)
+     - OTA share at VOUT 8.27 to 6.98 mV sigma; 30 trimmed transistor samples 38.5 to
+       36.0 ppm/C (make pvt_mismatch)
+   * - 2
+     - OTA pair grown further, W = 40 and 80 um (doc/design_failures.rst)
+     - bandgap loop phase margin 42 and 20 deg at tt, 36 and 13 deg at ff_cold, below the
+       specification's 45 deg; a capacitor on TA that restores it took the start-up to
+       5.9 us at sf and -40 C, beyond 4 us; not kept
+   * - 3
+     - divider and R3 re-centred on VBG's zero-TC value (above)
+     - 30 transistor samples 36.0 to 26.7 ppm/C; model 33.2 to 27.3 ppm/C at tt and 35.0 to
+       31.0 ppm/C at ff_cold
+
+What is left is the OTA's offset. Its 0.43 mV sigma at the input is about 7 mV at VOUT before
+the trim, and the trim turns it into a slope of about 23 uV/K sigma (7 mV over 300 K), which
+alone gives a mean box-method TC near 15 ppm/C. The nominal part's own bow is 17.7 to
+24.8 ppm/C on the model, largest at ff, and with the slope spread on top of it the mean
+reaches 31.0 ppm/C there. The pair cannot grow without the bandgap
+loop's margin or the start-up (attempt 2), and the curvature can only go with a correction
+that the plan does not have. The chopped bandgap amplifier named in the specification as later
+work removes the OTA's share.
