@@ -17,22 +17,27 @@ proc ::trim::measure {measure code} {
     return [expr {double($vout)}]
 }
 
+# OPTIONS
+proc ::trim::options {caller defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "$caller: options come in pairs: $arguments"
+    }
+    foreach {name value} $arguments {
+        if {![dict exists $defaults $name]} {
+            error "$caller: unknown option $name ([join [dict keys $defaults] {, }])"
+        }
+        dict set defaults $name $value
+    }
+    return $defaults
+}
+
 # SEARCH
 # The bisection and the final choice are those of benches/trim_search.inc. A code is measured
 # once and its VOUT kept, because the bench measures the two bracketing codes again and a
 # production run pays a full simulation for each.
 proc ::trim::search {measure args} {
     variable max_steps
-    set options [dict create -target 1.2 -low 0 -high 31]
-    if {[llength $args] % 2} {
-        error "trim search: options come in pairs: $args"
-    }
-    foreach {name value} $args {
-        if {![dict exists $options $name]} {
-            error "trim search: unknown option $name (-target, -low or -high)"
-        }
-        dict set options $name $value
-    }
+    set options [options "trim search" [dict create -target 1.2 -low 0 -high 31] $args]
     set target [dict get $options -target]
     set low [dict get $options -low]
     set high [dict get $options -high]
@@ -192,15 +197,7 @@ proc ::trim::production {args} {
         -ngspice {ngspice -b} -folder [file join $root build trim] -log {} -part macro -sweep 0]
     if {[info exists ::env(SIGNOFF_HEADER)]} {dict set settings -header $::env(SIGNOFF_HEADER)}
     if {[info exists ::env(SIGNOFF_NETLIST)]} {dict set settings -netlist $::env(SIGNOFF_NETLIST)}
-    if {[llength $args] % 2} {
-        error "trim production: options come in pairs: $args"
-    }
-    foreach {name value} $args {
-        if {![dict exists $settings $name]} {
-            error "trim production: unknown option $name"
-        }
-        dict set settings $name $value
-    }
+    set settings [options "trim production" $settings $args]
     foreach key {-header -netlist -analog} {
         set path [dict get $settings $key]
         if {$path eq {} || ![file readable $path]} {
