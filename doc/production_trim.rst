@@ -126,8 +126,7 @@ Results
 Both runs are on the macro at tt with nominal devices, the bandgap core extracted from its
 layout (capacitance only) and the other blocks as schematics. The header loads the kit's tt
 section of sky130.lib.spice. They were made with ``make trim_macro`` and ``make drift``,
-outside CI, before the divider was centred (doc/mismatch_temperature.rst), and have not been
-repeated since.
+outside CI, on the centred divider (doc/mismatch_temperature.rst).
 
 .. list-table::
    :header-rows: 1
@@ -136,25 +135,25 @@ repeated since.
      - Value
      - Run
    * - Trim log line
-     - part=tt_nominal status=pass code=16 vout=1.199708 error_pct=-0.0243 steps=5 runs=5 seconds=21.2
+     - part=tt_nominal status=pass code=16 vout=1.199743 error_pct=-0.0214 steps=5 runs=5 seconds=24.1
      - make trim_macro
    * - VOUT at codes 15, 16, 17, 19 and 23
-     - 1.196956, 1.199708, 1.202484, 1.208110 and 1.219665 V
+     - 1.197055, 1.199743, 1.202453, 1.207944 and 1.219218 V
      - make trim_macro
    * - Code chosen by the pvt bench at tt
      - 16
      - pvt, tt, 1.62 and 1.98 V
    * - VOUT at code 16 from -40 to 125 C
-     - 1.194339 V at -40 C, 1.200215 V at 50 C, 1.199598 V at 125 C
+     - 1.196435 V at -40 C, 1.199743 V at 27 C, 1.196517 V at 125 C
      - make drift
    * - Drift of VOUT, least-squares slope
-     - +26.65 uV/K, 22.24 ppm/K of 1.19825 V at 300 K
+     - -4.75 uV/K, -3.97 ppm/K of 1.19828 V at 300 K
      - make drift
    * - Slope through absolute zero, kind
-     - 3709.8 uV/K, constant
+     - 3707.6 uV/K, constant
      - make drift
 
-The least-squares slope is lower than the end-point slope of the pvt bench (+31.5 uV/K at tt,
-1.62 V and 0.1 mA), because the curvature of the bandgap bends VOUT down above 50 C and the fit
-weighs every temperature. Each run takes about 4 s of ngspice a code, so a trim of five codes
-logs about 21 s.
+The trimmed part now bows symmetrically about 27 C, so its least-squares slope is small and
+the fit through absolute zero calls it a constant, not a PTAT drift. Before the divider was
+centred the same runs gave +26.65 uV/K. Each run takes about 5 s of ngspice a code, so a trim
+of five codes logs about 24 s.
