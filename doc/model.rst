@@ -188,7 +188,7 @@ corner's supply and 1 mA. The model runs the same temperatures at the same code,
 load. dvout_mv is the largest difference. The model's own code comes from the same search on
 a table of the model.
 
-.. list-table:: Model bench, CI sample count (200), extracted core
+.. list-table:: Model bench, CI sample count (200), extracted core, CI run of the README's results
    :header-rows: 1
 
    * - Corner
@@ -199,79 +199,79 @@ a table of the model.
    * - tt
      - 16
      - 0.60
-     - 29.5 ppm/C
-     - 33.2 ppm/C
+     - 19.4 ppm/C
+     - 27.3 ppm/C
    * - ss_hot
      - 16
      - 0.76
-     - 28.4 ppm/C
-     - 32.0 ppm/C
+     - 17.7 ppm/C
+     - 26.0 ppm/C
    * - ss_cold
      - 16
      - 0.76
-     - 28.4 ppm/C
-     - 32.0 ppm/C
+     - 17.7 ppm/C
+     - 26.0 ppm/C
    * - ff_cold
      - 16
-     - 0.25
+     - 0.26
+     - 24.8 ppm/C
      - 31.0 ppm/C
-     - 35.0 ppm/C
    * - sf_cold
      - 17
      - 0.71
-     - 36.8 ppm/C
-     - 39.7 ppm/C
+     - 20.2 ppm/C
+     - 26.7 ppm/C
 
 The row model_agreement (at most 3 mV at tt) is met with 0.60 mV. One run of the bench
 takes about 2 minutes on one thread (2.0 to 2.1 minutes at each of the five corners in one
 sequential run), of which the table of 200 samples at 32 codes takes about 70 s. The model's
 own trim picks the transistors' code at every corner.
 
-.. list-table:: VOUT over temperature at tt, code 16 (model bench, tt)
+.. list-table:: VOUT over temperature at tt, code 16 (model bench, tt, CI run)
    :header-rows: 1
 
    * - Temperature
      - Model
      - Transistors
    * - -40 C
-     - 1.194514 V
-     - 1.194339 V
+     - 1.196610 V
+     - 1.196435 V
    * - -25 C
-     - 1.196215 V
-     - 1.196079 V
+     - 1.197855 V
+     - 1.197719 V
    * - -10 C
-     - 1.197585 V
-     - 1.197497 V
+     - 1.198765 V
+     - 1.198679 V
    * - 5 C
-     - 1.198651 V
-     - 1.198609 V
+     - 1.199369 V
+     - 1.199328 V
    * - 20 C
-     - 1.199439 V
-     - 1.199425 V
+     - 1.199691 V
+     - 1.199678 V
    * - 27 C
-     - 1.199718 V
-     - 1.199708 V
+     - 1.199752 V
+     - 1.199743 V
    * - 35 C
-     - 1.199972 V
-     - 1.199957 V
+     - 1.199756 V
+     - 1.199741 V
    * - 50 C
-     - 1.200272 V
-     - 1.200215 V
+     - 1.199585 V
+     - 1.199527 V
    * - 65 C
-     - 1.200362 V
-     - 1.200209 V
+     - 1.199201 V
+     - 1.199046 V
    * - 80 C
-     - 1.200260 V
-     - 1.199963 V
+     - 1.198622 V
+     - 1.198324 V
    * - 95 C
-     - 1.199986 V
-     - 1.199554 V
+     - 1.197869 V
+     - 1.197436 V
    * - 110 C
-     - 1.199560 V
-     - 1.199215 V
+     - 1.196960 V
+     - 1.196616 V
    * - 125 C
-     - 1.198998 V
-     - 1.199598 V
+     - 1.195913 V
+     - 1.196517 V
 
 Trim yield and spread
 ---------------------
@@ -326,43 +326,46 @@ defines it.
      - 100.0%
      - every one of 30 samples (make pvt_mismatch)
    * - Untrimmed VOUT at code 16, sigma
-     - 8.72 mV
-     - 8.63 mV
-     - 9.34 mV
+     - 8.64 mV
+     - 8.55 mV
+     - 7.5 mV (trim27), 8.0 mV (schematic core)
    * - Codes chosen
      - 8 to 23
      - 6 to 26
-     - 12 to 21
+     - 10 to 24
    * - Trimmed slope at 0.1 mA, sigma
-     - 25.1 uV/K
-     - 26.0 uV/K
-     - 27.7 uV/K
+     - 24.8 uV/K
+     - 25.8 uV/K
+     - 28.1 uV/K
    * - Trimmed slope at 0.1 mA, mean
-     - 27.9 uV/K
-     - 28.5 uV/K
-     - 35.7 uV/K
+     - -3.6 uV/K
+     - -2.9 uV/K
+     - +3.8 uV/K
    * - Box-method TC, mean (tc_mean_ppm)
-     - 33.2 ppm/C
-     - 33.7 ppm/C
-     - 36.0 ppm/C
+     - 27.3 ppm/C
+     - 27.9 ppm/C
+     - 26.7 ppm/C
 
-The transistor column is from make pvt_mismatch (30 samples, doc/mismatch_temperature.rst)
-for the slopes and TC, and from the offset bench (100 samples, doc/offset_budget.rst) for the
-untrimmed spread. The model's untrimmed spread and its trimmed slope spread are within 10% of
-the transistors'. Its mean slope is 7 uV/K lower, which 30 transistor samples (a mean known
-to about 5 uV/K) cannot tell apart, and the nominal parts agree: a box-method TC of 29.5 ppm/C
-in the model and 29.7 ppm/C in the transistors at tt. The trimmed slope of the model is mostly the OTA offset times 16 and the
-error amplifier offset, each left as offset x (T/300 K - 1) by the trim, which is the same
-reading as the offset budget's.
+All columns are on the centred divider (doc/mismatch_temperature.rst). The model's 200 samples
+are those of the CI run of the README's results. The transistor column is from make
+pvt_mismatch (30 samples at 1.8 V, extracted core) for the slopes and TC, and from trim27 in
+the same CI run (30 samples) and its schematic-core run for the untrimmed spread and the codes.
+The model's trimmed slope spread is within 12% of the transistors', and its mean slope
+differs by 7 uV/K (6.7 over 3000 samples), which 30 transistor samples (a mean known to about 5 uV/K) cannot tell
+apart. Its untrimmed spread is 8 to 15% wider than the transistors'. The trimmed slope of the
+model is mostly the OTA offset times 16 and the error amplifier offset, each left as
+offset x (T/300 K - 1) by the trim, which is the same reading as the offset budget's.
 
-`make trim_yield` took 26 minutes. Its first run stopped in its last batch, because the
-compiled model was taken out of build/model while it ran. The bench has since compiled its
-own copy into the run folder, and the figures above are from the second run.
+`make trim_yield` took 26 minutes on an idle machine. Its first run stopped in its last batch,
+because the compiled model was taken out of build/model while it ran, and the bench has since
+compiled its own copy into the run folder. After the divider was centred, a run beside a CI
+run was stopped by signoff's 30-minute time-out of a command, so the model bench now has an
+hour. The 3000-sample figures above are from the run after that (34 minutes beside the CI run; 100% within 0.5% at 27 C and 100% within 2.5% over temperature).
 
-The stretch row tc_box_mean (at most 30 ppm/C) misses at every corner and stays on
-signoff/pending. The nominal part alone has a box-method TC of 28 to 37 ppm/C, because the
-27 C trim lands VBG above its zero-TC value (the divider was sized on the first circuit), and
-the mismatch adds the slope spread on top.
+The stretch row tc_box_mean (at most 30 ppm/C) is met at four corners and misses at ff_cold
+with 31.0 ppm/C, where the nominal part's own bow is largest (24.8 ppm/C). Before the divider
+was centred it missed at every corner (33.2 ppm/C at tt, 39.7 at sf_cold). It stays on
+signoff/pending, with its three attempts in doc/mismatch_temperature.rst.
 
 Duty-cycled records
 -------------------
@@ -377,7 +380,7 @@ that load for 20 us, then steps two to four times between 0.1 and 2 mA with 1 us
 10 to 30 us apart, before EN falls. The off time is 200 us to 1 ms (seed 7, 20.0 ms of
 record, about 2 minutes).
 
-.. list-table:: Records, model with the sequencer in Icarus, tt, code 16 (make records)
+.. list-table:: Records, model with the sequencer in Icarus, tt, code 16 (make records, centred divider)
    :header-rows: 1
 
    * - Figure
@@ -385,29 +388,29 @@ record, about 2 minutes).
      - Typical (median)
      - Max
    * - Wake time, EN to within 1%, all bursts
-     - 8.715 us
-     - 8.885 us
+     - 8.713 us
+     - 8.883 us
      - 9.015 us
    * - Wake time at 0.1 mA
-     - 8.715 us
-     - 8.834 us
-     - 8.951 us
+     - 8.713 us
+     - 8.832 us
+     - 8.949 us
    * - Wake time at 2 mA
-     - 8.782 us
-     - 8.926 us
+     - 8.779 us
+     - 8.923 us
      - 9.015 us
    * - READY after VOUT within 1%
      - 3.720 us
      - 3.790 us
-     - 3.796 us
+     - 3.798 us
    * - Settled VOUT error while regulating
-     - 0.021 %
-     - 0.023 %
-     - 0.027 %
+     - 0.018 %
+     - 0.020 %
+     - 0.025 %
    * - Largest VOUT deviation while regulating
-     - 59.656 mV
-     - 59.801 mV
-     - 59.829 mV
+     - 59.727 mV
+     - 59.837 mV
+     - 59.880 mV
 
 The wake time is EN to the first time VOUT reaches 1.188 V. VOUT never exceeded 1.212 V after
 EN in any burst (the script fails otherwise), so that is also the time to within 1%. The
@@ -415,8 +418,8 @@ settled error is the mean VOUT over the last 2 us of each load level after READY
 deviation is the largest distance of VOUT from 1.200 V between READY and EN falling, steps
 included.
 
-The enable bench on the transistors at tt gives 9.80 us at 3.6 MHz and 8.91 us at 4.4 MHz,
-against 8.7 to 9.0 us from the model at 4 MHz. Its READY margin is 4.21 and 2.59 us, against
+The enable bench on the transistors at tt gives 9.67 us at 3.6 MHz and 8.79 us at 4.4 MHz
+(CI run), against 8.7 to 9.0 us from the model at 4 MHz. Its READY margin is 4.33 and 2.72 us, against
 3.7 to 3.8 us here. The ldstep bench on the transistors at tt gives 70.9 mV of undershoot and
 86.3 mV of overshoot on the release, against the model's largest deviation of 60 mV (enable
 and ldstep, tt, extracted core). The model's load steps are therefore milder than the
@@ -432,7 +435,7 @@ core multiplies by about 16. The model takes it through the bandgap block run, i
 VOUT leaves the trim range, and the row model_trim_yield_27c (every one of the 200 model
 samples within 0.5% at 27 C) fails.
 
-.. list-table:: Fault, model bench at tt, 200 samples
+.. list-table:: Fault, model bench at tt, 200 samples (clean: CI run; patched: signoff sim on a patched copy, centred divider)
    :header-rows: 1
 
    * - Figure
@@ -443,16 +446,16 @@ samples within 0.5% at 27 C) fails.
      - 0.0%
    * - yield_pvt_pct
      - 100.0%
-     - 8.5%
+     - 11.5%
    * - Code, transistors and model
      - 16
      - 0
    * - dvout_mv
      - 0.60
-     - 1.27
+     - 1.23
    * - tc_mean_ppm
-     - 33.2
-     - 71.3
+     - 27.3
+     - 49.9
 
 Limits of the model
 -------------------

@@ -120,8 +120,10 @@ measures each code once. The procedure fails when VOUT is still outside
 |---|---|---|
 | Codes chosen, 30 samples at tt | 10 to 24 | trim27, tt, samples |
 | Code of the nominal part | 16 (17 at sf_cold) | pvt, every corner |
-| Simulations for one trim | 5 | make trim_macro, tt (doc/production_trim.rst) |
+| Simulations for one trim, nominal part | 5 (24 s) | make trim_macro, tt (doc/production_trim.rst) |
 | Model samples within 0.5% at 27 C after the search | 200 of 200 at every corner | model |
+| Model samples within 0.5% at 27 C, and within 2.5% from -40 to 125 C | 3000 of 3000, 3000 of 3000 | make trim_yield, tt (doc/model.rst) |
+| Duty-cycled record of 30 bursts, wake to within 1% | 8.71 to 9.02 us | make records, model with the sequencer in Icarus, tt |
 
 ## What the trim leaves
 
