@@ -135,7 +135,7 @@ Results
 -------
 
 All figures below come from one clean-clone run of `.ci/run` (`make check`: `make test`, then
-signoff run on both configurations, 8 cores, 30 minutes). Every bench simulates the bandgap
+signoff run on both configurations, 8 cores, 28 minutes). Every bench simulates the bandgap
 core extracted from its layout (capacitance only) and the other blocks as schematics with
 estimated wire loads. signoff prints such a row as met "on the schematic", because not every
 block is drawn. Corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, res and cap high),
