@@ -55,8 +55,10 @@ proc ::spice::run {name title body {expect {}}} {
 # failed measure, a garbled number or a missing name fails.
 proc ::spice::parse {name text expect} {
     # ERRORS IN THE LOG
+    # A failed operating point falls back to a transient one without an error line, and its
+    # values can sit anywhere, so the fallback fails the deck too.
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|measure.*failed|no such vector|timestep too small|could not be simulated} $line]} {
+        if {[regexp -nocase {^\s*error|measure.*failed|no such vector|timestep too small|could not be simulated|transient op started} $line]} {
             error "$name: $line"
         }
     }

@@ -36,6 +36,10 @@ test parse-empty "an empty log fails" -body {
     ::spice::parse empty [case_text model_empty.log] {d_celsius}
 } -returnCodes error -result {empty: no value for d_celsius}
 
+test parse-fallback "an operating point that fell back to a transient one fails" -body {
+    ::spice::parse fallback "Note: Transient op started\n[case_text model_good.log]" {d_celsius}
+} -returnCodes error -match glob -result {fallback: *Transient op started*}
+
 test parse-missing "a name that was not printed fails" -body {
     ::spice::parse good [case_text model_good.log] {d_pg1}
 } -returnCodes error -result {good: no value for d_pg1}
