@@ -4,8 +4,7 @@ Design review of the plan
 The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements
 and the plan. A second review of the revised plan followed. Both worked by hand calculation and
 by reading the kit's models. Every finding below held for the plan, and the fix is in the
-circuits and benches. The last column names the run that shows it, and says where that run is
-still to come.
+circuits and benches. The last column names the run that shows it.
 
 First review
 ------------
@@ -24,8 +23,9 @@ First review
        because the zero-TC VBG of the kit's pnp_05v5 and res_high_po is near 1.23 V.
      - serious
      - VBG stays at its own zero-TC value and a divider in bg_core scales it to 1.200 V.
-     - pvt (slope_uv_per_k), trim27 (trim_code lands mid-range); the model's mean TC waits
-       for the model
+     - pvt (slope_uv_per_k), trim27 (trim_code lands mid-range), the model bench
+       (tc_mean_ppm, row tc_box_mean); the divider was re-centred on the zero-TC value
+       (doc/mismatch_temperature.rst)
    * - DR2
      - OTA taps at 55% of R1 multiply the OTA offset by 25 to 27 at VBG, beyond the trim range
        for a quarter of the samples.
