@@ -14,10 +14,10 @@ Xtie 0 0 vdd vdd on off sky130_fd_sc_hd__conb_1
 * The bias outputs for the regulator source their current straight into ground.
 Xbias on ib_ota 0 0 0 vdd 0 bias
 Xcore vbg vdiv ta tb trim0 trim1 trim2 trim3 trim4 vdd 0 bg_core
-Xota ta tb vbg ib_ota on vdd 0 bg_ota
+Xota ta tb vbg ib_ota on on off vdd 0 bg_ota
 
 * NEXT STAGE
-Xfilter vdiv vref on vdd 0 ref_filter
+Xfilter vdiv vref on on vdd 0 ref_filter
 
 .control
 save vdiv vbg

@@ -12,7 +12,9 @@ Vclock clock_drive 0 pulse(0 {vdd} 0 5n 5n {0.5/fclk - 5n} {1/fclk})
 Rclock clock_drive clk 1k
 Venable enable_drive 0 pwl(0 0 1u 0 1.002u {vdd} 30u {vdd} 30.002u 0)
 Renable enable_drive en 1k
-Xmacro vdd 0 domain en clk trim0 trim1 trim2 trim3 trim4 ready livewake_ldo
+Vchop chop_drive 0 {vdd}
+Rchop chop_drive chop 1k
+Xmacro vdd 0 domain en clk chop trim0 trim1 trim2 trim3 trim4 ready livewake_ldo
 Xcload domain 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500
 Rdomain domain 0 12k
 
@@ -30,7 +32,7 @@ Xsink domain sink_gate 0 0 sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=29 as=29
 * Under mismatch it would be another part, so burst must not be given samples.
 Vsupply copy_vdd 0 0
 Xtie 0 0 copy_vdd copy_vdd on off sky130_fd_sc_hd__conb_1
-Xcopy copy_vdd 0 vout vout on on on on off trim0 trim1 trim2 trim3 trim4 ldo_analog
+Xcopy copy_vdd 0 vout vout on on on on off on on off trim0 trim1 trim2 trim3 trim4 ldo_analog
 Rload vout 0 1.2k
 
 .control

@@ -22,8 +22,8 @@ Vmeter_seq vdd_copy vdd_seq 0
 Xtie_copy 0 0 vdd_copy vdd_copy on_copy off_copy sky130_fd_sc_hd__conb_1
 Xbias_copy on_copy ib_ota ib_ea ib_fast ib_bleed vdd_bias 0 bias
 Xcore_copy vbg vdiv ta tb trim0 trim1 trim2 trim3 trim4 vdd_bandgap 0 bg_core
-Xota_copy ta tb vbg ib_ota on_copy vdd_bandgap 0 bg_ota
-Xfilter_copy vdiv vref on_copy vdd_filter 0 ref_filter
+Xota_copy ta tb vbg ib_ota on_copy on_copy off_copy vdd_bandgap 0 bg_ota
+Xfilter_copy vdiv vref on_copy on_copy vdd_filter 0 ref_filter
 Xea_copy vref vout_copy pg ib_ea on_copy vdd_ea 0 ea
 Xpass_copy pg vout_copy vref on_copy off_copy ib_fast ib_bleed vdd_pass 0 pass_stage
 Xcload_copy vout_copy 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500

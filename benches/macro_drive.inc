@@ -4,10 +4,14 @@
 * the sequencer counted wrongly or cleared itself at clock edges in the macro benches.
 .option chgtol=1e-16 trtol=1
 
-* SUPPLY, CLOCK AND STATIC TRIM THROUGH 1 KOHM
+* SUPPLY, CLOCK, CHOPPER MODE AND STATIC TRIM THROUGH 1 KOHM
+* chop = 1 is the chopped mode, 0 the continuous one.
+.param chop=1
 Vsupply vdd 0 {vdd}
 Vclock clock_drive 0 pulse(0 {vdd} 0 5n 5n {0.5/fclk - 5n} {1/fclk})
 Rclock clock_drive clk 1k
+Vchop chop_drive 0 {vdd*chop}
+Rchop chop_drive chop 1k
 Vtrim0 trim0_drive 0 {vdd*(trim_code - 2*floor(trim_code/2))}
 Vtrim1 trim1_drive 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
 Vtrim2 trim2_drive 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
@@ -18,5 +22,5 @@ Rtrim1 trim1_drive trim1 1k
 Rtrim2 trim2_drive trim2 1k
 Rtrim3 trim3_drive trim3 1k
 Rtrim4 trim4_drive trim4 1k
-Xmacro vdd 0 vout en clk trim0 trim1 trim2 trim3 trim4 ready livewake_ldo
+Xmacro vdd 0 vout en clk chop trim0 trim1 trim2 trim3 trim4 ready livewake_ldo
 Xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500

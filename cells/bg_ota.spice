@@ -1,4 +1,4 @@
-.subckt bg_ota TA TB VBG IB EN VDD VSS
+.subckt bg_ota TA TB VBG IB EN CH1 CH2 VDD VSS
 
 * ENABLE
 XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; switches and inverter at minimum size

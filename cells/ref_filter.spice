@@ -1,4 +1,4 @@
-.subckt ref_filter VDIV VREF SS_N VDD VSS
+.subckt ref_filter VDIV VREF SS_N ON VDD VSS
 
 * SS_N COMPLEMENT
 XMinvp ss_b SS_N VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

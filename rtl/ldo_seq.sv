@@ -2,12 +2,15 @@
 module ldo_seq (
     input  logic EN,
     input  logic CLK,
+    input  logic CHOP,
     output logic EN_BIAS,
     output logic EN_BG,
     output logic EN_EA,
     output logic SS_N,
     output logic PD,
-    output logic READY
+    output logic READY,
+    output logic CH1,
+    output logic CH2
 );
 
   // CLOCK GATE
@@ -74,6 +77,40 @@ module ldo_seq (
   always_ff @(posedge gated_clock or negedge EN) begin
     if (!EN) PD <= 1'b1;
     else PD <= !ramp_next;
+  end
+
+  // CHOPPER MODE
+  // CHOP passes while EN is low and is held from EN rising, so the mode never changes within
+  // a burst. The kit latch is instantiated, as the clock gate is, so synthesis keeps it.
+  logic chop_mode;
+
+  sky130_fd_sc_hd__dlxtn_1 chop_latch (
+      .D     (CHOP),
+      .GATE_N(EN),
+      .Q     (chop_mode)
+  );
+
+  // CHOPPER DIVIDER
+  // CLK/4 from the start of RAMP until EN falls. The clear and a low chop_mode hold phase 1.
+  logic chop_half;
+  logic chop_next;
+
+  assign chop_next = (EN_EA && chop_mode) ? (CH2 ^ chop_half) : 1'b0;
+
+  always_ff @(posedge gated_clock or negedge EN) begin
+    if (!EN) chop_half <= 1'b0;
+    else chop_half <= (EN_EA && chop_mode) ? !chop_half : 1'b0;
+  end
+
+  // Each phase has its own flop, and CH1 is the only one that the clear sets.
+  always_ff @(posedge gated_clock or negedge EN) begin
+    if (!EN) CH2 <= 1'b0;
+    else CH2 <= chop_next;
+  end
+
+  always_ff @(posedge gated_clock or negedge EN) begin
+    if (!EN) CH1 <= 1'b1;
+    else CH1 <= !chop_next;
   end
 
 endmodule
