@@ -1,10 +1,14 @@
-* ldstep: load step 0.1 to 2 mA and back with 1 us edges
+* ldstep: load step 0.1 to 2 mA and back with 1 us edges, chopped
 
 .include ../cells/ldo_analog.spice
 .include analog_on.inc
+.param fchop=1e6 chop_start=1u
 
-* REGULATOR
-Xldo vdd 0 vout vout on on on on off on on off off off off off trim4 ldo_analog
+* CHOPPER AT CLK/4
+.include chop_clock.inc
+
+* REGULATOR IN ITS ON STATE
+Xldo vdd 0 vout vout on on on on off on ch1 ch2 off off off off trim4 ldo_analog
 Xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500
 
 * LOAD: A KIT NFET MIRROR, SO THE SINK COLLAPSES NEAR 0 V
@@ -22,8 +26,15 @@ meas tran vout_before avg v(vout) from=4u to=5u
 meas tran vout_low min v(vout) from=5u to=26u
 meas tran vout_heavy avg v(vout) from=24u to=26u
 meas tran vout_high max v(vout) from=26u to=45u
+meas tran vout_light avg v(vout) from=43u to=45u
+meas tran vout_dip min v(vout) from=28u to=45u
 let undershoot_mv = 1000*(vout_before - vout_low)
 let overshoot_mv = 1000*(vout_high - vout_heavy)
+
+* RELEASE, BOTH WAYS FROM THE SETTLED LIGHT-LOAD LEVEL
+let release_rise_mv = 1000*(vout_high - vout_light)
+let release_dip_mv = 1000*(vout_light - vout_dip)
 print undershoot_mv
 print overshoot_mv
+print release_rise_mv release_dip_mv
 .endc

@@ -62,7 +62,10 @@ XMfdoff droop en_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as
 * 22 dB, so the pair is high-Vt. A longer standard device stopped the leak but let the release
 * overshoot grow by 30 mV.
 XMfrd rise rise VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMfrs PG rise VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=21 nf=1 ad=6.09 as=6.09 pd=42.58 ps=42.58   ; 50 times the deficit, 10 uA at most
+* XMfrs was 50 times the diode. It then held PG near VDD after the load release until VOUT was
+* back inside the window, and VOUT fell 37 mV below its settled level at ss, 125 C before the loop
+* took over. At 12 times the dip stays within 15 mV and the release peak grows by about 20 mV.
+XMfrs PG rise VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; 12 times the deficit, 2.5 uA at most
 XMfroff rise EN_EA VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends pass_stage
