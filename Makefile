@@ -1,6 +1,6 @@
 CONFIG := signoff/livewake_ldo.toml
 
-.PHONY: all cells check burst clean layout layout_png plots
+.PHONY: all cells check burst sim iq_blocks clean layout layout_png plots
 
 all: cells seq layout model
 
@@ -49,8 +49,23 @@ $(PLOT_ENV)/bin/python:
 plots: $(PLOT_ENV)/bin/python
 	$(PLOT_ENV)/bin/python scripts/datasheet_plots.py doc $(PLOT_RUNS)
 
-burst: seq
-	signoff sim $(CONFIG) burst --corner tt
+# ONE BENCH AT ONE CORNER
+# A bench may simulate the drawn core, the sequencer's netlist or the model, so every target that
+# simulates builds all three first.
+BENCH ?= burst
+CORNER ?= tt
+
+sim: seq layout model
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+burst: BENCH := burst
+burst: CORNER := tt
+burst: sim
+
+# QUIESCENT CURRENT BY BLOCK, OUTSIDE CI
+iq_blocks: BENCH := iq_blocks
+iq_blocks: CORNER := tt
+iq_blocks: sim
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ PVT_SPREAD_OUT := build/pvt_mismatch
 # Each block's shortest bench at every crossing corner, two simulations at a time, without the
 # mismatch rows. pvt runs at the corners' own 1.62 V. The ioff row holds its figure at 125 C,
 # so its cold crossings would repeat the hot ones and are left out.
-crossings: seq
+crossings: seq layout model
 	mkdir -p $(CROSSINGS_OUT)
 	for bench in startup bgloop loop ldstep enable; do \
 	  $(CROSSINGS_SIM) $$bench --corner $(CROSSINGS_CORNERS) --out $(CROSSINGS_OUT)/$$bench 2>&1 | tee $(CROSSINGS_OUT)/$$bench.log; \
@@ -22,7 +22,7 @@ crossings: seq
 	@grep -h "^row .*missed\|void\|rror" $(CROSSINGS_OUT)/*.log || echo "none"
 
 # MISMATCH OVER TEMPERATURE, 30 SAMPLES AT 1.8 V
-pvt_mismatch: pvt_spread_test
+pvt_mismatch: seq layout model pvt_spread_test
 	signoff sim $(CONFIG) pvt --corner tt --samples 30 --at vdd=1.8 -j 2 --out $(PVT_SPREAD_OUT) 2>&1 | tee $(PVT_SPREAD_OUT).log
 	tclsh scripts/pvt_spread.tcl $(PVT_SPREAD_OUT)/spec/pvt
 
