@@ -10,11 +10,13 @@ Renable enable_drive en 1k
 
 .control
 save i(vsupply) vout
+* The average runs over 16 clock periods, which are four whole chopper periods, from 16 us, when
+* READY has risen at every corner and VOUT has settled.
 let clock = @vclock[pulse]
-let window_end = 20u + 32*clock[6]
+let window_end = 16u + 16*clock[6]
 tran 5n $&window_end 0 20n
-meas tran supply_avg avg i(vsupply) from=20u to=$&window_end
-meas tran vout_on avg v(vout) from=20u to=$&window_end
+meas tran supply_avg avg i(vsupply) from=16u to=$&window_end
+meas tran vout_on avg v(vout) from=16u to=$&window_end
 let iq_ua = abs(supply_avg)*1e6
 print iq_ua
 .endc
