@@ -29,12 +29,16 @@ Xpass_copy pg vout_copy vref on_copy off_copy ib_fast ib_bleed vdd_pass 0 pass_s
 Xcload_copy vout_copy 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500
 Rclock_copy clock_drive clk_copy 1k
 Renable_copy enable_drive en_copy 1k
-Xseq_copy en_copy clk_copy seq_bias seq_bg seq_ea seq_ss seq_pd seq_ready vdd_seq 0 ldo_seq
+Rchop_copy chop_drive chop_copy 1k
+Xseq_copy en_copy clk_copy chop_copy seq_bias seq_bg seq_ea seq_ss seq_pd seq_ready seq_ch1 seq_ch2 vdd_seq 0 ldo_seq
 Cseq_bias seq_bias 0 15f
 Cseq_bg seq_bg 0 15f
 Cseq_ea seq_ea 0 25f
 Cseq_ss seq_ss 0 15f
 Cseq_pd seq_pd 0 15f
+* route and about 16 switch gates a phase
+Cseq_ch1 seq_ch1 0 78f
+Cseq_ch2 seq_ch2 0 78f
 
 .control
 save i(vsupply) vout i(vmeter_bias) i(vmeter_bandgap) i(vmeter_filter) i(vmeter_ea) i(vmeter_pass) i(vmeter_seq) @m.xpass_copy.xmbleed.msky130_fd_pr__nfet_01v8[id]

@@ -195,6 +195,13 @@ Unconnected tie output
    The synthesised netlist leaves the LO pin of its conb_1 open. The netlist script names
    unconnected outputs after their instance and rejects only unconnected inputs.
 
+Phase drivers removed by the flow
+   The kit buffers that drive CH1 and CH2 survived synthesis, but global placement in the
+   OpenROAD flow removed them with the other synthesis buffers and drove both ports from the
+   flops through its own port buffers. The routed block then no longer held the netlist that
+   the transistor benches simulate. The flow now marks both drivers dont_touch before the
+   floorplan.
+
 Edge-triggered clear in simulation
    With EN low from time zero the RTL flops stayed unknown in Icarus, because an edge-triggered
    clear sees no negative edge. The testbenches start with EN high and drop it.

@@ -11,6 +11,7 @@ FLOW_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export VERILOG_FILES = $(FLOW_SOURCE)/rtl/ldo_seq.sv
 export SYNTH_NETLIST_FILES = $(FLOW_SOURCE)/build/ldo_seq.v
 export SDC_FILE = $(FLOW_SOURCE)/flow/ldo_seq.sdc
+export PRE_FLOORPLAN_TCL = $(FLOW_SOURCE)/flow/keep_drivers.tcl
 
 # CORNERS
 # The kit's views stop at 1.60 V for ss and 1.95 V for ff. At 1.60 V the cells are slower at

@@ -91,26 +91,44 @@ module ldo_seq (
   );
 
   // CHOPPER DIVIDER
-  // CLK/4 from the start of RAMP until EN falls. The clear and a low chop_mode hold phase 1.
+  // CLK/4 from the start of RAMP until EN falls, so RAMP opens with a whole half period (two
+  // CLK) of phase 1. The clear and a low chop_mode hold phase 1.
+  logic chop_run;
   logic chop_half;
   logic chop_next;
+  logic phase1;
+  logic phase2;
 
-  assign chop_next = (EN_EA && chop_mode) ? (CH2 ^ chop_half) : 1'b0;
+  assign chop_run  = EN_EA & chop_mode;
+  assign chop_next = chop_run & (phase2 ^ chop_half);
 
   always_ff @(posedge gated_clock or negedge EN) begin
     if (!EN) chop_half <= 1'b0;
-    else chop_half <= (EN_EA && chop_mode) ? !chop_half : 1'b0;
+    else chop_half <= chop_run & !chop_half;
   end
 
-  // Each phase has its own flop, and CH1 is the only one that the clear sets.
+  // Each phase has its own flop, so both switch on the same edge. phase1 is set by the clear.
   always_ff @(posedge gated_clock or negedge EN) begin
-    if (!EN) CH2 <= 1'b0;
-    else CH2 <= chop_next;
+    if (!EN) phase2 <= 1'b0;
+    else phase2 <= chop_next;
   end
 
   always_ff @(posedge gated_clock or negedge EN) begin
-    if (!EN) CH1 <= 1'b1;
-    else CH1 <= !chop_next;
+    if (!EN) phase1 <= 1'b1;
+    else phase1 <= !chop_next;
   end
+
+  // PHASE DRIVERS
+  // Each phase gates about 16 switch devices and 30 fF of route in the analog block, so it
+  // leaves through a kit buffer rather than from the flop itself.
+  sky130_fd_sc_hd__buf_2 phase1_driver (
+      .A(phase1),
+      .X(CH1)
+  );
+
+  sky130_fd_sc_hd__buf_2 phase2_driver (
+      .A(phase2),
+      .X(CH2)
+  );
 
 endmodule

@@ -4,26 +4,38 @@ module ldo_seq_reset_tb;
 
   localparam real PERIOD = 250.0;
   localparam int WAKE_EDGES = 50;
+  localparam int WIDTH = 8;
 
   logic EN;
   logic CLK;
-  wire  EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY;
-  wire  [5:0] outputs = {EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY};
+  wire  [1:0] CHOP = 2'b10;
+  wire  [WIDTH-1:0] outputs[2];  // CHOP low, CHOP high
 
-  logic [5:0] unknown_off;  // outputs seen unknown with EN low
-  logic [5:0] unknown_on;  // outputs seen unknown after EN rose
+  logic [WIDTH-1:0] unknown_off[2];  // outputs seen unknown with EN low
+  logic [WIDTH-1:0] unknown_on[2];  // outputs seen unknown after EN rose
   logic clock_running = 1'b0;
+  int   unknown_count = 0;
 
-  ldo_seq dut (
-      .EN(EN),
-      .CLK(CLK),
-      .EN_BIAS(EN_BIAS),
-      .EN_BG(EN_BG),
-      .EN_EA(EN_EA),
-      .SS_N(SS_N),
-      .PD(PD),
-      .READY(READY)
-  );
+  // One sequencer for each CHOP level, on the same EN and CLK
+  for (genvar mode = 0; mode < 2; mode++) begin : g_mode
+    wire EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY, CH1, CH2;
+
+    assign outputs[mode] = {EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY, CH1, CH2};
+
+    ldo_seq dut (
+        .EN(EN),
+        .CLK(CLK),
+        .CHOP(CHOP[mode]),
+        .EN_BIAS(EN_BIAS),
+        .EN_BG(EN_BG),
+        .EN_EA(EN_EA),
+        .SS_N(SS_N),
+        .PD(PD),
+        .READY(READY),
+        .CH1(CH1),
+        .CH2(CH2)
+    );
+  end
 
   always begin
     wait (clock_running);
@@ -33,15 +45,24 @@ module ldo_seq_reset_tb;
     #(PERIOD / 2.0);
   end
 
-  function automatic logic [5:0] unknown_bits(input logic [5:0] value);
-    for (int index = 0; index < 6; index++) unknown_bits[index] = $isunknown(value[index]);
+  function automatic logic [WIDTH-1:0] unknown_bits(input logic [WIDTH-1:0] value);
+    for (int index = 0; index < WIDTH; index++) unknown_bits[index] = $isunknown(value[index]);
   endfunction
 
-  initial begin
-    unknown_off = '0;
-    unknown_on = '0;
+  task automatic sample(input logic enabled);
+    for (int mode = 0; mode < 2; mode++) begin
+      if (enabled) unknown_on[mode] |= unknown_bits(outputs[mode]);
+      else unknown_off[mode] |= unknown_bits(outputs[mode]);
+    end
+  endtask
 
-    // Flops and clock gate start unknown and the clock runs with EN unknown
+  initial begin
+    foreach (unknown_off[mode]) begin
+      unknown_off[mode] = '0;
+      unknown_on[mode] = '0;
+    end
+
+    // Flops, latches and clock gate start unknown and the clock runs with EN unknown
     #100;
     clock_running = 1'b1;
     repeat (5) @(negedge CLK);
@@ -50,24 +71,27 @@ module ldo_seq_reset_tb;
     #(PERIOD / 8.0);
     EN = 1'b0;
     #5.0;
-    unknown_off |= unknown_bits(outputs);
+    sample(1'b0);
     repeat (4) begin
       @(negedge CLK);
-      unknown_off |= unknown_bits(outputs);
+      sample(1'b0);
     end
 
-    // EN high, then the whole wake
+    // EN high, then the whole wake and some chopper periods
     @(posedge CLK);
     #(PERIOD / 3.0);
     EN = 1'b1;
     repeat (WAKE_EDGES + 8) begin
       @(negedge CLK);
-      unknown_on |= unknown_bits(outputs);
+      sample(1'b1);
     end
 
-    if (unknown_off != 0) $display("unknown with EN low: %b", unknown_off);
-    if (unknown_on != 0) $display("unknown after EN rose: %b", unknown_on);
-    $display("unknown_outputs = %0d", $countones(unknown_off) + $countones(unknown_on));
+    for (int mode = 0; mode < 2; mode++) begin
+      if (unknown_off[mode] != 0) $display("CHOP %0d, unknown with EN low: %b", mode, unknown_off[mode]);
+      if (unknown_on[mode] != 0) $display("CHOP %0d, unknown after EN rose: %b", mode, unknown_on[mode]);
+      unknown_count += $countones(unknown_off[mode]) + $countones(unknown_on[mode]);
+    end
+    $display("unknown_outputs = %0d", unknown_count);
     $finish;
   end
 

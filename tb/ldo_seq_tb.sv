@@ -13,42 +13,62 @@ module ldo_seq_tb;
   localparam int RAMP_EDGES = 32;
   localparam int WAKE_EDGES = SYNC_EDGES + BG_EDGES + RAMP_EDGES;
 
+  // CHOPPER PHASES {CH1, CH2}
+  localparam logic [1:0] PHASE1 = 2'b10;
+  localparam logic [1:0] PHASE2 = 2'b01;
+  localparam int CHOP_START = SYNC_EDGES + BG_EDGES;  // last edge before RAMP
+  localparam int CHOP_HALF_EDGES = 2;  // CLK/4
+
+  // The gate-level flops switch one unit delay after the clock edge.
+  localparam real SETTLE_NS = 2.0;
+
   localparam real PERIOD_NOMINAL = 250.0;  // 4 MHz
   localparam real PERIOD_SLOW = 1000.0 / 3.6;
   localparam real PERIOD_FAST = 1000.0 / 4.4;
 
   logic EN = 1'b1;
   logic CLK = 1'b0;
-  wire  EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY;
+  logic CHOP = 1'b1;
+  wire  EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY, CH1, CH2;
   wire  [5:0] outputs = {EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY};
+  wire  [1:0] phases = {CH1, CH2};
 
   real  period = PERIOD_NOMINAL;
   int   failures = 0;
   int   checks = 0;
   logic forcing = 1'b0;  // state forced by the testbench
+  logic started = 1'b0;
+  logic clock_stopped = 1'b0;
+  logic burst_chopped = 1'b1;  // CHOP when EN last rose
 
-  int   drop_points[5] = '{1, 3, 10, 30, 60};
+  int   drop_points[7] = '{1, 3, 10, 30, 31, 60, 61};
   int   glitch_points[4] = '{8, 20, 45, 55};
   real  glitch_widths[4] = '{5.0, 1.0, 20.0, 3.0};
+  int   flip_points[4] = '{10, 20, 30, 55};
+  int   stop_points[2] = '{53, 56};
 
   ldo_seq dut (
       .EN(EN),
       .CLK(CLK),
+      .CHOP(CHOP),
       .EN_BIAS(EN_BIAS),
       .EN_BG(EN_BG),
       .EN_EA(EN_EA),
       .SS_N(SS_N),
       .PD(PD),
-      .READY(READY)
+      .READY(READY),
+      .CH1(CH1),
+      .CH2(CH2)
   );
 
   // CLOCK
-  always #(period / 2.0) CLK = !CLK;
+  always #(period / 2.0) if (!clock_stopped) CLK = !CLK;
 
   // EDGE AND TOGGLE MONITORS
   realtime last_rise = -1.0;
   realtime last_enable_rise = -1.0;
   int      toggles[6];
+  int      phase_toggles[2];
   int      gated_toggles = 0;
 
   always @(posedge CLK) last_rise = $realtime;
@@ -58,15 +78,39 @@ module ldo_seq_tb;
     always @(outputs[bit_index]) toggles[bit_index]++;
   end
 
+  always @(CH1) phase_toggles[1]++;
+  always @(CH2) phase_toggles[0]++;
+
   always @(dut.gated_clock) gated_toggles++;
 
   // Outputs may move only on a rising CLK edge while EN is high. The unit delay of the
   // gate-level models is allowed for, also after a short low glitch on EN.
   always @(outputs) begin
-    if (EN === 1'b1 && !forcing && $realtime - last_rise > 2.0
-        && $realtime - last_enable_rise > 2.0) begin
+    if (EN === 1'b1 && !forcing && $realtime - last_rise > SETTLE_NS
+        && $realtime - last_enable_rise > SETTLE_NS) begin
       check(1'b0, $sformatf("outputs moved to %b between clock edges", outputs));
     end
+  end
+
+  always @(phases) begin
+    if (EN === 1'b1 && !forcing && $realtime - last_rise > SETTLE_NS
+        && $realtime - last_enable_rise > SETTLE_NS) begin
+      check(1'b0, $sformatf("phases moved to %b between clock edges", phases));
+    end
+  end
+
+  // Since the phases cannot move between edges, checking them as each settling window
+  // closes covers every other instant.
+  always @(posedge CLK or EN) begin
+    fork
+      begin
+        #(SETTLE_NS);
+        if (started && !forcing) begin
+          check(phases === PHASE1 || phases === PHASE2,
+                $sformatf("phases %b are not complementary", phases));
+        end
+      end
+    join_none
   end
 
   // HELPERS
@@ -75,6 +119,18 @@ module ldo_seq_tb;
     if (edge_index <= SYNC_EDGES + BG_EDGES) return BG;
     if (edge_index <= WAKE_EDGES) return RAMP;
     return ON;
+  endfunction
+
+  function automatic logic [1:0] expected_phases(int edge_index);
+    if (!burst_chopped || edge_index <= CHOP_START) return PHASE1;
+    return ((edge_index - CHOP_START - 1) / CHOP_HALF_EDGES) % 2 ? PHASE2 : PHASE1;
+  endfunction
+
+  function automatic int expected_phase_toggles(int first_edge, int last_edge);
+    expected_phase_toggles = 0;
+    for (int edge_index = first_edge; edge_index <= last_edge; edge_index++) begin
+      if (expected_phases(edge_index) !== expected_phases(edge_index - 1)) expected_phase_toggles++;
+    end
   endfunction
 
   task automatic check(input logic condition, input string what);
@@ -87,6 +143,7 @@ module ldo_seq_tb;
 
   task automatic clear_toggles();
     foreach (toggles[index]) toggles[index] = 0;
+    foreach (phase_toggles[index]) phase_toggles[index] = 0;
   endtask
 
   // EN rises at a fraction of the period after a rising CLK edge.
@@ -98,18 +155,26 @@ module ldo_seq_tb;
     @(posedge CLK);
     #(phase * period);
     clear_toggles();
+    burst_chopped = CHOP;
     EN = 1'b1;
   endtask
 
   // Samples the outputs after every rising edge and compares them with the table.
-  task automatic follow_wake(input int edge_count, input string label);
-    for (int edge_index = 1; edge_index <= edge_count; edge_index++) begin
+  task automatic follow_edges(input int first_edge, input int last_edge, input string label);
+    for (int edge_index = first_edge; edge_index <= last_edge; edge_index++) begin
       @(posedge CLK);
       @(negedge CLK);
       check(outputs === expected_code(edge_index),
             $sformatf("%s: edge %0d gives %b, expected %b", label, edge_index, outputs,
                       expected_code(edge_index)));
+      check(phases === expected_phases(edge_index),
+            $sformatf("%s: edge %0d gives phases %b, expected %b", label, edge_index, phases,
+                      expected_phases(edge_index)));
     end
+  endtask
+
+  task automatic follow_wake(input int edge_count, input string label);
+    follow_edges(1, edge_count, label);
   endtask
 
   task automatic check_toggles(input string label);
@@ -119,33 +184,65 @@ module ldo_seq_tb;
     end
   endtask
 
+  // Every toggle of a phase must be one that the table asks for, so a glitch inside the
+  // settling window is counted too.
+  task automatic check_phase_toggles(input int first_edge, input int last_edge,
+                                     input string label);
+    int expected;
+    expected = expected_phase_toggles(first_edge, last_edge);
+    foreach (phase_toggles[index]) begin
+      check(phase_toggles[index] == expected,
+            $sformatf("%s: phase bit %0d toggled %0d times, expected %0d", label, index,
+                      phase_toggles[index], expected));
+    end
+  endtask
+
   // EN falls at a fraction of the period after a rising edge, and the outputs must be
   // OFF before the next edge. The clock gate must then stop the flops' clock.
   task automatic drop_enable(input real phase, input string label);
     @(posedge CLK);
     #(phase * period);
     EN = 1'b0;
-    #2.0;
+    #(SETTLE_NS);
     check(outputs === OFF, $sformatf("%s: EN low gives %b", label, outputs));
+    check(phases === PHASE1, $sformatf("%s: EN low gives phases %b", label, phases));
+`ifndef GATE_LEVEL
+    check({dut.enable_meta, dut.enable_sync, dut.count, dut.chop_half} === '0,
+          $sformatf("%s: EN low leaves inner flops set", label));
+`endif
     @(negedge CLK);
     #1.0;
     gated_toggles = 0;
-    repeat (8) begin
+    clear_toggles();
+
+    // CHOP moves through the open mode latch and must reach no output
+    for (int index = 0; index < 8; index++) begin
       @(negedge CLK);
+      if (index == 2 || index == 5) begin
+        #(0.3 * period);
+        CHOP = !CHOP;
+      end
       check(outputs === OFF, $sformatf("%s: held low gives %b", label, outputs));
+      check(phases === PHASE1, $sformatf("%s: held low gives phases %b", label, phases));
     end
     check(gated_toggles == 0,
           $sformatf("%s: gated clock toggled %0d times with EN low", label, gated_toggles));
+    check(phase_toggles[0] == 0 && phase_toggles[1] == 0,
+          $sformatf("%s: phases toggled with EN low", label));
   endtask
 
-  task automatic full_wake(input real new_period, input real phase, input string label);
+  task automatic full_wake(input real new_period, input real phase, input logic chop,
+                           input string label);
     EN = 1'b0;
+    CHOP = chop;
     period = new_period;
     repeat (4) @(negedge CLK);
     check(outputs === OFF, $sformatf("%s: idle gives %b", label, outputs));
+    check(phases === PHASE1, $sformatf("%s: idle gives phases %b", label, phases));
     raise_enable(phase);
-    follow_wake(WAKE_EDGES + 8, label);
+    follow_wake(WAKE_EDGES + 16, label);
     check_toggles(label);
+    check_phase_toggles(1, WAKE_EDGES + 16, label);
   endtask
 
   // SEQUENCE
@@ -156,17 +253,24 @@ module ldo_seq_tb;
     #10;
     EN = 1'b0;
     #1000;
+    started = 1'b1;
 
     // Wake at 4 MHz with EN rising in either clock phase
-    full_wake(PERIOD_NOMINAL, 0.3, "wake 4 MHz, EN in high phase");
-    full_wake(PERIOD_NOMINAL, 0.7, "wake 4 MHz, EN in low phase");
+    full_wake(PERIOD_NOMINAL, 0.3, 1'b1, "wake 4 MHz, EN in high phase");
+    full_wake(PERIOD_NOMINAL, 0.7, 1'b1, "wake 4 MHz, EN in low phase");
 
     // Clock at the ends of its range
-    full_wake(PERIOD_SLOW, 0.4, "wake 3.6 MHz");
-    full_wake(PERIOD_FAST, 0.6, "wake 4.4 MHz");
-    full_wake(PERIOD_SLOW, 0.9, "wake 3.6 MHz, late EN");
-    full_wake(PERIOD_FAST, 0.1, "wake 4.4 MHz, early EN");
+    full_wake(PERIOD_SLOW, 0.4, 1'b1, "wake 3.6 MHz");
+    full_wake(PERIOD_FAST, 0.6, 1'b1, "wake 4.4 MHz");
+    full_wake(PERIOD_SLOW, 0.9, 1'b1, "wake 3.6 MHz, late EN");
+    full_wake(PERIOD_FAST, 0.1, 1'b1, "wake 4.4 MHz, early EN");
+
+    // Continuous mode
+    full_wake(PERIOD_NOMINAL, 0.3, 1'b0, "continuous wake 4 MHz");
+    full_wake(PERIOD_SLOW, 0.6, 1'b0, "continuous wake 3.6 MHz");
+    full_wake(PERIOD_FAST, 0.8, 1'b0, "continuous wake 4.4 MHz");
     period = PERIOD_NOMINAL;
+    CHOP = 1'b1;
 
     // EN falling in every state, in both clock phases
     foreach (drop_points[index]) begin
@@ -186,6 +290,7 @@ module ldo_seq_tb;
     repeat (6) begin
       @(negedge CLK);
       check(outputs === OFF, $sformatf("short high pulse gives %b", outputs));
+      check(phases === PHASE1, $sformatf("short high pulse gives phases %b", phases));
     end
     raise_enable(0.6);
     #(1.2 * period);
@@ -193,6 +298,7 @@ module ldo_seq_tb;
     repeat (6) begin
       @(negedge CLK);
       check(outputs === OFF, $sformatf("one-edge high pulse gives %b", outputs));
+      check(phases === PHASE1, $sformatf("one-edge high pulse gives phases %b", phases));
     end
 
     // EN low glitches in BG, RAMP and ON restart the whole sequence
@@ -208,7 +314,58 @@ module ldo_seq_tb;
       EN = 1'b1;
       if (glitch_widths[index] < 5.0) #(5.0 - glitch_widths[index]);
       check(outputs === OFF, $sformatf("%s: glitch gives %b", label, outputs));
+      check(phases === PHASE1, $sformatf("%s: glitch gives phases %b", label, phases));
       follow_wake(WAKE_EDGES + 4, {label, ", restart"});
+      EN = 1'b0;
+      repeat (4) @(negedge CLK);
+    end
+
+    // CHOP changed within a burst, both ways, is ignored, and the next burst takes it
+    foreach (flip_points[index]) begin
+      for (int mode = 0; mode < 2; mode++) begin
+        label = $sformatf("CHOP from %0d to %0d after edge %0d", mode, !mode, flip_points[index]);
+        EN = 1'b0;
+        CHOP = mode[0];
+        repeat (2) @(negedge CLK);
+        raise_enable(0.45);
+        follow_wake(flip_points[index], label);
+        #(0.2 * period);
+        CHOP = !mode[0];
+        follow_edges(flip_points[index] + 1, WAKE_EDGES + 16, label);
+        check_phase_toggles(1, WAKE_EDGES + 16, label);
+        drop_enable(0.5, label);
+        raise_enable(0.45);
+        follow_wake(WAKE_EDGES + 16, {label, ", next burst"});
+        check_phase_toggles(1, WAKE_EDGES + 16, {label, ", next burst"});
+      end
+    end
+
+    // Clock stopped after READY, low and then high, for 20 us
+    CHOP = 1'b1;
+    foreach (stop_points[index]) begin
+      int resume_edge;
+      label = $sformatf("clock stopped %s after edge %0d", index ? "high" : "low",
+                        stop_points[index]);
+      raise_enable(0.45);
+      follow_wake(stop_points[index], label);
+      clear_toggles();
+      resume_edge = stop_points[index] + 1;
+      if (index) begin
+        @(posedge CLK);
+        #1.0;
+        resume_edge++;
+      end
+      clock_stopped = 1'b1;
+      #(SETTLE_NS);
+      repeat (20) begin
+        check(phases === expected_phases(resume_edge - 1),
+              $sformatf("%s: stopped with phases %b, expected %b", label, phases,
+                        expected_phases(resume_edge - 1)));
+        #1000.0;
+      end
+      clock_stopped = 1'b0;
+      follow_edges(resume_edge, resume_edge + 24, {label, ", restart"});
+      check_phase_toggles(stop_points[index] + 1, resume_edge + 24, {label, ", restart"});
       EN = 1'b0;
       repeat (4) @(negedge CLK);
     end
@@ -223,21 +380,29 @@ module ldo_seq_tb;
   end
 
 `ifndef GATE_LEVEL
-  // Every flop is set to each of its 2^13 codes with EN high, and ON must follow and hold.
-  // The longest legal path is a BG count of 16, which needs 64 edges.
+  // The wake flops are set to each of their 2^13 codes with EN high, and ON must follow and
+  // hold, in each mode. The three chopper flops do not feed the wake flops, so their code is
+  // folded from the same bits and goes through all eight values. The longest legal path is a
+  // BG count of 16, which needs 64 edges.
   localparam int RECOVERY_EDGES = 72;
 
-  logic [12:0] forced_state;
+  logic [15:0] forced_state;
 
   task recover_from_every_state();
+    for (int mode = 1; mode >= 0; mode--) recover_in_mode(mode[0]);
+  endtask
+
+  task recover_in_mode(input logic chop);
     int stuck;
     stuck = 0;
     EN = 1'b0;
+    CHOP = chop;
     repeat (2) @(negedge CLK);
     EN = 1'b1;
     for (int code = 0; code < (1 << 13); code++) begin
-      logic held;
-      forced_state = code[12:0];
+      logic       held;
+      logic [1:0] seen[5];
+      forced_state = {code[2:0] ^ code[12:10], code[12:0]};
       @(negedge CLK);
       forcing = 1'b1;
       dut.enable_meta = forced_state[0];
@@ -249,18 +414,26 @@ module ldo_seq_tb;
       dut.PD = forced_state[6];
       dut.READY = forced_state[7];
       dut.count = forced_state[12:8];
+      dut.chop_half = forced_state[13];
+      dut.phase1 = forced_state[14];
+      dut.phase2 = forced_state[15];
       #1.0;
       forcing = 1'b0;
       repeat (RECOVERY_EDGES) @(negedge CLK);
       held = 1'b1;
-      repeat (4) begin
+      foreach (seen[index]) begin
         @(negedge CLK);
         held &= (outputs === ON);
+        seen[index] = phases;
+        held &= (chop ? (phases === PHASE1 || phases === PHASE2) : (phases === PHASE1));
+      end
+      for (int index = 0; index + CHOP_HALF_EDGES < 5; index++) begin
+        if (chop) held &= (seen[index + CHOP_HALF_EDGES] === ~seen[index]);
       end
       checks++;
       if (!held) begin
         stuck++;
-        if (stuck <= 10) $display("FAIL: state %013b does not reach ON", forced_state);
+        if (stuck <= 10) $display("FAIL: CHOP %b, state %016b does not reach ON", chop, forced_state);
       end
     end
     failures += stuck;

@@ -89,16 +89,23 @@ flow/config.mk sets a 60 by 60 um die, two threads and a fixed seed, and flow/ld
 the constraints:
 
 - CLK at 4.4 MHz (227.3 ns), the fast end of its range.
-- Outputs settled within a fifth of the period into 50 fF.
+- Outputs settled within a fifth of the period into 50 fF, and CH1 and CH2 into 0.1 pF (30 fF
+  of route and about 16 switch gates).
 - EN asynchronous, with a bound of one period to the clock gate and to every clear, and no hold
   check.
+- CHOP not timed, because it only reaches the mode latch, which is closed for the whole burst.
 - A 5% derate on cells and nets (early 0.95, late 1.05).
 
 The flow repairs and times two Liberty corners of sky130_fd_sc_hd. The kit has no view at 1.62
 or 1.98 V, and the nearest are ss at 1.60 V and ff at 1.95 V. The fast corner is ff_n40C_1v95.
 For the slow corner we use ss_n40C_1v60, because at 1.60 V the cells are slower cold than hot.
-On the routed block ss_100C_1v60 gave 0.43 ns more setup slack (178.994 ns, the report step
-rerun with that view as SLOW_LIB_FILES).
+On the first release's routed block ss_100C_1v60 gave 0.43 ns more setup slack (178.994 ns, the
+report step rerun with that view as SLOW_LIB_FILES).
+
+The two phase drivers (sky130_fd_sc_hd__buf_2, instantiated in rtl/ldo_seq.sv) are marked
+dont_touch before the floorplan by flow/keep_drivers.tcl. Global placement otherwise removes them
+as synthesis buffers, and CH1 and CH2 then leave through the flow's port buffers, which the
+transistor benches do not simulate. The flow buffers every other port as before.
 
 flow/flow_report.tcl reads 6_final.odb with the flow's RC extraction (6_final.spef, one nominal
 rule set for both corners) and times each corner in an OpenROAD session of its own, with only
@@ -108,12 +115,13 @@ or a missing report stops it without figures. Its procedures are tested by
 tests/flow_figures.test, which `make flow` runs first.
 
 The last run was `signoff sim signoff/livewake_ldo.toml flow --corner tt` on the routed and
-extracted block, 54 s on two cores:
+extracted block with the chopper divider and its phase drivers (41 cells from synthesis, 54
+after the flow's port buffers, clock tree and repairs), 64 s on two cores:
 
 | Figure | Slow corner | Fast corner | Limit |
 |---|---|---|---|
-| Worst setup slack | 178.565 ns | 180.816 ns | at least 0 ns |
-| Worst hold slack | 0.700 ns | 0.209 ns | at least 0 ns |
+| Worst setup slack | 178.561 ns | 180.837 ns | at least 0 ns |
+| Worst hold slack | 0.695 ns | 0.208 ns | at least 0 ns |
 | DRC markers and antenna nets | 0 | 0 | 0 |
 
 The setup figure is set by the output budget. The worst hold path runs from enable_meta to
