@@ -4,7 +4,7 @@
 .param fclk=4e6
 
 * SIMULATOR TOLERANCES, AS IN THE OTHER MACRO BENCHES
-.option chgtol=1e-16 trtol=1
+.option chgtol=1e-16 trtol=1 klu
 
 * MACRO WITH ITS CLOCK, ENABLE AND DOMAIN LOAD
 Vmacro vdd 0 {vdd}

@@ -1,8 +1,9 @@
 * SIMULATOR TOLERANCES
 * The kit's cell netlists carry no junction areas, so their inner nodes hold less charge than the
 * default chgtol, and the step control then steps over flop transitions. Without these two options
-* the sequencer counted wrongly or cleared itself at clock edges in the macro benches.
-.option chgtol=1e-16 trtol=1
+* the sequencer counted wrongly or cleared itself at clock edges in the macro benches. KLU takes
+* the macro's burst from 1012 to 571 s at tt with the same figures.
+.option chgtol=1e-16 trtol=1 klu
 
 * SUPPLY, CLOCK, CHOPPER MODE AND STATIC TRIM THROUGH 1 KOHM
 * chop = 1 is the chopped mode, 0 the continuous one.
