@@ -5,18 +5,17 @@ namespace eval ::drift {
     variable reference_k 300.0 ;# ppm/K is taken of the value on the fitted line here
     variable share 0.1         ;# kind rule, a fraction of the slope through absolute zero
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable page_columns 4    ;# vectors beside the index in ngspice's 80 columns
 }
 
 # LOG TABLE
 # The log form is the table that ngspice's print command makes of two or more vectors of one
 # plot: a header "Index temperatures vout_light ...", then one row per index. The first vector is
 # the temperature in C and its name begins with "temp". The value column is named, or else it is
-# the second vector. Long tables come in pages that repeat the header, and a shorter vector
-# leaves its cells empty.
-# ngspice splits a print wider than its 80 columns into tables that repeat only the index, so
-# a table whose first vector is not a temperature is passed over.
+# the second vector. A shorter vector leaves its cells empty.
+# ngspice cuts a long table into pages that repeat the header, and splits a print wider than its
+# 80 columns into tables that repeat only the index. Both kinds of page are joined by index.
 proc ::drift::read_log {path {column {}}} {
-    variable number
     if {[catch {open $path} channel]} {
         error "drift: cannot read $path: $channel"
     }
@@ -26,40 +25,110 @@ proc ::drift::read_log {path {column {}}} {
         error "drift: $path is empty"
     }
 
-    set lines [split [string map [list \f \n \r {}] $text] \n]
-    set start -1
-    foreach line $lines {
-        incr start
-        if {[regexp {^Index\s+temp\S*\s+\S+} $line]} {
-            set names [lrange [regexp -all -inline {\S+} $line] 1 end]
-            if {$column eq {} || $column in [lrange $names 1 end]} {
-                break
+    # PAGES
+    # A page is a header and the rows under it. Title, rule and blank lines may stand between
+    # the pages of one print, and any other line ends it.
+    set pages {}
+    set adjacent 0
+    foreach line [split [string map [list \f \n \r {}] $text] \n] {
+        if {[regexp {^Index\s+\S} $line]} {
+            lappend pages [dict create names [lrange [regexp -all -inline {\S+} $line] 1 end] \
+                rows {} adjacent $adjacent]
+            set adjacent 1
+        } elseif {[regexp {^\d+\t} $line] && $pages ne {}} {
+            set page [lindex $pages end]
+            dict lappend page rows $line
+            lset pages end $page
+        } elseif {[string trim $line] ne {} && ![regexp {^-+\s*$} $line] && ![regexp {^\s} $line]} {
+            set adjacent 0
+        }
+    }
+
+    # GROUPS
+    # A page that repeats the header of the page before it and goes on with its next index
+    # continues it.
+    set groups {}
+    foreach page $pages {
+        set rows [dict get $page rows]
+        set first [lindex [split [lindex $rows 0] \t] 0]
+        if {$groups ne {} && [dict get $page adjacent]} {
+            set group [lindex $groups end]
+            if {[dict get $group names] eq [dict get $page names] && $first == [llength [dict get $group rows]]} {
+                dict set group rows [concat [dict get $group rows] $rows]
+                lset groups end $group
+                continue
             }
         }
-        set names {}
+        lappend groups $page
     }
-    if {$names eq {}} {
+
+    # TABLES
+    # A table starts at a group whose first vector is a temperature. The groups that follow it
+    # are its further columns while each group before them filled the page width.
+    variable page_columns
+    set table {}
+    for {set start 0} {$start < [llength $groups]} {incr start} {
+        set names [dict get [lindex $groups $start] names]
+        if {![regexp {^temp} [lindex $names 0]] || [llength $names] < 2} {
+            continue
+        }
+        set candidate [list [lindex $groups $start]]
+        for {set next [expr {$start + 1}]} {$next < [llength $groups]} {incr next} {
+            set group [lindex $groups $next]
+            if {![dict get $group adjacent] || [regexp {^temp} [lindex [dict get $group names] 0]]
+                    || [llength [dict get [lindex $candidate end] names]] < $page_columns} {
+                break
+            }
+            lappend candidate $group
+        }
+        set columns [lrange [concat {*}[lmap group $candidate {dict get $group names}]] 1 end]
+        if {$column eq {} || $column in $columns} {
+            set table $candidate
+            break
+        }
+    }
+    if {$table eq {}} {
         if {$column eq {}} {
             error "drift: $path holds no ngspice table of a temperature and a value"
         }
         error "drift: $path holds no ngspice table with the column $column"
     }
     if {$column eq {}} {
-        set column [lindex $names 1]
+        set column [lindex [dict get [lindex $table 0] names] 1]
     }
-    set position [expr {[lsearch -exact $names $column] + 1}]
-    set header [lindex $lines $start]
 
-    set temperatures {}
-    set values {}
-    set ended {}
-    foreach line [lrange $lines $start+1 end] {
-        if {[string trim $line] eq {} || [regexp {^-+\s*$} $line] || $line eq $header} {
-            continue
+    # ROWS
+    set columns {}
+    foreach group $table {
+        set cells [read_rows $path [dict get $group names] [dict get $group rows]]
+        if {$columns ne {} && [llength $cells] != [llength [lindex $columns 0 1]]} {
+            error [format "drift: %s: the page of %s does not join the table: it holds %d rows, the table %d" \
+                $path [join [dict get $group names] {, }] [llength $cells] [llength [lindex $columns 0 1]]]
         }
-        if {![regexp {^\d+\t} $line]} {
+        set position 0
+        foreach name [dict get $group names] {
+            lappend columns [list $name [lmap row $cells {lindex $row $position}]]
+            incr position
+        }
+    }
+    set temperatures [lindex $columns 0 1]
+    foreach pair $columns {
+        if {[lindex $pair 0] eq $column} {
+            set values [lindex $pair 1]
             break
         }
+    }
+    if {[llength [lsort -unique -real $temperatures]] < 2} {
+        error "drift: $path: the table holds fewer than two temperatures"
+    }
+    return [dict create path $path column $column temperatures $temperatures values $values]
+}
+
+# The cells of one group's rows, each row checked for its index, its length and its numbers
+proc ::drift::read_rows {path names lines} {
+    variable number
+    set rows {}
+    foreach line $lines {
         set fields [split [string trimright $line \t] \t]
         set index [lindex $fields 0]
 
@@ -67,12 +136,11 @@ proc ::drift::read_log {path {column {}}} {
         if {[string index $line end] ne "\t"} {
             error "drift: $path: row $index is cut short: $line"
         }
-        if {$index != [llength $temperatures]} {
+        if {$index != [llength $rows]} {
             error "drift: $path: row $index of the table comes out of order"
         }
         if {[llength $fields] < [llength $names] + 1} {
-            set ended $index
-            break
+            error "drift: $path: the vectors of the table are of unequal length (a row is short at index $index)"
         }
         if {[llength $fields] > [llength $names] + 1} {
             error "drift: $path: row $index has more cells than the header: $line"
@@ -82,16 +150,9 @@ proc ::drift::read_log {path {column {}}} {
                 error "drift: $path: row $index does not parse as numbers: $line"
             }
         }
-        lappend temperatures [lindex $fields 1]
-        lappend values [lindex $fields $position]
+        lappend rows [lrange $fields 1 end]
     }
-    if {$ended ne {}} {
-        error "drift: $path: the vectors of the table are of unequal length (a row is short at index $ended)"
-    }
-    if {[llength [lsort -unique -real $temperatures]] < 2} {
-        error "drift: $path: the table holds fewer than two temperatures"
-    }
-    return [dict create path $path column $column temperatures $temperatures values $values]
+    return $rows
 }
 
 # FITS

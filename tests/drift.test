@@ -103,6 +103,49 @@ test drift-log-column "a column that no table holds" -body {
     ::drift::measure $log vout_heavy
 } -returnCodes error -match glob -result {*no ngspice table with the column vout_heavy}
 
+# WIDE PRINT
+# Six vectors over 70 temperatures: ngspice prints the first four beside the index, then the
+# other two under the index alone, each in two pages that repeat their header.
+set wide [file join $cases drift_wide.log]
+
+proc wide_figures {column} {
+    global wide
+    set result [::drift::measure $wide $column]
+    list [llength [dict get $result temperatures]] [format %.4g [dict get $result uv_per_k]] \
+        [format %.4g [dict get $result ppm_per_k]] [dict get $result kind]
+}
+
+test drift-wide-first "a column beside the temperatures, across their two pages" -body {
+    wide_figures mixed
+} -result {70 1 1250 mixed}
+
+test drift-wide-joined "a column of the second table, joined by index" -body {
+    wide_figures ptat_offset
+} -result {70 4.204 3206 ptat}
+
+test drift-wide-joined-flipped "the flipped case on the second table keeps its sign" -body {
+    wide_figures ptat_flipped
+} -result {70 -4.204 3333 ptat}
+
+test drift-wide-order "the joined rows run from -40 to 125 C in order" -body {
+    set result [::drift::measure $wide ptat_flipped]
+    set temperatures [dict get $result temperatures]
+    list [lindex $temperatures 0] [lindex $temperatures end] \
+        [expr {[lsort -real $temperatures] eq $temperatures}]
+} -result {-4.00000e+01 1.250000e+02 1}
+
+test drift-wide-unjoined "a second table one row short does not join" -body {
+    ::drift::measure [file join $cases drift_wide_unjoined.log] ptat_flipped
+} -returnCodes error -match glob -result {*the page of ptat_offset, ptat_flipped does not join the table: it holds 69 rows, the table 70}
+
+test drift-wide-unjoined-first "the short page fails a column of the first table too" -body {
+    ::drift::measure [file join $cases drift_wide_unjoined.log] mixed
+} -returnCodes error -match glob -result {*does not join the table*}
+
+test drift-wide-garbled "a garbled cell on the second table" -body {
+    ::drift::measure [file join $cases drift_wide_garbled.log] ptat_offset
+} -returnCodes error -match glob -result {*drift_wide_garbled.log: row 30 does not parse as numbers*}
+
 # COMMAND LINE
 test drift-command "the printed figures of the PTAT case" -body {
     set text [exec tclsh [file join $root tcl drift.tcl] $log ptat]
