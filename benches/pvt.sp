@@ -1,21 +1,13 @@
 * pvt: one 27 C trim, then VOUT over supply, load and temperature
 
 .include ../cells/ldo_analog.spice
-
-* SUPPLY AND ENABLES
-Vsupply vdd 0 {vdd}
-Xtie 0 0 vdd vdd on off sky130_fd_sc_hd__conb_1
-
-.include trim_pins.inc
-
-* REGULATOR AND LOAD
-Xldo vdd 0 vout vout on on on on off on on off trim0 trim1 trim2 trim3 trim4 ldo_analog
-Xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500
-Rload vout 0 1.2k
+.include ldo_dc.inc
 
 .control
 save vout xldo.pg
 .include trim_declare.inc
+let chop_pins = 1
+let chop_chopped = @vmode[dc]
 let supply = @vsupply[dc]
 let temperatures = vector(8)
 let vout_light = vector(8)
@@ -29,6 +21,7 @@ print trim_code
 * SWEEP AT THE ROW'S SUPPLY WITH THE 27 C CODE
 alter vsupply dc = supply
 let trim_volts = supply
+let chop_volts = supply
 .include trim_apply.inc
 let temperatures[0] = -40
 let temperatures[1] = -15
@@ -38,16 +31,17 @@ let temperatures[4] = 50
 let temperatures[5] = 75
 let temperatures[6] = 100
 let temperatures[7] = 125
+set chop_aux_node = xldo.pg
 while index < 8
   let celsius = temperatures[index]
   option temp = $&celsius
   alter rload = 12k
-  op
-  let vout_light[index] = v(vout)
+  .include chop_op.inc
+  let vout_light[index] = chop_v
   alter rload = 600
-  op
-  let vout_heavy[index] = v(vout)
-  let pg_heavy[index] = v(xldo.pg)
+  .include chop_op.inc
+  let vout_heavy[index] = chop_v
+  let pg_heavy[index] = chop_aux
   let index = index + 1
 end
 

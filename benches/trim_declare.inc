@@ -12,3 +12,7 @@ let trim_steps = 0
 let trim_error_low = 0
 let trim_error_high = 0
 let trim_code = 16
+let trim_vout = 0
+let trim_vout_phase1 = 0
+let trim_vout_phase2 = 0
+.include chop_declare.inc

@@ -1,19 +1,23 @@
 * PRODUCTION TRIM
 * Binary search for the code that brings VOUT nearest 1.200 V at 27 C, 1.8 V and 1 mA, then the
-* nearer of the two codes that bracket it. VOUT rises with the code.
+* nearer of the two codes that bracket it. VOUT rises with the code. A chopped part is judged by
+* the mean of its two static phases, and trim_vout_phase1 and trim_vout_phase2 keep each phase
+* at the chosen code.
 * The deck names the regulator's supply source vsupply, its load rload and its output vout.
 option temp = 27
 alter vsupply dc = 1.8
 let trim_volts = 1.8
+let chop_volts = 1.8
 alter rload = 1.2k
+set chop_node = vout
 let trim_low = 0
 let trim_high = 31
 let trim_steps = 0
 while trim_high - trim_low > 1
   let trim_try = floor((trim_low + trim_high)/2)
   .include trim_apply.inc
-  op
-  if v(vout) < 1.2
+  .include chop_op.inc
+  if chop_v < 1.2
     let trim_low = trim_try
   else
     let trim_high = trim_try
@@ -24,17 +28,25 @@ while trim_high - trim_low > 1
   end
 end
 
+* NEARER OF THE BRACKETING CODES
+* A tie goes to the upper code.
 let trim_try = trim_low
 .include trim_apply.inc
-op
-let trim_error_low = abs(v(vout) - 1.2)
+.include chop_op.inc
+let trim_error_low = abs(chop_v - 1.2)
+let trim_code = trim_low
+let trim_vout = chop_v
+let trim_vout_phase1 = chop_v1
+let trim_vout_phase2 = chop_v2
 let trim_try = trim_high
 .include trim_apply.inc
-op
-let trim_error_high = abs(v(vout) - 1.2)
-let trim_code = trim_high
-if trim_error_low < trim_error_high
-  let trim_code = trim_low
+.include chop_op.inc
+let trim_error_high = abs(chop_v - 1.2)
+if trim_error_high <= trim_error_low
+  let trim_code = trim_high
+  let trim_vout = chop_v
+  let trim_vout_phase1 = chop_v1
+  let trim_vout_phase2 = chop_v2
 end
 let trim_try = trim_code
 .include trim_apply.inc

@@ -103,7 +103,10 @@ Parameters and block runs
 
 model/model_bench.tcl runs seven small decks through the corner's $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, in which bg_core is the extracted layout and the other blocks are
-schematics. Each deck is written to the run folder with its log.
+schematics. Each deck is written to the run folder with its log, and runs through
+tcl/ngspice.tcl, the runner and log parser of the production trim (doc/production_trim.rst).
+A deck fails on a non-zero exit, an error line, a failed measure, an operating point that fell
+back to a transient one, a garbled or infinite value and a missing name.
 
 .. list-table:: Block runs
    :header-rows: 1
@@ -120,10 +123,12 @@ schematics. Each deck is written to the run folder with its log.
        the current of the forced core over temperature; one core resistor unit
      - VBE over temperature; the unit resistance
    * - bandgap
-     - bias, bg_ota and bg_core on at code 16, loaded by ref_filter
-     - V(TA) - V(TB) over temperature (OTA offset)
+     - bias, bg_ota and bg_core on at code 16, loaded by ref_filter, CH1 and CH2 through
+       1 kOhm
+     - V(TA) - V(TB) over temperature (OTA offset), the mean of the two static chopper phases
    * - bandgap_wake
-     - the same, EN through 1 kOhm with 10 ns edges, at the corner's temperature
+     - the same in chopper phase 1, EN through 1 kOhm with 10 ns edges, at the corner's
+       temperature
      - first time VBG reaches 99% of its final value
    * - regulator
      - bias, ea and pass_stage with VREF from a source at the core's VDIV, loads of 600 Ohm,
@@ -181,12 +186,15 @@ core turns up by 0.7 mV over the last 15 K and the model does not.
 Agreement with the transistors
 ------------------------------
 
-The transistors are ldo_analog with the extracted core, as benches/pvt.sp runs it. Every code
-is simulated at 27 C, 1.8 V and 1 mA, ::trim::search of tcl/trim.tcl picks the code from that
-table, and VOUT is then simulated at that code over -40 to 125 C (13 temperatures) at the
-corner's supply and 1 mA. The model runs the same temperatures at the same code, supply and
-load. dvout_mv is the largest difference. The model's own code comes from the same search on
-a table of the model.
+The transistors are ldo_analog with the extracted core in benches/ldo_dc.inc, the DC circuit
+that pvt and trim27 run, and every VOUT is the mean of the two static chopper phases. The kit's
+tie cell is copied into the run folder, because the command bench's netlist holds only the
+listed blocks. The code is the production trim's: ::trim::search of tcl/trim.tcl measures each
+code that it asks for with ::trim::simulate, the production deck at 27 C, 1.8 V and 1 mA, but
+without the 0.5% limit, so that a part beyond the trim range still gives figures. VOUT is then
+simulated at that code over -40 to 125 C (13 temperatures) at the corner's supply and 1 mA.
+The model runs the same temperatures at the same code, supply and load. dvout_mv is the
+largest difference. The model's own code comes from the same search on a table of the model.
 
 .. list-table:: Model bench, CI sample count (200), extracted core, CI run of the README's results
    :header-rows: 1
@@ -226,6 +234,12 @@ The row model_agreement (at most 3 mV at tt) is met with 0.60 mV. One run of the
 takes about 2 minutes on one thread (2.0 to 2.1 minutes at each of the five corners in one
 sequential run), of which the table of 200 samples at 32 codes takes about 70 s. The model's
 own trim picks the transistors' code at every corner.
+
+Each transistor operating point is now two, one a chopper phase. The production search
+measures five codes where a table of all 32 was simulated before, so the bench nearly keeps
+its time: 142 s at tt against 134 s before the change, run one after the other with signoff
+sim while other simulations shared the machine, with the same figures (dvout_mv 0.6043,
+tc_mean_ppm 27.349, code 16).
 
 .. list-table:: VOUT over temperature at tt, code 16 (model bench, tt, CI run)
    :header-rows: 1
@@ -277,7 +291,7 @@ Trim yield and spread
 ---------------------
 
 Each mismatch sample draws the model's mismatch parameters with a fixed seed (SIGNOFF_SEED, or
-1 when a run has none) and these sigmas:
+1 when a run has none) and these sigmas, about a mean of zero except where one is given:
 
 .. list-table:: Sigmas of the draws
    :header-rows: 1
@@ -297,8 +311,11 @@ Each mismatch sample draws the model's mismatch parameters with a fixed seed (SI
      - 0.013%
      - the same for the divider's top and bottom, times 1 - VDIV/VBG
    * - ota_mismatch
-     - 0.431 mV
-     - offset bench, tt, 100 samples, input-referred sigma (doc/offset_budget.rst)
+     - 0.431 mV, mean 0
+     - the chopped OTA's residual input offset, ota_residual_sigma and ota_residual_mean in
+       model/samples.tcl, from the chopped transient run of bg_ota over mismatch samples; until
+       that run has figures, the continuous sigma of the offset bench (tt, 100 samples,
+       doc/offset_budget.rst) and no mean
    * - ea_mismatch
      - 2.86 mV
      - ea_offset bench, tt, 30 samples, sigma in the CI run of the README's results
@@ -466,6 +483,8 @@ Limits of the model
 - The bandgap settles through two equal poles fitted to its first 99% time, which is well
   inside the 4 us of BG. The start-up branch and the zero-current state are not modelled.
 - The mismatch sigmas are typical-process figures, applied at every corner.
+- The chopper is not modelled in time. The bandgap block run gives the mean of the two static
+  phases, and what the chopper leaves beyond it enters only as the drawn residual offset.
 - The pull-down (100 Ohm), the PG hold (1 mS) and the VREF hold (10 ns) are set values, not
   fitted. They only decide how fast VOUT, PG and VREF reach their off levels, which happens
   well inside the 200 us between bursts.

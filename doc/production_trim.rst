@@ -5,7 +5,8 @@ The production trim is a Tcl procedure, ::trim::production in tcl/trim.tcl. It s
 macro in ngspice at 27 C, 1.8 V and 1 mA (1.2 kOhm) for each code that the search asks for,
 picks the code and writes one line to the trim log. The search itself is ::trim::search, the
 same bisection as benches/trim_search.inc, so the benches and the procedure choose the same
-code. The drift measurement, ::drift::measure in tcl/drift.tcl, fits an ngspice table of a
+code. A chopped part is measured as the mean of its two static chopper phases, as in the
+benches. The drift measurement, ::drift::measure in tcl/drift.tcl, fits an ngspice table of a
 value over temperature and reports its slope.
 
 Search
@@ -48,9 +49,17 @@ every VOUT that it has measured instead, which saves a simulation and gives the 
 Production procedure
 --------------------
 
-The deck places ldo_analog as benches/pvt.sp does, with tie cells on the enables, a 500 pF
-cap_mim_m3_1 and the load, and drives TRIM4..TRIM0 with DC levels of 0 or 1.8 V through
-1 kOhm. Its pieces come from options in the form that signoff hands a command bench:
+The deck includes benches/ldo_dc.inc, the DC circuit that trim27, pvt and the model's
+transistor decks also use: ldo_analog with a tie cell on the enables, the trim and chopper pins
+driven through 1 kOhm, a 500 pF cap_mim_m3_1 and the 1.2 kOhm load. Its parameters are vdd
+(the supply and the level of the pins) and chop (1 for the chopped mode, 0 for the
+continuous one). The code reaches the pins through benches/trim_apply.inc and the operating
+point comes from benches/chop_op.inc, the same pieces that the benches run.
+
+In chopped mode each code is simulated in chopper phase 1 (CH1 high) and in phase 2 (CH2
+high), and the search compares the mean VOUT with 1.200 V. In continuous mode the part is held
+in phase 1 and gets a code of its own, which the datasheet gives for the test mode. The deck's
+other pieces come from options in the form that signoff hands a command bench:
 
 .. list-table::
    :header-rows: 1
@@ -82,14 +91,33 @@ cap_mim_m3_1 and the load, and drives TRIM4..TRIM0 with DC levels of 0 or 1.8 V 
    * - -sweep
      - 0
      - when 1, the chosen code is also run from -40 to 125 C
+   * - -mode
+     - chopped
+     - chopped (mean of the two phases) or continuous (phase 1)
 
-Each run folder gets its own .spiceinit with the kit's hsa compatibility mode, because a plain
-ngspice does not select it. A code fails when ngspice exits non-zero, prints an error line,
-falls back to a transient operating point, or prints no VOUT. A trim fails when the chosen
-code leaves more than 0.5% at 27 C, the specification's row. When the code is 0 or 31 and
-VOUT is still on the far side of 1.200 V, the message says that the part lies beyond the trim
-range. A failed trim still writes its log line, with status=fail and the reason. The time
-taken is logged and never judged.
+The decks run through tcl/ngspice.tcl, the runner and log parser that the model bench uses as
+well:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Procedure
+     - Content
+   * - ::ngspice::prepare FOLDER ?MODE?
+     - makes the run folder and its .spiceinit (one thread, and the compatibility mode, hsa
+       for the production trim, whose header calls the kit's .lib)
+   * - ::ngspice::run FOLDER NAME TEXT ?COMMAND?
+     - writes NAME.sp, runs it in the folder and returns the log with stderr after it
+   * - ::ngspice::parse NAME TEXT NAMES
+     - returns every printed scalar, each name to its values in print order
+
+A code fails when ngspice exits non-zero, prints an error line or a failed measure, falls back
+to a transient operating point, prints a value that is garbled or not finite, or leaves out
+VOUT or either phase. A trim fails when the chosen code leaves more than 0.5% at 27 C, the
+specification's row. When the code is 0 or 31 and VOUT is still on the far side of 1.200 V,
+the message says that the part lies beyond the trim range. A failed trim still writes its log
+line, with status=fail and the reason. A passed trim in chopped mode logs each phase at the
+chosen code (phase1, phase2). The time taken is logged and never judged.
 
 Drift measurement
 -----------------
@@ -97,13 +125,16 @@ Drift measurement
 The log form is the table that ngspice's print command makes of a temperature vector and one
 or more value vectors, for example from ``print temperatures vout_trim``. The first vector is
 the temperature in C and its name must begin with "temp". The value column is named on the
-command line, or else it is the second vector. Pages that repeat the header are joined.
-ngspice splits a print wider than 80 columns into tables that repeat only the index, so a
-table whose first vector is not a temperature is passed over.
+command line, or else it is the second vector. Pages that repeat the header are joined. A
+print wider than 80 columns is split by ngspice into tables that repeat only the index (four
+vectors beside the index, then the rest). The tables that follow a full one directly are
+joined to it by index, so a value may stand on any of them. A table whose first vector is not
+a temperature, and that does not continue one, is passed over.
 
 The measurement fails on an empty log, a log with no such table, a row that does not parse,
-a row without its closing tab (a cut log), vectors of unequal length and fewer than two
-distinct temperatures. It never returns a zero in their place.
+a row without its closing tab (a cut log), vectors of unequal length, a page that does not
+join its table (another row count) and fewer than two distinct temperatures. It never returns
+a zero in their place.
 
 With T in kelvin we fit the line value = a T + b and the line through absolute zero
 value = s T, both by least squares. The slope a is reported in uV/K, and in ppm/K of the value
@@ -126,7 +157,8 @@ Results
 Both runs are on the macro at tt with nominal devices, the bandgap core extracted from its
 layout (capacitance only) and the other blocks as schematics. The header loads the kit's tt
 section of sky130.lib.spice. They were made with ``make trim_macro`` and ``make drift``,
-outside CI, on the centred divider (doc/mismatch_temperature.rst).
+outside CI, on the centred divider (doc/mismatch_temperature.rst), in chopped mode with the
+present bg_ota, which does not yet use CH1 and CH2, so both phases read the same.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +167,7 @@ outside CI, on the centred divider (doc/mismatch_temperature.rst).
      - Value
      - Run
    * - Trim log line
-     - part=tt_nominal status=pass code=16 vout=1.199743 error_pct=-0.0214 steps=5 runs=5 seconds=24.1
+     - part=tt_nominal status=pass mode=chopped code=16 vout=1.199743 error_pct=-0.0214 phase1=1.199743 phase2=1.199743 steps=5 runs=5 seconds=26.8
      - make trim_macro
    * - VOUT at codes 15, 16, 17, 19 and 23
      - 1.197055, 1.199743, 1.202453, 1.207944 and 1.219218 V
@@ -155,5 +187,6 @@ outside CI, on the centred divider (doc/mismatch_temperature.rst).
 
 The trimmed part now bows symmetrically about 27 C, so its least-squares slope is small and
 the fit through absolute zero calls it a constant, not a PTAT drift. Before the divider was
-centred the same runs gave +26.65 uV/K. Each run takes about 5 s of ngspice a code, so a trim
-of five codes logs about 24 s.
+centred the same runs gave +26.65 uV/K. Each code is one ngspice run of about 5 s, most of it
+spent reading the kit's .lib, so the second operating point of a chopped part adds about half
+a second a code, and a trim of five codes logs about 27 s (24 s with one phase).

@@ -116,28 +116,39 @@ Xcore vbg vdiv ta tb trim0 trim1 trim2 trim3 trim4 vdd 0 bg_core
 
 # BANDGAP BLOCK
 # Core, OTA and bias ON at the middle code, loaded by the reference filter. In the closed loop
-# V(TA) - V(TB) is the OTA offset that the core sees.
+# V(TA) - V(TB) is the OTA offset that the core sees, taken as the mean of the two static
+# chopper phases. The wake from EN stays in phase 1, as the sequencer holds it through BG.
 proc ::blocks::bandgap {vdd celsius_corner} {
     variable temperatures
     variable middle_code
+    variable root
     set circuit [string map [list @VDD $vdd] {
 Vsupply vdd 0 @VDD
 Xbias en ib_ota 0 0 0 vdd 0 bias
 Xcore vbg vdiv ta tb trim0 trim1 trim2 trim3 trim4 vdd 0 bg_core
-Xota ta tb vbg ib_ota en en 0 vdd 0 bg_ota
+Xota ta tb vbg ib_ota en ch1 ch2 vdd 0 bg_ota
 Xfilter vdiv vref en en vdd 0 ref_filter
 Cwire_vbg vbg 0 20f
 Cwire_vdiv vdiv 0 15f
 }]
+    append circuit ".include [file join $root benches chop_pins.inc]\n"
     set body [::spice::includes]
     append body $circuit "Ven en 0 $vdd\n" [trim_sources] "\n" [::spice::control_start] "\n"
     append body "setplot const\nlet code = $middle_code\nlet code_rest = 0\nlet code_bit = 0\nlet level = $vdd\n"
     append body [code_lines code level] "\n"
-    append body "foreach celsius $temperatures\n  option temp = \$celsius\n  op\n"
-    append body "  let c_celsius = \$celsius\n  let c_vbg = v(vbg)\n  let c_offset = v(ta) - v(tb)\n"
-    append body "  print c_celsius c_vbg c_offset\nend\n.endc"
-    set values [::spice::run bandgap "bandgap block on, OTA offset over temperature" $body \
-        {c_celsius c_vbg c_offset}]
+    append body ".include [file join $root benches chop_declare.inc]\nlet chop_volts = $vdd\n"
+    foreach name {c_vbg1 c_vbg2 c_offset1 c_offset2} {
+        append body "let $name = 0\n"
+    }
+    append body "foreach celsius $temperatures\n  option temp = \$celsius\n"
+    foreach phase {1 2} {
+        append body "  let chop_phase = $phase\n  .include [file join $root benches chop_phase.inc]\n  op\n"
+        append body "  let c_vbg$phase = v(vbg)\n  let c_offset$phase = v(ta) - v(tb)\n"
+    }
+    append body "  let c_celsius = \$celsius\n  let c_vbg = (c_vbg1 + c_vbg2)/2\n"
+    append body "  let c_offset = (c_offset1 + c_offset2)/2\n  print c_celsius c_vbg c_offset\nend\n.endc"
+    set values [::spice::run bandgap "bandgap block on, OTA offset over temperature, mean of the chopper phases" \
+        $body {c_celsius c_vbg c_offset}]
     set rows [columns $values {c_celsius c_vbg c_offset}]
 
     # SETTLING FROM EN AT THE CORNER TEMPERATURE
@@ -286,42 +297,68 @@ print f_tau
 }
 
 # TRANSISTORS
-# ldo_analog with the extracted core and its enables held on, as in benches/pvt.sp: every
-# code at 27 C, 1.8 V and 1 mA for the production search, then VOUT over temperature at one
-# code and the corner's supply.
+# ldo_analog with the extracted core in benches/ldo_dc.inc, the DC circuit of pvt and trim27.
+# VOUT over temperature at one code and the corner's supply, each the mean of the two static
+# chopper phases.
 proc ::blocks::transistor_circuit {} {
     variable root
-    return "[::spice::includes]\n.include $root/cells/ldo_analog.spice\n[string map {@X x} {
-Vsupply vdd 0 1.8
-Ven en 0 1.8
-Voff off 0 0
-Xldo vdd 0 vout vout en en en en off en en off trim0 trim1 trim2 trim3 trim4 ldo_analog
-Rload vout 0 1.2k
-}][trim_sources]"
+    return [join [list [::spice::includes] ".include $root/cells/ldo_analog.spice" ".include [tie_cell]" \
+        ".include $root/benches/ldo_dc.inc"] \n]
 }
 
-proc ::blocks::transistor_codes {} {
-    set body [transistor_circuit]
-    append body "\n" [::spice::control_start] "\n"
-    append body "setplot const\nlet code = 0\nlet code_rest = 0\nlet code_bit = 0\nlet level = 1.8\n"
-    append body "option temp = 27\nwhile code < 32\n" [code_lines code level] "\n"
-    append body "  op\n  let t_code = code\n  let t_vout = v(vout)\n  print t_code t_vout\n  let code = code + 1\nend\n.endc"
-    set values [::spice::run transistor_codes "ldo_analog, every code at 27 C, 1.8 V, 1 mA" $body {t_code t_vout}]
-    set table [dict get $values t_vout]
-    if {[llength $table] != 32} {
-        error "transistor_codes: [llength $table] codes read"
+# The command bench's netlist holds only the listed blocks, so the kit's tie cell is copied from
+# the kit's cell library into the run folder.
+proc ::blocks::tie_cell {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "tie cell: PDK_ROOT is not set"
     }
-    return $table
+    set library [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set channel [open $library]
+    set lines {}
+    set inside 0
+    while {[gets $channel line] >= 0} {
+        if {[string match ".subckt sky130_fd_sc_hd__conb_1 *" $line]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend lines $line
+            if {[string match ".ends*" $line]} {
+                break
+            }
+        }
+    }
+    close $channel
+    if {![string match .ends* [lindex $lines end]]} {
+        error "tie cell: $library holds no whole sky130_fd_sc_hd__conb_1"
+    }
+    set cell [join $lines \n]
+    set path [file join $::spice::folder tie_cell.spice]
+    set channel [open $path w]
+    puts $channel $cell
+    close $channel
+    return $path
+}
+
+# Block netlist and tie cell in one file, for the production trim's deck
+proc ::blocks::transistor_netlist {} {
+    set path [file join $::spice::folder transistor_cells.spice]
+    set channel [open $path w]
+    puts $channel ".include $::spice::netlist\n.include [tie_cell]"
+    close $channel
+    return $path
 }
 
 proc ::blocks::transistor_temperatures {code vdd} {
+    variable root
     variable temperatures
     set body [transistor_circuit]
-    append body "\n" [::spice::control_start] "\n"
+    append body "\n" [::spice::control_start] "\n.include $root/benches/chop_declare.inc\n"
+    append body "let chop_pins = 1\nlet chop_volts = $vdd\nalter vsupply dc = $vdd\n"
     append body "setplot const\nlet code = $code\nlet code_rest = 0\nlet code_bit = 0\nlet level = $vdd\n"
-    append body "alter vsupply dc = $vdd\nalter ven dc = $vdd\n" [code_lines code level] "\n"
-    append body "foreach celsius $temperatures\n  option temp = \$celsius\n  op\n"
-    append body "  let t_celsius = \$celsius\n  let t_vout = v(vout)\n  print t_celsius t_vout\nend\n.endc"
+    append body [code_lines code level] "\n"
+    append body "foreach celsius $temperatures\n  option temp = \$celsius\n  .include $root/benches/chop_op.inc\n"
+    append body "  let t_celsius = \$celsius\n  let t_vout = chop_v\n  print t_celsius t_vout\nend\n.endc"
     set values [::spice::run transistor_temperatures "ldo_analog at code $code over temperature" $body \
         {t_celsius t_vout}]
     return [columns $values {t_celsius t_vout}]

@@ -311,8 +311,12 @@ proc main {} {
     set nominal [::samples::card livewake_nominal $parameters]
 
     # TRANSISTORS
-    set transistor_table [::blocks::transistor_codes]
-    set transistor_trim [::trim::search [list table_lookup $transistor_table]]
+    # The code comes from the production trim's search and deck, in its own folder and mode,
+    # without its limit, so that a part beyond the trim range still gives figures.
+    set trim_settings [dict create -header $env(SIGNOFF_HEADER) -netlist [::blocks::transistor_netlist] \
+        -analog [file join $root cells ldo_analog.spice] -ngspice {ngspice -b} -mode chopped \
+        -folder [::ngspice::prepare [file join $env(SIGNOFF_DIR) transistor_trim] hsa]]
+    set transistor_trim [::trim::search [list ::trim::simulate $trim_settings]]
     set code_transistors [dict get $transistor_trim code]
     set transistor_rows [::blocks::transistor_temperatures $code_transistors $vdd]
     set transistor_vout [lmap row $transistor_rows {lindex $row 1}]

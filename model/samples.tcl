@@ -1,4 +1,13 @@
 namespace eval ::samples {
+    # Residual input offset of the chopped bandgap OTA, V(TA) - V(TB) in volts, drawn in place of
+    # its continuous offset. Both figures come from the chopped transient run of bg_ota over
+    # mismatch samples. The mean is the chopped offset less the mean of the two static phases,
+    # which the bandgap block run already carries, and the sigma is the spread of the chopped
+    # offset. Until that run has figures they hold no mean and the continuous sigma of the
+    # offset bench (100 samples, doc/offset_budget.rst).
+    variable ota_residual_mean 0.0
+    variable ota_residual_sigma 0.431e-3
+
     # Sigmas of one draw, each from the run or kit figure named beside it
     variable unit_resistor [expr {2.06e-2/sqrt(1.41*76)}] ;# res_high_po 2.06%/sqrt(w l), core unit
     variable sigmas [dict create \
@@ -9,15 +18,16 @@ namespace eval ::samples {
         r2_top_error    [expr {$unit_resistor/sqrt(7)}] \
         r2_bottom_error [expr {$unit_resistor/sqrt(4)}] \
         divider_error   [expr {0.032*hypot(2.06e-2/sqrt(0.69*40.4), 2.06e-2/sqrt(0.69*37*33))}] \
-        ota_mismatch    0.431e-3 \
+        ota_mismatch    $ota_residual_sigma \
         ea_mismatch     2.86e-3 \
     ]
     # is_q*: the kit's pnp_05v5 IS mismatch, 1.66% for the small device and 0.13 of that for
     #   W3p40L3p40, over the square root of the unit count (Q2 is eight units)
     # r*: the unit sigma over the square root of the units in each part of the strings
     # divider_error: the ratio moves by (1 - VDIV/VBG) times the top and bottom errors
-    # ota_mismatch: offset bench, 100 samples, input-referred sigma (doc/offset_budget.rst)
+    # ota_mismatch: the chopped residual above
     # ea_mismatch: ea_offset bench, 30 samples, sigma of the CI run in the README
+    variable means [dict create ota_mismatch $ota_residual_mean]
 }
 
 # Fixed-seed normal draws, Box-Muller on Tcl's own generator
@@ -29,12 +39,14 @@ proc ::samples::normal {} {
 
 proc ::samples::draw {count seed} {
     variable sigmas
+    variable means
     expr {srand($seed)}
     set draws {}
     for {set i 0} {$i < $count} {incr i} {
         set sample [dict create]
         dict for {name sigma} $sigmas {
-            dict set sample $name [expr {$sigma*[normal]}]
+            set mean [expr {[dict exists $means $name] ? [dict get $means $name] : 0.0}]
+            dict set sample $name [expr {$mean + $sigma*[normal]}]
         }
         lappend draws $sample
     }

@@ -4,7 +4,9 @@ namespace eval ::trim {
     variable max_steps 7   ;# the bisection bound of benches/trim_search.inc
     variable limit_pct 0.5 ;# VOUT error at 27 C after trim
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable phases [dict create] ;# code to VOUT in chopper phases 1 and 2, from the last trim
 }
+source [file join $::trim::root tcl ngspice.tcl]
 
 # MEASUREMENT
 proc ::trim::measure {measure code} {
@@ -103,40 +105,39 @@ proc ::trim::check_order {table} {
 }
 
 # PRODUCTION DECK
-# The macro as benches/pvt.sp places it, at 27 C, 1.8 V and 1 mA, with the code as five DC
-# levels behind the 1 kOhm of benches/trim_pins.inc.
+# The DC circuit of the benches at 27 C, 1.8 V and 1 mA, with the code put on the trim pins by
+# the benches' own pieces. A chopped part is measured as the mean of its two static phases.
+# A header from signoff sets vdd to the corner's supply, and the last .param wins.
 proc ::trim::deck {settings code title control} {
+    variable root
+    set benches [file join $root benches]
     set lines [list "* $title (written by tcl/trim.tcl)" {}]
     foreach key {-header -netlist -analog} {
         lappend lines ".include [file normalize [dict get $settings $key]]"
     }
+    lappend lines ".param vdd=1.8" ".include [file join $benches ldo_dc.inc]"
 
-    lappend lines {} "* SUPPLY AND ENABLES" "Vsupply vdd 0 1.8" \
-        "Xtie 0 0 vdd vdd on off sky130_fd_sc_hd__conb_1"
-
-    lappend lines {} "* TRIM PINS THROUGH 1 KOHM"
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? 1.8 : 0}]
-        lappend lines "Vtrim$bit trim${bit}_drive 0 $level" "Rtrim$bit trim${bit}_drive trim$bit 1k"
-    }
-
-    lappend lines {} "* REGULATOR AND LOAD" \
-        "Xldo vdd 0 vout vout on on on on off on on off trim0 trim1 trim2 trim3 trim4 ldo_analog" \
-        "Xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500" \
-        "Rload vout 0 1.2k"
-
-    lappend lines {} ".control" "set num_threads=1" {*}$control ".endc" ".end"
+    set chopped [expr {[dict get $settings -mode] eq "chopped"}]
+    lappend lines {} ".control" "set num_threads=1" "set numdgt=10" \
+        ".include [file join $benches trim_declare.inc]" \
+        "let chop_pins = 1" "let chop_chopped = $chopped" "alter vsupply dc = 1.8" \
+        "let chop_volts = 1.8" "let trim_volts = 1.8" "let trim_try = $code" \
+        ".include [file join $benches trim_apply.inc]" {*}$control ".endc" ".end"
     return [join $lines \n]\n
 }
 
 proc ::trim::trim_deck {settings code} {
-    deck $settings $code "production trim, code $code at 27 C, 1.8 V and 1 mA" \
-        {"option temp = 27" "op" "let vout_trim = v(vout)" "print vout_trim"}
+    variable root
+    set control [list "option temp = 27" ".include [file join $root benches chop_op.inc]" \
+        "let vout_trim = chop_v" "let vout_phase1 = chop_v1" "let vout_phase2 = chop_v2" \
+        "print vout_trim vout_phase1 vout_phase2"]
+    deck $settings $code "production trim, code $code at 27 C, 1.8 V and 1 mA" $control
 }
 
 # The temperatures of benches/pvt.sp. The vectors are made in the constants plot, so that they
 # outlive each operating point.
 proc ::trim::sweep_deck {settings code} {
+    variable root
     set temperatures {-40 -15 5 27 50 75 100 125}
     set count [llength $temperatures]
     set control [list "setplot const" "let temperatures = vector($count)" "let vout_trim = vector($count)"]
@@ -146,47 +147,22 @@ proc ::trim::sweep_deck {settings code} {
         incr index
     }
     lappend control "let index = 0" "while index < $count" "  let celsius = temperatures\[index\]" \
-        "  option temp = \$&celsius" "  op" "  let vout_trim\[index\] = v(vout)" \
-        "  let index = index + 1" "end" "print temperatures vout_trim"
+        "  option temp = \$&celsius" "  .include [file join $root benches chop_op.inc]" \
+        "  let vout_trim\[index\] = chop_v" "  let index = index + 1" "end" "print temperatures vout_trim"
     deck $settings $code "code $code over temperature at 1.8 V and 1 mA" $control
 }
 
 # ONE CODE IN NGSPICE
-# ngspice runs in the run folder beside a .spiceinit of its own, because the kit's models need
-# the hsa compatibility mode that a plain ngspice does not select.
-proc ::trim::run {settings name text} {
-    set folder [dict get $settings -folder]
-    set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
-
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec {*}[dict get $settings -ngspice] $deck > $log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $name ($log): $message"
-    }
-    return $log
-}
-
+# The phases are kept for the log line of the chosen code.
 proc ::trim::simulate {settings code} {
-    set log [run $settings [format code_%02d $code] [trim_deck $settings $code]]
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-
-    # A failed operating point falls back to a transient one without an error, which can settle
-    # anywhere, so the fallback fails the code as an error line does.
-    if {[regexp -line {^Error|Transient op started} $text line]} {
-        error "ngspice found no operating point for code $code ($log): $line"
-    }
-    if {![regexp -line {^vout_trim = (\S+)\s*$} $text -> vout]} {
-        error "ngspice printed no VOUT for code $code ($log)"
-    }
-    return $vout
+    variable phases
+    set name [format code_%02d $code]
+    set text [::ngspice::run [dict get $settings -folder] $name [trim_deck $settings $code] \
+        [dict get $settings -ngspice]]
+    set values [::ngspice::parse $name $text {vout_trim vout_phase1 vout_phase2}]
+    dict set phases $code [list [lindex [dict get $values vout_phase1] 0] \
+        [lindex [dict get $values vout_phase2] 0]]
+    return [lindex [dict get $values vout_trim] 0]
 }
 
 # PRODUCTION TRIM
@@ -194,7 +170,7 @@ proc ::trim::production {args} {
     variable root
     variable limit_pct
     set settings [dict create -header {} -netlist {} -analog [file join $root cells ldo_analog.spice] \
-        -ngspice {ngspice -b} -folder [file join $root build trim] -log {} -part macro -sweep 0]
+        -ngspice {ngspice -b} -folder [file join $root build trim] -log {} -part macro -sweep 0 -mode chopped]
     if {[info exists ::env(SIGNOFF_HEADER)]} {dict set settings -header $::env(SIGNOFF_HEADER)}
     if {[info exists ::env(SIGNOFF_NETLIST)]} {dict set settings -netlist $::env(SIGNOFF_NETLIST)}
     set settings [options "trim production" $settings $args]
@@ -204,12 +180,12 @@ proc ::trim::production {args} {
             error "trim production: $key names no readable file ($path)"
         }
     }
-    file mkdir [dict get $settings -folder]
-    set folder [file normalize [dict get $settings -folder]]
+    if {[dict get $settings -mode] ni {chopped continuous}} {
+        error "trim production: the mode is chopped or continuous, not [dict get $settings -mode]"
+    }
+    set folder [::ngspice::prepare [dict get $settings -folder] hsa]
     dict set settings -folder $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
+    variable phases [dict create]
     if {[dict get $settings -log] eq {}} {
         dict set settings -log [file join $folder trim.log]
     }
@@ -239,9 +215,16 @@ proc ::trim::production {args} {
         set line [format "part=%s status=fail seconds=%.1f reason=\"%s\"" \
             [dict get $settings -part] $seconds [string map {\" '} $message]]
     } else {
-        set line [format "part=%s status=pass code=%d vout=%.6f error_pct=%.4f steps=%d runs=%d seconds=%.1f" \
-            [dict get $settings -part] $code [dict get $result vout] $error_pct \
-            [dict get $result steps] [llength [dict get $result trail]] $seconds]
+        set line [format "part=%s status=pass mode=%s code=%d vout=%.6f error_pct=%.4f" \
+            [dict get $settings -part] [dict get $settings -mode] $code [dict get $result vout] $error_pct]
+        if {[dict get $settings -mode] eq "chopped"} {
+            lassign [dict get $phases $code] phase1 phase2
+            append line [format " phase1=%.6f phase2=%.6f" $phase1 $phase2]
+            dict set result phase1 $phase1
+            dict set result phase2 $phase2
+        }
+        append line [format " steps=%d runs=%d seconds=%.1f" [dict get $result steps] \
+            [llength [dict get $result trail]] $seconds]
     }
     set channel [open [dict get $settings -log] a]
     puts $channel $line
@@ -254,7 +237,9 @@ proc ::trim::production {args} {
 
     # TRIMMED CODE OVER TEMPERATURE
     if {[dict get $settings -sweep]} {
-        dict set result sweep_log [run $settings sweep [sweep_deck $settings $code]]
+        set text [::ngspice::run $folder sweep [sweep_deck $settings $code] [dict get $settings -ngspice]]
+        ::ngspice::parse sweep $text {}
+        dict set result sweep_log [file join $folder sweep.log]
     }
     return $result
 }

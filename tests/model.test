@@ -5,6 +5,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model spice.tcl]
 source [file join $root model fit.tcl]
 source [file join $root model samples.tcl]
+source [file join $root model blocks.tcl]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
 
 proc case_text {name} {
     set channel [open [file join $::root tests cases $name]]
@@ -20,29 +23,92 @@ set core [dict merge $law [dict create r1 177800 r_tc1 5e-4 r_tc2 1.2e-6 tap_a 0
 
 # LOG PARSING
 test parse-good "names with plot prefixes and node voltages, in print order" -body {
-    set values [::spice::parse good [case_text model_good.log] {d_celsius d_vout2 v(o3_light)}]
+    set values [::ngspice::parse good [case_text model_good.log] {d_celsius d_vout2 v(o3_light)}]
     list [dict get $values d_celsius] [dict get $values v(o3_light)]
 } -result {{-4.000000000e+01 1.250000000e+02} {1.1913518460e+00 1.2001672506e+00}}
 
 test parse-garbled "a garbled number fails" -body {
-    ::spice::parse garbled [case_text model_garbled.log] {d_celsius d_vout2}
+    ::ngspice::parse garbled [case_text model_garbled.log] {d_celsius d_vout2}
 } -returnCodes error -match glob -result {*garbled value*}
 
 test parse-failed-measure "a failed measure fails even though its name was printed" -body {
-    ::spice::parse failed [case_text model_failed.log] {b_vbg}
+    ::ngspice::parse failed [case_text model_failed.log] {b_vbg}
 } -returnCodes error -match glob -result {*measure*failed*}
 
 test parse-empty "an empty log fails" -body {
-    ::spice::parse empty [case_text model_empty.log] {d_celsius}
+    ::ngspice::parse empty [case_text model_empty.log] {d_celsius}
 } -returnCodes error -result {empty: no value for d_celsius}
 
 test parse-fallback "an operating point that fell back to a transient one fails" -body {
-    ::spice::parse fallback "Note: Transient op started\n[case_text model_good.log]" {d_celsius}
+    ::ngspice::parse fallback "Note: Transient op started\n[case_text model_good.log]" {d_celsius}
 } -returnCodes error -match glob -result {fallback: *Transient op started*}
 
 test parse-missing "a name that was not printed fails" -body {
-    ::spice::parse good [case_text model_good.log] {d_pg1}
+    ::ngspice::parse good [case_text model_good.log] {d_pg1}
 } -returnCodes error -result {good: no value for d_pg1}
+
+test parse-nan "a value of nan fails, though Tcl reads it as a double" -body {
+    ::ngspice::parse nan "d_celsius = 2.7e+01\nd_vout2 = nan\n" {d_celsius}
+} -returnCodes error -result {nan: d_vout2 is nan, not a finite number}
+
+test parse-error-line "an error line among good values fails" -body {
+    ::ngspice::parse error "[case_text model_good.log]\nError: no such vector v(o9)\n" {d_celsius}
+} -returnCodes error -match glob -result {error: Error: no such vector v(o9)}
+
+# ONE RUNNER
+# A divider of 1 kOhm over 2 kOhm from 1.8 V gives 1.2 V, and 0.6 mA out of the source, which
+# ngspice reports as a negative current.
+test run-divider "a real deck gives its known voltage and the sign of its current" -body {
+    set folder [::ngspice::prepare [file join [temporaryDirectory] runner]]
+    set text [::ngspice::run $folder divider "* divider\nV1 top 0 1.8\nR1 top mid 1k\nR2 mid 0 2k\n.control\nop\nlet mid_v = v(mid)\nlet source_ma = i(v1)*1000\nprint mid_v source_ma\n.endc\n.end\n"]
+    set values [::ngspice::parse divider $text {mid_v source_ma}]
+    list [format %.4f [dict get $values mid_v]] [format %.4f [dict get $values source_ma]]
+} -result {1.2000 -0.6000}
+
+test run-exit "a simulator that exits non-zero fails" -body {
+    set folder [::ngspice::prepare [file join [temporaryDirectory] runner]]
+    ::ngspice::run $folder stopped "* stopped\n" {sh -c {echo "x = 1"; exit 3}}
+} -returnCodes error -match glob -result {stopped: ngspice stopped (*), see *stopped.log}
+
+test run-stderr "an error line on stderr reaches the parser" -body {
+    set folder [::ngspice::prepare [file join [temporaryDirectory] runner]]
+    set text [::ngspice::run $folder noted "* noted\n" {sh -c {echo "x_v = 1.5"; echo "Error: no convergence" 1>&2}}]
+    ::ngspice::parse noted $text {x_v}
+} -returnCodes error -result {noted: Error: no convergence}
+
+proc init_lines {compatibility} {
+    set folder [::ngspice::prepare [file join [temporaryDirectory] runner] {*}$compatibility]
+    set channel [open [file join $folder .spiceinit]]
+    set text [read $channel]
+    close $channel
+    regexp -all -inline -line {^set (?:ngbehavior|num_threads)=\S+$} $text
+}
+
+test run-init "a run folder runs ngspice on one thread, in no compatibility mode" -body {
+    init_lines {}
+} -result {{set num_threads=1}}
+
+test run-init-kit "a run folder for the kit's .lib selects the hsa mode" -body {
+    init_lines hsa
+} -result {{set num_threads=1} {set ngbehavior=hsa}}
+
+# TIE CELL
+test tie-cell "the kit's tie cell alone is copied" -body {
+    ::spice::setup [file join [temporaryDirectory] tie] "" "" ""
+    set channel [open [::blocks::tie_cell]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list [llength $lines] [lindex $lines 0] [lindex $lines end]
+} -result {4 {.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO} .ends}
+
+test tie-cell-nokit "a kit without the cell library fails" -body {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join [temporaryDirectory] nokit]
+    ::spice::setup [file join [temporaryDirectory] tie] "" "" ""
+    catch {::blocks::tie_cell} message
+    set ::env(PDK_ROOT) $saved
+    set message
+} -match glob -result {*nokit*sky130_fd_sc_hd.spice*}
 
 # PNP LAW
 test pnp-law-recovered "the law is found again from VBE at two currents over temperature" -body {
@@ -172,8 +238,30 @@ test draws-sigma "the OTA offset sigma comes back within 5% over 4000 draws" -bo
     expr {abs([::samples::sigma $values]/0.431e-3 - 1) < 0.05}
 } -result 1
 
+test draws-residual-entries "the OTA draws take the named residual entries" -body {
+    list [format %.3e [dict get $::samples::sigmas ota_mismatch]] [dict get $::samples::means ota_mismatch]
+} -result {4.310e-04 0.0}
+
+# 30 uV moves every OTA draw by exactly that, and leaves every other parameter alone.
+test draws-residual-mean "a residual mean shifts the OTA draws and nothing else" -body {
+    set plain [::samples::draw 3 7]
+    dict set ::samples::means ota_mismatch 30e-6
+    set shifted [::samples::draw 3 7]
+    dict set ::samples::means ota_mismatch 0.0
+    set moved {}
+    set others 1
+    foreach a $plain b $shifted {
+        lappend moved [format %.1f [expr {([dict get $b ota_mismatch] - [dict get $a ota_mismatch])*1e6}]]
+        set others [expr {$others && [dict remove $a ota_mismatch] eq [dict remove $b ota_mismatch]}]
+    }
+    list $moved $others
+} -result {{30.0 30.0 30.0} 1}
+
 test pins "code 19 is 10011 from TRIM0 up" -body {
     ::samples::pins 19
 } -result {vdd vdd 0 0 vdd}
 
+foreach folder {runner tie} {
+    file delete -force [file join [temporaryDirectory] $folder]
+}
 cleanupTests

@@ -131,18 +131,67 @@ proc last_line {mode} {
     return $line
 }
 
+# PRODUCTION TRIM IN NGSPICE WITH A STAND-IN MACRO
+# The deck is the real one, with ldo_analog, the tie cell and the MIM capacitor replaced by the
+# stand-ins in tests/cases, so the pins, the phases and the mean pass through ngspice.
+set stand_in [file join $root tests cases trim_ldo_analog.spice]
+set kit_stub [file join $root tests cases trim_kit_stub.spice]
+
+proc real_settings {name mode} {
+    global stand_in kit_stub
+    set folder [::ngspice::prepare [file join [temporaryDirectory] trim_real_$name] hsa]
+    dict create -header $kit_stub -netlist $kit_stub -analog $stand_in -ngspice {ngspice -b} \
+        -folder $folder -mode $mode
+}
+
+proc real_trim {name args} {
+    global stand_in kit_stub
+    set folder [file join [temporaryDirectory] trim_real_$name]
+    file delete -force $folder
+    set result [::trim::production -header $kit_stub -netlist $kit_stub -analog $stand_in \
+        -folder $folder -part real_$name {*}$args]
+    regsub {seconds=[0-9.]+} [dict get $result line] {seconds=T} line
+    return $line
+}
+
+test production-chopped-mean "the chopped part trims on the mean of phases 3 mV apart either side" -body {
+    real_trim chopped
+} -result {part=real_chopped status=pass mode=chopped code=16 vout=1.199800 error_pct=-0.0167 phase1=1.202800 phase2=1.196800 steps=5 runs=5 seconds=T}
+
+test production-continuous "continuous mode trims on phase 1 alone, to its own code" -body {
+    real_trim continuous -mode continuous
+} -result {part=real_continuous status=pass mode=continuous code=15 vout=1.200000 error_pct=0.0000 steps=5 runs=5 seconds=T}
+
+test production-sweep-mean "the sweep deck prints the mean over temperature" -body {
+    set folder [file join [temporaryDirectory] trim_real_sweep]
+    file delete -force $folder
+    set result [::trim::production -header $kit_stub -netlist $kit_stub -analog $stand_in \
+        -folder $folder -part real_sweep -sweep 1]
+    set channel [open [dict get $result sweep_log]]
+    set text [read $channel]
+    close $channel
+    set rows [regexp -all -inline -line {^\d+\t.*$} $text]
+    list [llength $rows] [lsort -unique [lmap row $rows {lindex [split $row \t] 2}]]
+} -result {8 1.1998000000e+00}
+
+test production-bad-mode "a mode that is neither chopped nor continuous" -body {
+    produce good -mode halfway
+} -returnCodes error -result {trim production: the mode is chopped or continuous, not halfway}
+
+test production-phaseless "ngspice that prints the mean but not the phases" -body {
+    produce phaseless
+} -returnCodes error -match glob -result {*code 15 failed: code_15: no value for vout_phase1}
+
 test production-pass "the stand-in's straight table trims to code 16" -body {
     set result [produce good]
     list [dict get $result code] [format %.4f [dict get $result vout]] [last_line good]
-} -result {16 1.1998 {part=case_good status=pass code=16 vout=1.199800 error_pct=-0.0167 steps=5 runs=5 seconds=T}}
+} -result {16 1.1998 {part=case_good status=pass mode=chopped code=16 vout=1.199800 error_pct=-0.0167 phase1=1.202800 phase2=1.196800 steps=5 runs=5 seconds=T}}
 
+# The stand-in reads its code from the pins, so code 19 read with its bits reversed would give
+# 25 (1.2250 V) and read from TRIM4 alone 16 (1.1998 V).
 test production-pins "code 19 drives TRIM0, TRIM1 and TRIM4 high" -body {
-    produce good
-    set channel [open [file join [temporaryDirectory] trim_good code_19.sp]]
-    set text [read $channel]
-    close $channel
-    regexp -all -inline -line {^Vtrim\d .*$} $text
-} -result {{Vtrim0 trim0_drive 0 1.8} {Vtrim1 trim1_drive 0 1.8} {Vtrim2 trim2_drive 0 0} {Vtrim3 trim3_drive 0 0} {Vtrim4 trim4_drive 0 1.8}}
+    format %.4f [::trim::simulate [real_settings pins chopped] 19]
+} -result 1.2082
 
 test production-sweep "the sweep deck holds the temperatures of pvt and prints the table" -body {
     set result [produce good -sweep 1]
@@ -172,25 +221,28 @@ test production-fail-logged "a failed trim still writes its line" -body {
 
 test production-crash "ngspice that exits non-zero" -body {
     produce crash
-} -returnCodes error -match glob -result {*code 15 failed: ngspice failed on code_15 *}
+} -returnCodes error -match glob -result {*code 15 failed: code_15: ngspice stopped *}
 
 test production-silent "ngspice that prints no VOUT" -body {
     produce silent
-} -returnCodes error -match glob -result {*code 15 failed: ngspice printed no VOUT for code 15 *}
+} -returnCodes error -match glob -result {*code 15 failed: code_15: no value for vout_trim}
 
 test production-garbage "ngspice that prints nan for VOUT" -body {
     produce garbage
-} -returnCodes error -match glob -result {*code 15 gave "nan", not a voltage}
+} -returnCodes error -match glob -result {*code 15 failed: code_15: vout_trim is nan, not a finite number}
 
 test production-fallback "an operating point that needed the transient fallback" -body {
     produce fallback
-} -returnCodes error -match glob -result {*ngspice found no operating point for code 15 *Transient op started}
+} -returnCodes error -match glob -result {*code 15 failed: code_15: ngspice found no operating point: *Transient op started}
 
 test production-no-header "a header that is not there" -body {
     produce good -header [file join [temporaryDirectory] absent.spice]
 } -returnCodes error -match glob -result {*-header names no readable file*}
 
-foreach mode {good high low coarse crash silent garbage fallback} {
+foreach mode {good high low coarse crash silent garbage fallback phaseless} {
     file delete -force [file join [temporaryDirectory] trim_$mode]
+}
+foreach name {pins chopped continuous sweep} {
+    file delete -force [file join [temporaryDirectory] trim_real_$name]
 }
 cleanupTests
