@@ -24,10 +24,26 @@ let untrimmed_err_mv = (chop_v - 1.2)*1000
 let vbg_v = chop_aux
 print untrimmed_err_mv vbg_v
 
+* RANGE FROM THE MEAN AT BOTH ENDS, CODE SWEEP IN PHASE 1
+* The trim acts on the core ahead of the chopper, so one phase gives the step and the order,
+* and the sweep then costs half the operating points. The range is kept in the constants plot,
+* which outlives the sweep.
+set chop_node = vout
+set chop_aux_node = vout
+let trim_try = 0
+.include trim_apply.inc
+.include chop_op.inc
+setplot const
+let trim_low_mv = (chop_v - 1.2)*1000
+let trim_try = 31
+.include trim_apply.inc
+.include chop_op.inc
+setplot const
+let trim_high_mv = (chop_v - 1.2)*1000
 set trim_probe = vout
+let chop_chopped = 0
 .include trim_sweep.inc
-let trim_low_mv = (sweep[0] - 1.2)*1000
-let trim_high_mv = (sweep[31] - 1.2)*1000
+let chop_chopped = @vmode[dc]
 print trim_step_mv trim_monotonic trim_low_mv trim_high_mv
 
 * SEARCH, EACH PHASE AT THE CHOSEN CODE
