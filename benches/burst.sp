@@ -23,8 +23,9 @@ Iramp 0 sink_gate pwl(0 0 16u 0 17u 1.9m 23u 1.9m 24u 0)
 Xsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 Xsink domain sink_gate 0 0 sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 
-* TRIM PINS, SHARED WITH THE COPY THAT THE PRODUCTION TRIM MEASURES
+* TRIM PINS, SHARED WITH THE COPY THAT THE PRODUCTION TRIM MEASURES IN BOTH CHOPPER PHASES
 .include trim_pins.inc
+.include chop_pins.inc
 
 * TRIM COPY, UNPOWERED DURING THE BURST
 * The code is searched on this copy of ldo_analog, because an operating point of the macro
@@ -32,12 +33,13 @@ Xsink domain sink_gate 0 0 sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=29 as=29
 * Under mismatch it would be another part, so burst must not be given samples.
 Vsupply copy_vdd 0 0
 Xtie 0 0 copy_vdd copy_vdd on off sky130_fd_sc_hd__conb_1
-Xcopy copy_vdd 0 vout vout on on on on off on on off trim0 trim1 trim2 trim3 trim4 ldo_analog
+Xcopy copy_vdd 0 vout vout on on on on off on ch1 ch2 trim0 trim1 trim2 trim3 trim4 ldo_analog
 Rload vout 0 1.2k
 
 .control
 save domain ready vout
 .include trim_declare.inc
+let chop_pins = 1
 let corner_celsius = $temp
 let supply = @vmacro[dc]
 .include trim_search.inc
