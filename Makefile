@@ -9,6 +9,7 @@ include mk/crossings.mk
 include mk/tcl.mk
 include mk/flow.mk
 include mk/model.mk
+include mk/chop.mk
 
 # bg_core.spice is typed out by its script and committed, so it must still match the script.
 cells:

@@ -2,18 +2,33 @@
 
 .include ../cells/ldo_analog.spice
 .param toff=100u
-.param vbg_typical=1.2296
+.param trim_code=16
+.param vbg_typical=1.2296 vbg_step_low=2.594m vbg_step_high=2.961m
 Vsupply vdd 0 {vdd}
-Vtrim4 trim4_drive 0 {vdd}
-Rtrim4 trim4_drive trim4 1k
 Vtoff toff_value 0 {toff}
-Vreference vbg_reference 0 {vbg_typical}
+
+* TRIM CODE THROUGH 1 KOHM
+Vtrim0 trim0_drive 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+Vtrim1 trim1_drive 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+Vtrim2 trim2_drive 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
+Vtrim3 trim3_drive 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
+Vtrim4 trim4_drive 0 {vdd*floor(trim_code/16)}
+Rtrim0 trim0_drive trim0 1k
+Rtrim1 trim1_drive trim1 1k
+Rtrim2 trim2_drive trim2 1k
+Rtrim3 trim3_drive trim3 1k
+Rtrim4 trim4_drive trim4 1k
+
+* TYPICAL VBG AT THE CODE
+* The steps are those of a typical part at 27 C below and above code 16, where the
+* interpolating string makes them differ by about 14%.
+Vreference vbg_reference 0 {vbg_typical + vbg_step_low*min(trim_code - 16, 0) + vbg_step_high*max(trim_code - 16, 0)}
 
 * BANDGAP ENABLES AS IN THE BG STATE, REGULATOR OFF
 Venable enable_drive 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 {2u + toff} 0 {2.002u + toff} {vdd})
 Renable enable_drive enable 1k
 Xtie 0 0 vdd vdd on off sky130_fd_sc_hd__conb_1
-Xldo vdd 0 vout vout enable enable off off on off on off off off off off trim4 ldo_analog
+Xldo vdd 0 vout vout enable enable off off on off on off trim0 trim1 trim2 trim3 trim4 ldo_analog
 Xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500
 Rload vout 0 12k
 
@@ -32,7 +47,7 @@ let t_vbg_us = max(0, (t_last - t_rise)*1e6)
 * LEVEL AGAINST THE TYPICAL PART
 * The settling time above is taken against the run's own final value, so a core that stalls
 * low or parks high settles too. The level is therefore also held to VBG of a typical part
-* at 27 C and code 16, which no run of this deck can move.
+* at 27 C and the same code, which no run of this deck can move.
 let vbg_reference = @vreference[dc]
 let vbg_level_pct = 100*abs(vbg_final - vbg_reference)/vbg_reference
 print vbg_final

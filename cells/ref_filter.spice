@@ -1,8 +1,10 @@
 .subckt ref_filter VDIV VREF SS_N ON VDD VSS
 
-* SS_N COMPLEMENT
+* SS_N AND ON COMPLEMENTS
 XMinvp ss_b SS_N VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMinvn ss_b SS_N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMonp on_b ON VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMonn on_b ON VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INPUT SWITCH
 * A transmission gate is used because VDIV sits at 1.2 V, where an NMOS alone has too little
@@ -10,16 +12,36 @@ XMinvn ss_b SS_N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0
 XMswn VDIV SS_N rf_in VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMswp VDIV ss_b rf_in VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* RF AND CF
-* Rf is 130 kOhm so that VOUT settles before READY at 4.4 MHz with res_high_po 45% high and
-* fast transistors at 125 C, where 160 kOhm left READY 0.14 us early. A much faster ramp let an
-* earlier error amplifier overshoot at ff, -40 C.
-XRf1 rf_in rf_mid VSS sky130_fd_pr__res_high_po w=0.35 l=70   ; half of 130 kOhm
-XRf2 rf_mid VREF VSS sky130_fd_pr__res_high_po w=0.35 l=70
-XCf VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50               ; 5 pF
+* FIRST SECTION
+* In RAMP the bypass puts C2 beside Cf, so Rf is sized for Rf (Cf + C2) = 0.65 us, the
+* 130 kOhm and 5 pF of the soft start that READY is timed against.
+XRf rf_in rf_out VSS sky130_fd_pr__res_high_po w=0.35 l=35   ; 32.5 kOhm
+XCf rf_out VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50           ; 5 pF
 
 * HOLD
-XMhold VREF ss_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The hold sits ahead of R2 so that its leakage when hot flows through Rf alone. VREF is held
+* through the bypass, which is closed whenever SS_N is low.
+XMhold rf_out ss_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SECOND SECTION
+* R2 C2 is a 10.6 kHz pole against the chopper ripple at CLK/4 and the bandgap noise.
+XR2a rf_out r2_1 VSS sky130_fd_pr__res_high_po w=0.35 l=134.5   ; eight segments, 1 MOhm
+XR2b r2_1 r2_2 VSS sky130_fd_pr__res_high_po w=0.35 l=134.5
+XR2c r2_2 r2_3 VSS sky130_fd_pr__res_high_po w=0.35 l=134.5
+XR2d r2_3 r2_4 VSS sky130_fd_pr__res_high_po w=0.35 l=134.5
+XR2e r2_4 r2_5 VSS sky130_fd_pr__res_high_po w=0.35 l=134.5
+XR2f r2_5 r2_6 VSS sky130_fd_pr__res_high_po w=0.35 l=134.5
+XR2g r2_6 r2_7 VSS sky130_fd_pr__res_high_po w=0.35 l=134.5
+XR2h r2_7 VREF VSS sky130_fd_pr__res_high_po w=0.35 l=134.5
+XC2a VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50   ; three of 5 pF
+XC2b VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2c VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* BYPASS
+* Closed until ON, so C2 follows the soft start and holds VDIV when R2 is switched in. The
+* gate is lvt because VREF is at 1.2 V, where a pfet_01v8 at 1.62 V and -40 C barely conducts.
+XMbyn rf_out on_b VREF VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbyp rf_out ON VREF VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 Cwire_vref VREF VSS 20f   ; estimated wire load, VREF runs to the ea and the fast path
 

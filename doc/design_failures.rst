@@ -97,6 +97,51 @@ Trimmed part off the zero-TC point
    same 9.6 mV off the PTAT term so that the typical part still trims at code 16. The same run
    now gives +0.2 uV/K and 16.5 ppm/C, with VBG at 1.2296 V at code 16.
 
+Chopped bandgap OTA
+-------------------
+
+These were met while the chopper was added to bg_ota, in bgloop, startup, offset and
+chop_residual through `signoff sim`, and in block runs outside signoff with scratch copies of
+bg_ota whose sizes were deck parameters.
+
+OUT 55 mV above DMX with matched followers
+   With MFR at MF's current density, OUT sat 37 to 61 mV above DMX over the five corners (op,
+   phase 1). The old 40 mV between the follower densities had hidden that the L = 1 um driver
+   needs 26 to 48 mV less source-gate voltage than the L = 20 um loads at the same density.
+   Single-device runs of the driver against the loads gave the smallest spread with the
+   driver at L = 2 um. MFR is now four copies of MF and MFRI four copies of MFI, because a
+   W = 2 um, L = 2 um MFRI did not give four times the current of the L = 4 um MFI. OUT - DMX
+   then spans -2 to +15 mV over the corners. Most of the spread follows the ratio of the core
+   current to the tail current (8.25 at ff_cold, 8.9 at sf_cold), because the divider current
+   does not scale with the PTAT core current.
+
+Chopped VBG off the mean of the static phases
+   chop_residual at tt gave VBG 8 mV above the mean of the two static phases (482 uV at the
+   OTA input) with OUT 12.5 mV above DMX. The shift is linear in OUT - DMX (48 uV per mV at the
+   input, zero near +2.5 mV) and grows faster than the chopper frequency (41, 482 and 1737 uV
+   at 0.25, 1 and 2 MHz). Sense sources in a scratch copy showed no net charge per period
+   through the output switches, but 2.4 fC a period flowing from TB to TA through the input
+   switches. Minimum-size output switches halved the VBG ripple and left the shift alone;
+   minimum input switches, a smaller self-cascode device, half of CMX and CTA from 0.07 to
+   0.65 pF moved it by less than 15%; capacitors from each branch node to either pair gate
+   and self-cascode gates tied to TA and TB made it larger. MF is now W = 5.2 um, which puts
+   the zero at tt, but the shift is still 239 uV at ss_hot, -109 uV at ff_cold and 1.1 to
+   1.3 mV at ss_cold and sf_cold. This is open.
+
+Bandgap margin with the switches and the longer driver
+   The switches and the L = 2 um driver took bgloop at ff_cold from 50.4 to 49.4 degrees.
+   CTA up to 0.65 pF or CM up to 0.45 pF each gave 55 degrees, but CTA alone slowed the start-up
+   at ss_cold past 4.5 us, and CM alone took ss_hot, code 31, to 4.4 us. CTA and CM are now both
+   0.39 pF, for 53.4 degrees.
+
+VBG pinned at VDD after the release
+   With the switches in, the start-up often left VBG at VDD for about 1 us after HOLD fell,
+   because DGR slews from VDD to about 0.25 V (sf_cold) on the load gates with the 2 uA of
+   MFRI. A sink on DGR and a stronger sink on DMX while HOLD is high left the mirror far from
+   its operating point and gave 3.9 to 4.4 us. Pulls on OUT of 2, 4, 6, 8 and 12 uA were
+   tried. 8 uA gives at most 3.94 us over codes 0, 16 and 31 (ss_hot, code 31, 1 us off) and
+   3.38 us at code 16, so the 3.2 us budget is still missed.
+
 Error amplifier and pass stage
 ------------------------------
 
