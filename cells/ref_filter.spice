@@ -13,9 +13,9 @@ XMswn VDIV SS_N rf_in VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.5
 XMswp VDIV ss_b rf_in VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FIRST SECTION
-* In RAMP the bypass puts C2 beside Cf, so Rf is sized for Rf (Cf + C2) = 0.65 us, the
-* 130 kOhm and 5 pF of the soft start that READY is timed against.
-XRf rf_in rf_out VSS sky130_fd_pr__res_high_po w=0.35 l=35   ; 32.5 kOhm
+* In RAMP the bypass puts C2 beside Cf, so Rf is sized against Cf + C2 and the bypass
+* resistance for about the soft start of 130 kOhm and 5 pF that READY is timed against.
+XRf rf_in rf_out VSS sky130_fd_pr__res_high_po w=0.35 l=28   ; 26 kOhm
 XCf rf_out VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50           ; 5 pF
 
 * HOLD
@@ -41,7 +41,7 @@ XC2c VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * Closed until ON, so C2 follows the soft start and holds VDIV when R2 is switched in. The
 * gate is lvt because VREF is at 1.2 V, where a pfet_01v8 at 1.62 V and -40 C barely conducts.
 XMbyn rf_out on_b VREF VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbyp rf_out ON VREF VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbyp rf_out ON VREF VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 Cwire_vref VREF VSS 20f   ; estimated wire load, VREF runs to the ea and the fast path
 

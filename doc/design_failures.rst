@@ -142,6 +142,12 @@ VBG pinned at VDD after the release
    tried. 8 uA gives at most 3.94 us over codes 0, 16 and 31 (ss_hot, code 31, 1 us off) and
    3.38 us at code 16, so the 3.2 us budget is still missed.
 
+READY before VOUT with the slower filter section
+   With Rf at 32.5 kOhm, so that Rf (Cf + C2) stayed at 0.65 us, enable at ss_hot and CLK at
+   4.4 MHz gave READY 1.32 us before VOUT was within 1%, against +0.25 us with the first
+   release's filter and the chopped OTA. Rf at 26 kOhm and a bypass pfet of W = 8 um give
+   -0.87 us. The ready_after_settle row is still missed there.
+
 Error amplifier and pass stage
 ------------------------------
 
