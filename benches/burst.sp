@@ -1,7 +1,7 @@
 * burst: 27 C trim, then wake, load 0.1 to 2 mA and back, and shut down at the corner
 
 .include ../cells/livewake_ldo.spice
-.param fclk=4e6
+.param fclk=4e6 chop=0
 
 * SIMULATOR TOLERANCES, AS IN THE OTHER MACRO BENCHES
 .option chgtol=1e-16 trtol=1 klu
@@ -12,7 +12,8 @@ Vclock clock_drive 0 pulse(0 {vdd} 0 5n 5n {0.5/fclk - 5n} {1/fclk})
 Rclock clock_drive clk 1k
 Venable enable_drive 0 pwl(0 0 1u 0 1.002u {vdd} 30u {vdd} 30.002u 0)
 Renable enable_drive en 1k
-Vchop chop_drive 0 {vdd}
+Vchop chop_drive 0 {vdd*chop}
+Vmode mode 0 {chop}
 Rchop chop_drive chop 1k
 Xmacro vdd 0 domain en clk chop trim0 trim1 trim2 trim3 trim4 ready livewake_ldo
 Xcload domain 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500
@@ -40,6 +41,7 @@ Rload vout 0 1.2k
 save domain ready vout
 .include trim_declare.inc
 let chop_pins = 1
+let chop_chopped = @vmode[dc]
 let corner_celsius = $temp
 let supply = @vmacro[dc]
 .include trim_search.inc

@@ -2,13 +2,13 @@
 
 .include ../cells/ldo_analog.spice
 .include analog_on.inc
-.param fchop=0.9e6 chop_start=1u periods=4
+.param fchop=0.9e6 chop_start=1u
 
 * CHOPPER AT CLK/4, CLK AT THE SLOW END OF ITS RANGE
 .include chop_clock.inc
 
 * ON RISES AS READY WOULD, AFTER THE MEAN IS TAKEN
-Von on_drive 0 pwl(0 0 {chop_start + 2*periods/fchop} 0 {chop_start + 2*periods/fchop + 2n} {vdd})
+Von on_drive 0 pwl(0 0 {chop_start + 12/fchop} 0 {chop_start + 12/fchop + 2n} {vdd})
 Ron on_drive filter_on 1k
 
 * REGULATOR AND LOAD
@@ -32,17 +32,17 @@ let vout_phase2 = v(vout)
 alter vchop_hold dc = 0
 
 * CHOPPED TRANSIENT
-* The fast filter section is in until ON rises, so the regulator settles within the first four
-* periods. The mean is taken over the next four whole periods, before ON, and the ripple over
-* each of the last two periods.
+* The fast filter section is in until ON rises. The regulator settles from the phase 1
+* operating point within eight periods, the mean is taken over the next four whole periods,
+* before ON, and the ripple over each of the two periods that follow four more.
 setplot const
 let chop_delay = @vchop_clock[pulse][2]
 let period = @vchop_clock[pulse][6]
-let mean_from = chop_delay + 4*period
-let mean_to = chop_delay + 8*period
-let ripple_from = chop_delay + 12*period
-let ripple_mid = chop_delay + 13*period
-let stop = chop_delay + 14*period
+let mean_from = chop_delay + 8*period
+let mean_to = chop_delay + 12*period
+let ripple_from = chop_delay + 16*period
+let ripple_mid = chop_delay + 17*period
+let stop = chop_delay + 18*period
 tran 2n $&stop 0 5n
 meas tran vout_chopped avg v(vout) from=$&mean_from to=$&mean_to
 meas tran high_a max v(vout) from=$&ripple_from to=$&ripple_mid
@@ -56,6 +56,7 @@ meas tran low_b min v(vout) from=$&ripple_mid to=$&stop
 let vout_static = (vout_phase1 + vout_phase2)/2
 let chop_mean_diff_mv = 1000*abs(vout_chopped - vout_static)
 let chop_split_mv = 1000*(vout_phase1 - vout_phase2)/2
+let phase_split_mv = abs(chop_split_mv)
 let ripple_mv = 1000*(high_a - low_a)
 if high_b - low_b > high_a - low_a
   let ripple_mv = 1000*(high_b - low_b)
@@ -65,6 +66,6 @@ if chop_split_mv < 0
   let ripple_signed_mv = -ripple_mv
 end
 print vout_phase1 vout_phase2 vout_chopped
-print chop_split_mv chop_mean_diff_mv
+print chop_split_mv phase_split_mv chop_mean_diff_mv
 print ripple_mv ripple_signed_mv
 .endc

@@ -1,7 +1,8 @@
 * iq: supply current enabled with no load, CLK running
 
 .include ../cells/livewake_ldo.spice
-.param fclk=4.4e6 trim_code=16
+* The chopper and its drivers run, so the current is that of the costlier mode.
+.param fclk=4.4e6 trim_code=16 chop=1
 .include macro_drive.inc
 
 * ENABLE, NO LOAD BEYOND THE DOMAIN CAPACITOR

@@ -1,7 +1,7 @@
 * iq_blocks: the macro's quiescent current and its share by block, CLK running
 
 .include ../cells/livewake_ldo.spice
-.param fclk=4.4e6 trim_code=16
+.param fclk=4.4e6 trim_code=16 chop=1
 .include macro_drive.inc
 
 * ENABLE, NO LOAD BEYOND THE DOMAIN CAPACITOR

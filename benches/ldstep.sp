@@ -1,14 +1,10 @@
-* ldstep: load step 0.1 to 2 mA and back with 1 us edges, chopped
+* ldstep: load step 0.1 to 2 mA and back with 1 us edges
 
 .include ../cells/ldo_analog.spice
 .include analog_on.inc
-.param fchop=1e6 chop_start=1u
 
-* CHOPPER AT CLK/4
-.include chop_clock.inc
-
-* REGULATOR IN ITS ON STATE
-Xldo vdd 0 vout vout on on on on off on ch1 ch2 off off off off trim4 ldo_analog
+* REGULATOR IN ITS ON STATE, CONTINUOUS MODE
+Xldo vdd 0 vout vout on on on on off on on off off off off off trim4 ldo_analog
 Xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500
 
 * LOAD: A KIT NFET MIRROR, SO THE SINK COLLAPSES NEAR 0 V

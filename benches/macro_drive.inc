@@ -6,8 +6,7 @@
 .option chgtol=1e-16 trtol=1 klu
 
 * SUPPLY, CLOCK, CHOPPER MODE AND STATIC TRIM THROUGH 1 KOHM
-* chop = 1 is the chopped mode, 0 the continuous one.
-.param chop=1
+* The deck sets chop, 1 for the chopped mode and 0 for the continuous one.
 Vsupply vdd 0 {vdd}
 Vclock clock_drive 0 pulse(0 {vdd} 0 5n 5n {0.5/fclk - 5n} {1/fclk})
 Rclock clock_drive clk 1k

@@ -128,6 +128,20 @@ Chopped VBG off the mean of the static phases
    the zero at tt, but the shift is still 239 uV at ss_hot, -109 uV at ff_cold and 1.1 to
    1.3 mV at ss_cold and sf_cold. This is open.
 
+Chopped residual, further attempts
+   Three more changes were run in chopmean at the five corners, nominal, with the chopper at
+   0.9 MHz. Self-cascode gates tied to TA, or MCA to TA and MCB to TB, took the chopped VOUT
+   23 to 26 mV below the static mean at ss_cold and sf_cold, against 15 mV. A tail mirrored
+   from a replica of the core driver, so that the loads and the driver run at one density,
+   let the bandgap settle in a second state with VOUT at 1.29 to 1.86 V at four corners. Two
+   matched clock paths, each through one kit inverter, with a skew of 0, +-0.3 and 1 ns, left
+   sf_cold 20 mV low whatever the skew, and moved tt from +0.1 to -2.4 mV, so the residual
+   also depends on how the two phases cross. In the macro, with CH1 and CH2 from the
+   sequencer at 4.4 MHz, ss_hot settled 33 mV low and was still rising 7 us after READY, so
+   ready_after_settle gave -0.86 us there. In continuous mode the same run gives +1.49 us.
+   The production mode therefore stays continuous, the binding and transient rows run in it,
+   and the chopped mode keeps its own rows, which signoff/pending lists while they miss.
+
 Bandgap margin with the switches and the longer driver
    The switches and the L = 2 um driver took bgloop at ff_cold from 50.4 to 49.4 degrees.
    CTA up to 0.65 pF or CM up to 0.45 pF each gave 55 degrees, but CTA alone slowed the start-up
@@ -146,7 +160,8 @@ READY before VOUT with the slower filter section
    With Rf at 32.5 kOhm, so that Rf (Cf + C2) stayed at 0.65 us, enable at ss_hot and CLK at
    4.4 MHz gave READY 1.32 us before VOUT was within 1%, against +0.25 us with the first
    release's filter and the chopped OTA. Rf at 26 kOhm and a bypass pfet of W = 8 um give
-   -0.87 us. The ready_after_settle row is still missed there.
+   -0.87 us in chopped mode. In continuous mode, with the same filter, READY rises 1.49 us
+   after VOUT is within 1% there, so the miss was the chopped residual settling (below).
 
 Error amplifier and pass stage
 ------------------------------

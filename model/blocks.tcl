@@ -3,6 +3,9 @@ namespace eval ::blocks {
     variable temperatures {-40 -25 -10 5 20 27 35 50 65 80 95 110 125}
     variable middle_code 16
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    # The production mode is continuous, because the chopped residual is still beyond its budget
+    # (doc/design_failures.rst). 1 runs the blocks and the transistors in chopped mode.
+    variable chopped 0
 }
 
 # ngspice lines that put a code on five sources named vtrim0 to vtrim4
@@ -116,12 +119,14 @@ Xcore vbg vdiv ta tb trim0 trim1 trim2 trim3 trim4 vdd 0 bg_core
 
 # BANDGAP BLOCK
 # Core, OTA and bias ON at the middle code, loaded by the reference filter. In the closed loop
-# V(TA) - V(TB) is the OTA offset that the core sees, taken as the mean of the two static
-# chopper phases. The wake from EN stays in phase 1, as the sequencer holds it through BG.
+# V(TA) - V(TB) is the OTA offset that the core sees, in phase 1 in continuous mode and as the
+# mean of the two static chopper phases in chopped mode. The wake from EN stays in phase 1, as
+# the sequencer holds it through BG.
 proc ::blocks::bandgap {vdd celsius_corner} {
     variable temperatures
     variable middle_code
     variable root
+    variable chopped
     set circuit [string map [list @VDD $vdd] {
 Vsupply vdd 0 @VDD
 Xbias en ib_ota 0 0 0 vdd 0 bias
@@ -142,6 +147,10 @@ Cwire_vdiv vdiv 0 15f
     }
     append body "foreach celsius $temperatures\n  option temp = \$celsius\n"
     foreach phase {1 2} {
+        if {$phase == 2 && !$chopped} {
+            append body "  let c_vbg2 = c_vbg1\n  let c_offset2 = c_offset1\n"
+            continue
+        }
         append body "  let chop_phase = $phase\n  .include [file join $root benches chop_phase.inc]\n  op\n"
         append body "  let c_vbg$phase = v(vbg)\n  let c_offset$phase = v(ta) - v(tb)\n"
     }
@@ -298,8 +307,8 @@ print f_tau
 
 # TRANSISTORS
 # ldo_analog with the extracted core in benches/ldo_dc.inc, the DC circuit of pvt and trim27.
-# VOUT over temperature at one code and the corner's supply, each the mean of the two static
-# chopper phases.
+# VOUT over temperature at one code and the corner's supply, in phase 1 or as the mean of the
+# two static chopper phases, as the mode asks.
 proc ::blocks::transistor_circuit {} {
     variable root
     return [join [list [::spice::includes] ".include $root/cells/ldo_analog.spice" ".include [tie_cell]" \
@@ -352,9 +361,10 @@ proc ::blocks::transistor_netlist {} {
 proc ::blocks::transistor_temperatures {code vdd} {
     variable root
     variable temperatures
+    variable chopped
     set body [transistor_circuit]
     append body "\n" [::spice::control_start] "\n.include $root/benches/chop_declare.inc\n"
-    append body "let chop_pins = 1\nlet chop_volts = $vdd\nalter vsupply dc = $vdd\n"
+    append body "let chop_pins = 1\nlet chop_chopped = $chopped\nlet chop_volts = $vdd\nalter vsupply dc = $vdd\n"
     append body "setplot const\nlet code = $code\nlet code_rest = 0\nlet code_bit = 0\nlet level = $vdd\n"
     append body [code_lines code level] "\n"
     append body "foreach celsius $temperatures\n  option temp = \$celsius\n  .include $root/benches/chop_op.inc\n"

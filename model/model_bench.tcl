@@ -314,7 +314,8 @@ proc main {} {
     # The code comes from the production trim's search and deck, in its own folder and mode,
     # without its limit, so that a part beyond the trim range still gives figures.
     set trim_settings [dict create -header $env(SIGNOFF_HEADER) -netlist [::blocks::transistor_netlist] \
-        -analog [file join $root cells ldo_analog.spice] -ngspice {ngspice -b} -mode chopped \
+        -analog [file join $root cells ldo_analog.spice] -ngspice {ngspice -b} \
+        -mode [expr {$::blocks::chopped ? "chopped" : "continuous"}] \
         -folder [::ngspice::prepare [file join $env(SIGNOFF_DIR) transistor_trim] hsa]]
     set transistor_trim [::trim::search [list ::trim::simulate $trim_settings]]
     set code_transistors [dict get $transistor_trim code]

@@ -155,18 +155,18 @@ proc real_trim {name args} {
 }
 
 test production-chopped-mean "the chopped part trims on the mean of phases 3 mV apart either side" -body {
-    real_trim chopped
+    real_trim chopped -mode chopped
 } -result {part=real_chopped status=pass mode=chopped code=16 vout=1.199800 error_pct=-0.0167 phase1=1.202800 phase2=1.196800 steps=5 runs=5 seconds=T}
 
-test production-continuous "continuous mode trims on phase 1 alone, to its own code" -body {
-    real_trim continuous -mode continuous
+test production-continuous "continuous mode, the default, trims on phase 1 alone, to its own code" -body {
+    real_trim continuous
 } -result {part=real_continuous status=pass mode=continuous code=15 vout=1.200000 error_pct=0.0000 steps=5 runs=5 seconds=T}
 
 test production-sweep-mean "the sweep deck prints the mean over temperature" -body {
     set folder [file join [temporaryDirectory] trim_real_sweep]
     file delete -force $folder
     set result [::trim::production -header $kit_stub -netlist $kit_stub -analog $stand_in \
-        -folder $folder -part real_sweep -sweep 1]
+        -folder $folder -part real_sweep -sweep 1 -mode chopped]
     set channel [open [dict get $result sweep_log]]
     set text [read $channel]
     close $channel
@@ -183,7 +183,7 @@ test production-phaseless "ngspice that prints the mean but not the phases" -bod
 } -returnCodes error -match glob -result {*code 15 failed: code_15: no value for vout_phase1}
 
 test production-pass "the stand-in's straight table trims to code 16" -body {
-    set result [produce good]
+    set result [produce good -mode chopped]
     list [dict get $result code] [format %.4f [dict get $result vout]] [last_line good]
 } -result {16 1.1998 {part=case_good status=pass mode=chopped code=16 vout=1.199800 error_pct=-0.0167 phase1=1.202800 phase2=1.196800 steps=5 runs=5 seconds=T}}
 
