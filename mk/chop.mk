@@ -9,7 +9,7 @@ CHOP_SEED ?= 1
 # chopper budgets name, read from the printout of every sample's run.
 CHOP_FIGURES := residual_uv vout_chop_static_mv static_phases_input_mv vbg_ripple_mv vdiv_ripple_mv vref_ripple_uv vout_ripple_uv vref_step_uv
 
-chop_residual: seq layout
+chop_residual: seq layout model
 	mkdir -p $(CHOP_OUT)
 	signoff sim $(CONFIG) chop_residual --corner tt --samples $(CHOP_SAMPLES) --seed $(CHOP_SEED) -j 2 --out $(CHOP_OUT)/tt 2>&1 | tee $(CHOP_OUT)/tt.log
 	@for figure in $(CHOP_FIGURES); do \
@@ -20,6 +20,6 @@ chop_residual: seq layout
 	done | tee $(CHOP_OUT)/summary.txt
 
 # THE SAME BENCH NOMINAL AT EVERY CORNER
-chop_corners: seq layout
+chop_corners: seq layout model
 	mkdir -p $(CHOP_OUT)
 	signoff sim $(CONFIG) chop_residual --corner tt,ss_hot,ss_cold,ff_cold,sf_cold --samples 0 -j 2 --out $(CHOP_OUT)/corners 2>&1 | tee $(CHOP_OUT)/corners.log
