@@ -230,6 +230,17 @@ Loop gain at 125 C held by the droop sink
    gain left holds VOUT within 1.2 mV of VREF at 2 mA, so the sink stays as it is, and a row
    of ours holds the loop gain at ff, 1.62 V, 125 C at 40 dB or more.
 
+Dip after the load release
+   After the 2 to 0.1 mA release at ss_hot VOUT rose 109 mV and then fell 37.7 mV below its
+   settled level (ldstep). The rise source, 50 times its diode, pulled PG near VDD and held it
+   there until VOUT was back inside its window, and the error amplifier then had to slew PG
+   down while VOUT fell at 0.24 V/us into the 500 pF. A lower reference for the rise mirror
+   (XMfrefr at L = 16 um) took the dip to 27.9 mV and the peak to 142 mV. A lower droop
+   threshold (XMfrefd at W = 0.84 um) cut both the dip and the undershoot, but its sink then
+   conducted at rest when hot and the loop gain at ss_hot fell from 43.8 to 2.3 dB. XMfrs at
+   12 times its diode gives a dip of 4.1 to 13.8 mV and a peak of 74.6 to 129.5 mV over the
+   five corners, with the loop gain unchanged.
+
 Reference filter
    With Rf at 200 kOhm, VREF was too slow at ss, 125 C, where res_high_po runs high. At
    120 kOhm VOUT overshot 29% at ff, -40 C. Rf was set to 160 kOhm.

@@ -258,3 +258,127 @@ Shapes of C5, after the C2 fix:
   run outside signoff). PG falls about 0.7 V through the 20 pF Miller capacitor into the
   500 pF domain before the pass device conducts. Accepted, because the pull-down's junction
   stays about 0.5 V from forward bias and the domain waits for READY.
+
+Review of the second-release plan
+---------------------------------
+
+The plan for the chopped bandgap OTA was reviewed by hand from the kit's model cards and the
+netlists of the first release. The cases below were worked through on the chopped circuit.
+The chopped mode is built, but its residual is beyond its budget (R3), so the production mode
+stays continuous and the chopped mode is held by rows of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An output chopper that swaps only the self-cascode drains leaves the loads' offset,
+       0.24 mV sigma of the 0.42 mV, unchopped.
+     - serious
+     - The branch nodes beyond the loads (BA, BB) swap between OUT and DMX, so the mirror's
+       diode moves from one load to the other. Over 30 samples at tt the offset is 0.436 mV
+       sigma in phase 1 and 0.443 mV in phase 2, and the mean of the two phases is 0.7 uV
+       with a sigma of 21.6 uV, so the pair's and the loads' offsets are both modulated.
+     - offset in both static phases, 30 mismatch samples at tt, seed 1 (signoff sim, outside
+       CI); the row vout_trimmed_27c_chopped (10 samples, mean of the static phases)
+   * - R2
+     - Standard-threshold switches do not conduct at sf and ss, 1.62 V, -40 C.
+     - serious
+     - Every chopper switch is a transmission gate of nfet_01v8_lvt (W = 2 um, L = 0.15 um)
+       and pfet_01v8_lvt (W = 2 um, L = 0.35 um), eight alike on each side, so TA and TB see
+       the same resistance and junction load.
+     - bgloop in both phases at every corner (53.4 to 64.4 degrees); startup at codes 0, 16
+       and 31 at every corner; pvt at 1.62 V
+   * - R3
+     - The mean of two static phases misses the charge that the chopper moves, and OUT sits
+       40 mV below DMX.
+     - serious
+     - MFR is four copies of MF at four times its current and the driver is L = 2 um, so OUT
+       is within -2 to +15 mV of DMX over the corners. The transient row chop_mean_difference
+       compares the chopped VOUT with the static mean. It is met at tt and missed at the four
+       other corners (1.4 to 15.9 mV against 0.2 mV), and the residual at the OTA input is
+       -78 uV mean and 294 uV sigma over 30 samples against the 30 uV budget. Six changes
+       were tried without a cure (doc/design_failures.rst). This case is open.
+     - chopmean at every corner and over 10 samples (rows chop_mean_difference and
+       chop_mean_difference_mismatch, both in signoff/pending); make chop_residual and
+       make chop_corners
+   * - R4
+     - One trim code for both modes, and a chopper that stops or changes mode within a
+       burst, bring the OTA offset back at VOUT.
+     - serious
+     - CHOP passes a kit latch while EN is low and is held from EN rising. The chopper has a
+       divider of its own at CLK/4, cleared to phase 1 by EN, and holds phase 1 in OFF, BG
+       and continuous mode. Each mode has its own trim, and the datasheet states the cost of
+       a stopped CLK in chopped mode.
+     - logic (CHOP changed in mid-burst both ways, CLK stopped after READY and restarted,
+       phases complementary at CLK/4); trim27 over 30 samples at tt in continuous mode (the
+       binding row) and over 10 samples in chopped mode
+   * - R5
+     - The first release misses the new margin and start-up budgets, and CI has no room for
+       the new benches.
+     - serious
+     - CTA and CM are both 0.39 pF and the start-up pull on OUT is 8 uA. The bandgap margin is
+       at least 53.4 degrees in both phases (budget 52). EN to VBG is at most 3.94 us over
+       codes 0, 16 and 31 (ss_hot, code 31, 1 us off), which meets the 4 us row and misses
+       the 3.2 us budget. CI time is held by the changes of C9.
+     - bgloop and startup at every corner in CI; the CI time in the README
+
+Review of the first release
+---------------------------
+
+The first release was run from a clean clone, read as netlists and waveforms, and run at the
+extreme trim codes and at skewed corners outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C7
+     - After the 2 to 0.1 mA release at ss_hot VOUT rises 109 mV and then falls 37 mV below
+       its settled level, because the rise path holds PG near VDD until VOUT is back inside
+       its window.
+     - minor
+     - The rise source XMfrs is 12 times its diode instead of 50 times. The dip is 4.1 to
+       13.8 mV over the corners and the release peak 74.6 to 129.5 mV (ldstep, signoff sim
+       at the five corners before the CI run).
+     - ldstep at every corner (rows release_dip, at most 20 mV, and release_rise, at most
+       150 mV)
+   * - C8
+     - The start-up row runs at code 16 only, and code 31 takes 4.19 us at sf_cold.
+     - serious
+     - startup takes the trim code as a parameter, and its level reference follows the code.
+       After the chopper's retune the worst is 3.94 us (ss_hot, code 31, 1 us off).
+     - rows startup_code_ends and startup_level_code_ends (codes 0 and 31, 1 and 100 us off,
+       every corner) beside startup and startup_level at code 16
+   * - C9
+     - CI took 29.7 minutes on 8 cores and about 10,600 core-seconds; iq alone ran 18.7
+       minutes for its copies of the blocks.
+     - serious
+     - iq runs the macro alone, over four chopper periods from 16 us, and its breakdown is
+       make iq_blocks. The macro's transient benches use the KLU solver (burst at tt 1012 s
+       before, 571 s after, same figures). trim27 sweeps the code in one phase. .ci/run
+       prints the wall and core time of make check.
+     - the CI time in the README
+   * - C10
+     - tcl/drift.tcl cannot read a column from a print that ngspice splits into pages.
+     - minor
+     - Pages that follow a full one are joined by index. A page with another row count or a
+       garbled cell fails.
+     - tests/drift.test (cases on tests/cases/drift_wide*.log)
+   * - C11
+     - make burst fails on a fresh clone because it does not draw the core that it
+       simulates.
+     - serious
+     - Every make target that simulates builds the drawn core, the sequencer netlist and the
+       model first (make sim, which make burst and make iq_blocks call).
+     - .ci/run runs make sim on the ioff bench from a clean tree before make check
