@@ -25,11 +25,15 @@ check: cells seq layout test model
 # Magic exits cleanly even when the script stops on an error, so the GDS is the proof.
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout:
+# The GDS is drawn again only when its script changes, so that make targets started side by side
+# do not redraw it under each other's simulations.
+layout: build/layout/bg_core.gds
+
+build/layout/bg_core.gds: layout/bg_core.tcl
 	mkdir -p build
-	rm -f build/layout/bg_core.gds
+	rm -f $@
 	$(MAGIC) layout/bg_core.tcl < /dev/null > build/bg_core_magic.log 2>&1
-	@test -f build/layout/bg_core.gds || { tail -20 build/bg_core_magic.log; echo "layout/bg_core.tcl stopped before writing build/layout/bg_core.gds"; exit 1; }
+	@test -f $@ || { tail -20 build/bg_core_magic.log; echo "layout/bg_core.tcl stopped before writing $@"; exit 1; }
 
 PYTHON_EXE ?= python3
 

@@ -17,9 +17,9 @@ Block diagram
 -------------
 
 ```
-            EN   CLK                                                  VDD
-             |    |                                                    |
-          +--v----v--+  EN_BIAS  +------+ IB_OTA, IB_EA, IB_FAST, IB_BLEED
+          EN  CLK  CHOP                                               VDD
+           |   |    |                                                  |
+          +v---v----v+  EN_BIAS  +------+ IB_OTA, IB_EA, IB_FAST, IB_BLEED
           |  ldo_seq |---------->| bias |---------------------------------+
           | (kit     |           +------+                                 |
           |  cells)  |  EN_BG   +--------+  VBG  +---------+  VDIV  +------v-----+  VREF
@@ -39,8 +39,8 @@ Block diagram
 |---|---|---|
 | bias | cells/bias.spice | beta-multiplier reference with its own start-up, mirrors for the other blocks |
 | bg_core | cells/bg_core.spice | 5x5 common-centroid pnp_05v5 array, res_high_po strings, 32-tap interpolating trim, divider to 1.200 V |
-| bg_ota | cells/bg_ota.spice | bandgap OTA with an nfet_01v8_lvt pair of 450 um2 a device, core driver, start-up released on the core current |
-| ref_filter | cells/ref_filter.spice | 130 kOhm and 5 pF soft-start filter, switched off from VDIV while SS_N is low |
+| bg_ota | cells/bg_ota.spice | bandgap OTA with an nfet_01v8_lvt pair of 450 um2 a device, input and branch-node choppers of lvt transmission gates, core driver, start-up released on the core current |
+| ref_filter | cells/ref_filter.spice | 26 kOhm and 5 pF soft start, then a 1 MOhm and 15 pF section switched in at READY, switched off from VDIV while SS_N is low |
 | ea | cells/ea.spice | degenerated folded-cascode error amplifier at a 1.2 V common mode |
 | pass_stage | cells/pass_stage.spice | 2 mm pfet_01v8 pass device, 20 pF Miller capacitor, non-linear fast path with a high-Vt rise source, bleeder, pull-down |
 | ldo_seq | rtl/ldo_seq.sv | wake sequencer, synthesised to sky130_fd_sc_hd cells and simulated as their transistors |
@@ -56,12 +56,37 @@ Pins
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply for every block |
 | VOUT | output | 1.200 V | 0.1 to 2 mA into the domain's 500 pF |
 | EN | input | VDD logic | high wakes the macro, low turns every branch off at once and pulls VOUT down; must stay low until VDD is valid |
-| CLK | input | VDD logic | sequencer clock, 4 MHz +-10% |
+| CLK | input | VDD logic | sequencer clock, 4 MHz +-10%; must run while EN is high in chopped mode |
+| CHOP | input | VDD logic | high selects the chopped mode, low the continuous one; read while EN is low |
 | TRIM4..TRIM0 | input | VDD logic | static trim code, higher code for higher VOUT |
 | READY | output | VDD logic | the wake sequence has ended (a timer, not a voltage monitor) |
 
 The wake sequence is OFF, then BG for 16 CLK (bias and bandgap on), then RAMP for 32 CLK (error
-amplifier on, VREF released), then ON with READY high.
+amplifier on, VREF released), then ON with READY high. In chopped mode the bandgap OTA is
+chopped at CLK/4 from the start of RAMP until EN falls, and at READY the reference filter's
+slower section, precharged through RAMP, is switched in.
+
+Modes
+-----
+
+| Mode | CHOP | Bandgap OTA | Status |
+|---|---|---|---|
+| continuous | low | held in chopper phase 1 | production mode; every binding row is held in it |
+| chopped | high | chopped at CLK/4 from RAMP until EN falls | built and characterised; its residual is beyond budget, see below |
+
+CHOP passes a kit latch while EN is low and is held from EN rising, so the mode never changes
+within a burst. Each mode needs its own trim code, because the chopper removes the OTA offset
+(about 7 mV sigma at VOUT) that the continuous trim absorbs. In chopped mode CLK must run while
+EN is high: a clock stopped after READY freezes the chopper in one phase, and VOUT then moves
+by that phase's share of the OTA offset.
+
+The chopper modulates the pair's and the loads' offsets as planned (over 30 samples the mean
+of the two static phases is within 21.6 uV sigma at the OTA input, against 0.44 mV in one
+phase), but the chopped part in steady state does not sit at that mean. Its residual grows
+with the level difference between OUT and DMX and with the chopper frequency, and reaches
+1.3 mV at the OTA input (16 mV at VOUT) at ss_cold and sf_cold. Until it is within its 30 uV
+budget the production mode is continuous, and the chopped mode is held only by its own rows
+(doc/design_failures.rst, doc/design_review.rst case R3, signoff/pending).
 
 Layout
 ------
@@ -138,6 +163,12 @@ supply, load and temperature. burst searches it on a second copy of ldo_analog, 
 operating point of the whole macro leaves the sequencer's flops undefined. With nominal devices
 the copy is the same part, so burst is never given mismatch samples. Trimmed mismatch samples
 over temperature come from pvt, which trims each sample itself.
+
+The DC benches (trim27, pvt, the production trim of tcl/trim.tcl and the model's transistor
+runs) share one circuit, benches/ldo_dc.inc. Its parameter chop selects the mode. In
+continuous mode they take one operating point in phase 1. In chopped mode they take one in
+each static phase and judge the mean, and the transient bench chopmean then compares that mean
+with the chopped part in steady state.
 
 Results
 -------
@@ -238,7 +269,11 @@ Commands
 |---|---|
 | `make layout` | draws the bandgap core with layout/bg_core.tcl in Magic and writes build/layout/bg_core.gds |
 | `make layout_png` | redraws doc/bg_core.png from that GDS with KLayout |
-| `make burst` | builds the sequencer netlist and simulates one burst at typical: 27 C trim, wake, 0.1 to 2 mA and back, shut-down |
+| `make burst` | builds the drawn core, the sequencer netlist and the model, and simulates one burst at typical: 27 C trim, wake, 0.1 to 2 mA and back, shut-down |
+| `make sim BENCH=name CORNER=corner` | the same for any bench of signoff/livewake_ldo.toml at one corner |
+| `make iq_blocks` | the quiescent current at tt split by block, from copies of the blocks on their own ammeters beside the macro (outside CI) |
+| `make chop_residual` | chop_residual over 30 mismatch samples at tt, seed 1, and the mean and sigma of the chopped residual and ripple (outside CI) |
+| `make chop_corners` | chop_residual on the nominal part at the five corners (outside CI) |
 | `make check` | builds everything from source, prints signoff/pending and runs `signoff run` whole on signoff/bg_core.toml and signoff/livewake_ldo.toml; this is what CI runs |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
 | `make pvt_mismatch` | pvt over 30 mismatch samples at tt and 1.8 V, then scripts/pvt_spread.tcl prints the spread, the mean box-method TC and the slope against code (doc/mismatch_temperature.rst) |

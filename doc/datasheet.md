@@ -31,6 +31,9 @@ samples use the PDK's mismatch models at tt with fixed seeds.
   READY. READY is a timer and not a voltage monitor. VOUT is within 1% before READY rises at
   every corner (row ready_after_settle).
 - Drive TRIM4..TRIM0 with the code found by the production trim. The code must be static.
+- Hold CHOP low (continuous mode, the production mode). CHOP is read while EN is low and held
+  through the burst. Chopped mode (CHOP high) needs a trim of its own and CLK running while EN
+  is high, and is not yet held to the binding rows (below).
 - Load the output with 0.1 to 2 mA. The regulator sources current only.
 
 ## Pins
@@ -42,6 +45,7 @@ samples use the PDK's mismatch models at tt with fixed seeds.
 | VOUT | output | 1.200 V | regulated output, 0.1 to 2 mA into the domain's 500 pF |
 | EN | input | VDD logic | high wakes the macro, low turns it off at once |
 | CLK | input | VDD logic | sequencer clock, 4 MHz +-10% |
+| CHOP | input | VDD logic | high selects the chopped mode, low the continuous one; read while EN is low |
 | TRIM4..TRIM0 | input | VDD logic | static trim code, a higher code gives a higher VOUT |
 | READY | output | VDD logic | the wake sequence has ended |
 
@@ -158,7 +162,27 @@ On trimmed transistor samples the residues give slopes of -45 to +25 uV/K at tt 
 sigma 24 uV/K; pvt, tt, 10 samples at 1.62 and 1.98 V) and, over 30 samples at 1.8 V, a mean
 box-method TC of 26.7 ppm/C (make pvt_mismatch, doc/mismatch_temperature.rst).
 
-A chopped bandgap amplifier that removes the OTA's share is planned as later work.
+## Chopped mode
+
+With CHOP high the bandgap OTA is chopped at CLK/4 (0.9 to 1.1 MHz) from the start of RAMP
+until EN falls. Its inputs and the two branch nodes beyond its loads are swapped by lvt
+transmission gates, so the offsets of the input pair and of the loads are both modulated, and
+the reference filter's second section (1 MOhm and 15 pF, 10.6 kHz) removes the ripple. The
+bandgap starts in phase 1, as in continuous mode.
+
+@CHOPPED_TABLE@
+
+In chopped mode the static phases agree with the OTA's offset removed, but the chopped part in
+steady state does not sit at their mean. The difference grows with the level difference
+between the OTA's output and mirror nodes and with the chopper frequency, and is largest at the
+slow, cold corners. It is beyond the 30 uV budget of the plan, so continuous mode stays the
+production mode and every binding figure above is for continuous mode
+(doc/design_failures.rst, chopped bandgap OTA).
+
+A part trimmed in one mode must be trimmed again for the other, because the OTA offset that
+the chopper removes (about 7 mV sigma at VOUT) is part of the continuous trim. CLK must run
+while EN is high in chopped mode. A clock stopped after READY freezes the chopper in one phase,
+and VOUT then moves by that phase's share of the OTA offset, half the phase split: @SPLIT@.
 
 ## Output noise
 
