@@ -155,10 +155,10 @@ Results
 -------
 
 Both runs are on the macro at tt with nominal devices, the bandgap core extracted from its
-layout (capacitance only) and the other blocks as schematics. The header loads the kit's tt
-section of sky130.lib.spice. They were made with ``make trim_macro`` and ``make drift``,
-outside CI, on the centred divider (doc/mismatch_temperature.rst), in chopped mode with the
-present bg_ota, which does not yet use CH1 and CH2, so both phases read the same.
+layout (capacitance only) and the other blocks as schematics, the bandgap OTA being the chopped
+one. The header loads the kit's tt section of sky130.lib.spice. They were made with ``make
+trim_macro`` and ``make drift``, outside CI, in continuous mode, the default and production
+mode, on the revision of the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -167,26 +167,26 @@ present bg_ota, which does not yet use CH1 and CH2, so both phases read the same
      - Value
      - Run
    * - Trim log line
-     - part=tt_nominal status=pass mode=chopped code=16 vout=1.199743 error_pct=-0.0214 phase1=1.199743 phase2=1.199743 steps=5 runs=5 seconds=26.8
+     - part=tt_nominal status=pass mode=continuous code=16 vout=1.200168 error_pct=0.0140 steps=5 runs=5 seconds=26.9
      - make trim_macro
    * - VOUT at codes 15, 16, 17, 19 and 23
-     - 1.197055, 1.199743, 1.202453, 1.207944 and 1.219218 V
+     - 1.197478, 1.200168, 1.202881, 1.208378 and 1.219661 V
      - make trim_macro
    * - Code chosen by the pvt bench at tt
      - 16
      - pvt, tt, 1.62 and 1.98 V
    * - VOUT at code 16 from -40 to 125 C
-     - 1.196435 V at -40 C, 1.199743 V at 27 C, 1.196517 V at 125 C
+     - 1.196527 V at -40 C, 1.200168 V at 27 C, 1.197557 V at 125 C
      - make drift
    * - Drift of VOUT, least-squares slope
-     - -4.75 uV/K, -3.97 ppm/K of 1.19828 V at 300 K
+     - +0.76 uV/K, +0.64 ppm/K of 1.19871 V at 300 K
      - make drift
    * - Slope through absolute zero, kind
-     - 3707.6 uV/K, constant
+     - 3709.3 uV/K, constant
      - make drift
 
 The trimmed part now bows symmetrically about 27 C, so its least-squares slope is small and
 the fit through absolute zero calls it a constant, not a PTAT drift. Before the divider was
 centred the same runs gave +26.65 uV/K. Each code is one ngspice run of about 5 s, most of it
 spent reading the kit's .lib, so the second operating point of a chopped part adds about half
-a second a code, and a trim of five codes logs about 27 s (24 s with one phase).
+a second a code. A trim of five codes logs about 27 s.

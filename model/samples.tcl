@@ -25,7 +25,8 @@ namespace eval ::samples {
     # r*: the unit sigma over the square root of the units in each part of the strings
     # divider_error: the ratio moves by (1 - VDIV/VBG) times the top and bottom errors
     # ota_mismatch: the chopped residual above
-    # ea_mismatch: ea_offset bench, 30 samples, sigma of the CI run in the README
+    # ea_mismatch: ea_offset bench, 30 samples, sigma of the first release's CI run (2.65 mV in the
+    #   second release's, kept so that the model's figures stay comparable)
     variable means [dict create ota_mismatch $ota_residual_mean]
 }
 

@@ -173,48 +173,64 @@ with the chopped part in steady state.
 Results
 -------
 
-All figures below come from one clean-clone run of `.ci/run` (`make check`: `make test`, then
-signoff run on both configurations, 8 cores, 28 minutes). Every bench simulates the bandgap
-core extracted from its layout (capacitance only) and the other blocks as schematics with
-estimated wire loads. signoff prints such a row as met "on the schematic", because not every
-block is drawn. Corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, res and cap high),
-ss_cold (the same at -40 C), ff_cold (ff, 1.98 V, -40 C, res and cap low) and sf_cold (sf,
-1.62 V, -40 C, res and cap high). Benches are in benches/. The datasheet (doc/datasheet.md)
-gives the same run's figures as minimum, typical and maximum.
+All figures below come from one clean-clone run of `.ci/run` on 8 cores: `make sim` on ioff from
+a clean tree, then `make check` (`make test`, then signoff run on both configurations), 24.6
+minutes and 9,347 core-seconds in all (make check alone 23.9 minutes, 9,305 core-seconds, as
+/usr/bin/time printed them). Every bench simulates the bandgap core extracted from its layout
+(capacitance only) and the other blocks as schematics with estimated wire loads. signoff
+prints such a row as met "on the schematic", because not every block is drawn. Corners are tt
+(1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, res and cap high), ss_cold (the same at -40 C),
+ff_cold (ff, 1.98 V, -40 C, res and cap low) and sf_cold (sf, 1.62 V, -40 C, res and cap high).
+Benches are in benches/. The binding rows are held in continuous mode, the production mode,
+and iq runs chopped, the costlier mode. The datasheet (doc/datasheet.md) gives the same run's
+figures as minimum, typical and maximum.
 
 | Row | Limit | Worst | Where (bench, corner) | Status |
 |---|---|---|---|---|
-| VOUT at 27 C after trim, 30 mismatch samples, 0.1 and 2 mA | at most 0.5% | 0.116% | trim27, tt, sample 5 | met |
-| VOUT over supply, load and -40 to 125 C with the 27 C code | at most 2.5% | 0.52% | pvt, ff_cold, 1.62 V | met |
-| EN to VOUT within 1%, 2 mA, CLK 3.6 MHz | at most 15 us | 11.15 us | enable, sf_cold | met |
-| Overshoot after EN | at most 5% | 0.001% | enable, ss_hot | met |
-| Regulator phase margin, 0.1 and 2 mA | at least 45 deg | 68.6 deg | loop, ff_cold, 0.1 mA | met |
-| Undershoot, 0.1 to 2 mA in 1 us | at most 100 mV | 77.8 mV | ldstep, sf_cold | met |
-| Quiescent current, no load | at most 80 uA | 70.3 uA | iq, tt | met |
-| Off-state supply current at 125 C, CLK at 4.4 MHz | at most 2 uA | 0.56 uA | ioff, ff_cold | met |
-| One burst at typical, worst settled VOUT error | at most 2.5% | 0.023% | burst, tt | met |
-| One burst at every corner | at most 2.5% | 0.36% | burst, sf_cold | met |
-| Bandgap loop phase margin | at least 45 deg | 50.4 deg | bgloop, ff_cold | met |
-| EN to VBG within 1%, after 1 and 100 us off | at most 4 us | 3.55 us | startup, sf_cold, 100 us off | met |
-| Model against extracted transistors, VOUT over -40 to 125 C | at most 3 mV | 0.60 mV | model, tt | met |
+| VOUT at 27 C after trim, 30 mismatch samples, 0.1 and 2 mA | at most 0.5% | 0.113% | trim27, tt, sample 5 | met |
+| VOUT over supply, load and -40 to 125 C with the 27 C code | at most 2.5% | 0.47% | pvt, ff_cold, 1.62 V | met |
+| EN to VOUT within 1%, 2 mA, CLK 3.6 MHz | at most 15 us | 12.18 us | enable, sf_cold | met |
+| Overshoot after EN | at most 5% | 0.005% | enable, ff_cold | met |
+| Regulator phase margin, 0.1 and 2 mA | at least 45 deg | 68.8 deg | loop, ff_cold, 0.1 mA | met |
+| Undershoot, 0.1 to 2 mA in 1 us | at most 100 mV | 77.7 mV | ldstep, sf_cold | met |
+| Quiescent current, no load, chopped | at most 80 uA | 70.2 uA | iq, tt | met |
+| Off-state supply current at 125 C, CLK at 4.4 MHz | at most 2 uA | 0.58 uA | ioff, ff_cold | met |
+| One burst at typical, worst settled VOUT error | at most 2.5% | 0.050% | burst, tt | met |
+| One burst at every corner | at most 2.5% | 0.37% | burst, sf_cold | met |
+| Bandgap loop phase margin, worse of the two chopper phases | at least 45 deg | 52.9 deg | bgloop, ff_cold | met |
+| EN to VBG within 1%, after 1 and 100 us off, code 16 | at most 4 us | 3.38 us | startup, ss_hot, 1 us off | met |
+| Model against extracted transistors, VOUT over -40 to 125 C | at most 3 mV | 0.65 mV | model, tt | met |
 | Sequencer testbench failures, reset test unknown outputs | 0 | 0, 0 | logic (Icarus, RTL) | met |
 | Routed sequencer: DRC and antenna violations | 0 | 0 | flow | met |
-| Routed sequencer: worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 178.6 ns, 0.209 ns | flow | met |
-| READY after VOUT settles, CLK at 4.4 MHz (our row) | at least 0 us | 1.22 us | enable, sf_cold | met |
-| EN to VBG at -40 C, 10 mismatch samples (our row) | at most 4 us | 2.74 us | startup, tt at -40 C, sample 2 | met |
-| VBG level after start-up, against 1.2296 V (our row) | at most 4% | 0.49% | startup, sf_cold, 1 us off | met |
-| The same at -40 C, 10 mismatch samples (our row) | at most 4% | 0.86% | startup, tt at -40 C, sample 9 | met |
-| VBG back after being lifted to VDD for 1 us (our row) | at most 2 mV | 0.021 mV | bgpush, sf_cold | met |
-| Regulator DC loop gain at ff, 1.62 V, 125 C (our row) | at least 40 dB | 46.4 dB | loop, ff_cold at 125 C and 1.62 V, 0.1 mA | met |
-| VOUT over temperature, 10 samples each trimmed at 27 C, 1.62 and 1.98 V (our row) | at most 2.5% | 0.70% | pvt, tt, 1.62 V, sample 3 | met |
-| Error amplifier offset, sigma of 30 samples (our row) | at most 3 mV | 2.86 mV | ea_offset, tt | met |
+| Routed sequencer: worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 178.6 ns, 0.208 ns | flow | met |
+| READY after VOUT settles, CLK at 4.4 MHz (our row) | at least 0 us | 0.32 us | enable, sf_cold | met |
+| EN to VBG at -40 C, 10 mismatch samples (our row) | at most 4 us | 2.88 us | startup, tt at -40 C, sample 7 | met |
+| VBG level after start-up, against 1.2296 V (our row) | at most 4% | 0.48% | startup, sf_cold, 1 us off | met |
+| The same at -40 C, 10 mismatch samples (our row) | at most 4% | 1.23% | startup, tt at -40 C, sample 9 | met |
+| EN to VBG within 1% at codes 0 and 31 (our row) | at most 4 us | 3.94 us | startup, ss_hot, code 31, 1 us off | met |
+| VBG level after start-up at codes 0 and 31 (our row) | at most 4% | 1.26% | startup, ss_hot, code 0, 100 us off | met |
+| VBG back after being lifted to VDD for 1 us (our row) | at most 2 mV | 0.21 mV | bgpush, ss_cold | met |
+| Regulator DC loop gain at ff, 1.62 V, 125 C (our row) | at least 40 dB | 47.2 dB | loop, ff_cold at 125 C and 1.62 V, 0.1 mA | met |
+| VOUT over temperature, 10 samples each trimmed at 27 C, 1.62 and 1.98 V (our row) | at most 2.5% | 0.72% | pvt, tt, 1.62 V, sample 1 | met |
+| Error amplifier offset, sigma of 30 samples (our row) | at most 3 mV | 2.65 mV | ea_offset, tt | met |
 | Model samples within 0.5% at 27 C after the production search, 200 samples (our row) | at least 100% | 100% | model, every corner | met |
-| PSRR at 100 kHz, 0.1 and 2 mA (stretch) | at least 30 dB | 4.6 dB | psrr, ss_hot, 0.1 mA | missed |
-| Mean box-method TC of trimmed samples (stretch, model) | at most 30 ppm/C | 31.0 ppm/C | model, ff_cold (26.0 to 27.3 elsewhere) | missed |
+| Release peak above the settled level, 2 to 0.1 mA in 1 us (our row) | at most 150 mV | 129.5 mV | ldstep, ss_hot | met |
+| Release dip below the settled level (our row) | at most 20 mV | 13.8 mV | ldstep, ss_hot | met |
+| VOUT at 27 C after its own trim in chopped mode, static mean, 10 samples (our row) | at most 0.5% | 0.097% | trim27, tt, sample 9 | met |
+| Static chopper phases of the nominal part apart, half the difference (our row) | at most 0.5 mV | under 0.001 mV | chopmean, every corner | met |
+| Chopper ripple at VOUT, slower filter section in (our row) | at most 0.5 mV | 0.068 mV | chopmean, ss_cold | met |
+| The same, 3 sigma over 10 samples with the sign of the phase split (our row) | at most 0.5 mV | 0.080 mV | chopmean, tt | met |
+| Chopped VOUT against the mean of the static phases (our row) | at most 0.2 mV | 16.05 mV | chopmean, sf_cold (0.13 mV at tt) | missed, pending |
+| The same, 10 mismatch samples (our row) | at most 0.2 mV | 6.31 mV | chopmean, tt, sample 10 | missed, pending |
+| PSRR at 100 kHz, 0.1 and 2 mA (stretch) | at least 30 dB | 5.3 dB | psrr, ss_hot, 0.1 mA | missed |
+| Mean box-method TC of trimmed samples (stretch, model, continuous mode) | at most 30 ppm/C | 30.3 ppm/C | model, ff_cold (25.8 to 27.3 elsewhere) | missed |
 
-The three planted faults of signoff/livewake_ldo.toml were each caught in the same run
-(fault_circuit by startup_level, fault_logic by logic_bench, fault_circuit_model by
-model_trim_yield_27c), and the layout fault of signoff/bg_core.toml by LVS.
+The verdicts were SIGNOFF PASS for signoff/bg_core.toml and SIGNOFF OPEN for
+signoff/livewake_ldo.toml, whose only failed rows are the two chopped-mean rows of
+signoff/pending. The four planted faults of signoff/livewake_ldo.toml were each caught in the
+same run (fault_circuit by startup_level, fault_logic by logic_bench, fault_chopper by
+chop_phase_split, fault_circuit_model by model_trim_yield_27c), and the layout fault of
+signoff/bg_core.toml by LVS.
 
 The drawn core alone (signoff/bg_core.toml, SIGNOFF PASS in the same run, at tt, ss_hot and
 ff_cold on its extracted netlist, with the OTA and bias as schematics):
@@ -225,29 +241,32 @@ ff_cold on its extracted netlist, with the OTA and bias as schematics):
 | LVS | match | match, 258 devices | lvs |
 | VDIV step per code at 27 C | 2.1 to 3.0 mV | 2.69 to 2.71 mV | core, every corner |
 | VDIV rises with every code | monotonic | monotonic | core, every corner |
-| VDIV at code 16, error from 1.200 V | at most 14 mV | 0.63 mV | core, ff_cold |
-| VDIV at the corner's temperature with the 27 C code | at most 7.5 mV | 4.08 mV | core, ff_cold |
-| Area, extracted wiring capacitance | | 63,524 um2, 2,249 fF | pex |
+| VDIV at code 16, error from 1.200 V | at most 14 mV | 0.74 mV | core, ss_hot |
+| VDIV at the corner's temperature with the 27 C code | at most 7.5 mV | 4.12 mV | core, ff_cold |
+| Area | | 63,524 um2 | pex |
 
 Other figures of the same run:
 
 | Figure | Value | Bench |
 |---|---|---|
-| Untrimmed VOUT error at code 16, 30 samples | -21.0 to +14.9 mV, sigma 7.5 mV | trim27, tt |
-| Codes chosen by the trim | 10 to 24 (nominal part: 16, 17 at sf_cold) | trim27, tt; pvt at every corner |
-| Trim step, code sweep 0 to 31 | 2.58 to 2.78 mV, monotonic in every sample | trim27, tt |
-| Trim range about the target | -60 to -26 mV at code 0, +20 to +59 mV at code 31 | trim27, tt |
-| VOUT slope over -40 to 125 C at 0.1 mA, 1.62 V | +0.2 uV/K (tt), +2.9 uV/K (ss), -8.0 uV/K (ff), +17.0 uV/K (sf) | pvt |
-| Slope of 10 trimmed samples, box-method TC | -45.4 to +24.8 uV/K (sigma 23.6 over both supplies), mean 25.9 ppm/C | pvt, tt, 1.62 and 1.98 V |
+| Untrimmed VOUT error at code 16, 30 samples, continuous | -15.2 to +14.5 mV, sigma 8.7 mV | trim27, tt |
+| The same in chopped mode, static mean, 10 samples | -7.6 to +10.2 mV, sigma 4.5 mV | trim27, tt |
+| Codes chosen by the trim | 11 to 22 continuous, 12 to 19 chopped (nominal part: 16, 17 at sf_cold) | trim27, tt; pvt at every corner |
+| Half the phase split at VOUT, 10 samples at tt | -11.0 to +10.6 mV, sigma 7.7 mV | trim27, tt, chopped |
+| Trim step, code sweep 0 to 31 | 2.61 to 2.78 mV, monotonic in every sample | trim27, tt |
+| Trim range about the target | -54.6 to -26.6 mV at code 0, +26.8 to +58.7 mV at code 31 | trim27, tt |
+| VOUT slope over -40 to 125 C at 0.1 mA, 1.62 V | +6.2 uV/K (tt), +9.2 uV/K (ss), -3.9 uV/K (ff), +22.3 uV/K (sf) | pvt |
+| Slope of 10 trimmed samples | -53.8 to +38.9 uV/K over both supplies | pvt, tt, 1.62 and 1.98 V |
 | PG at 2 mA and 1.62 V, lowest over temperature | 0.42 V (sf), 0.45 V (ss), 0.47 V (tt), 0.49 V (ff) | pvt |
 | Regulator unity-gain frequency and gain margin | 159 to 294 kHz, 31.5 dB at least | loop |
-| Bandgap loop unity-gain frequency and gain margin | 300 to 489 kHz, 9.6 dB at least | bgloop |
-| Overshoot on the 2 to 0.1 mA release | 44 to 109 mV | ldstep |
-| VBG back within 1% after the push | 0.98 to 1.74 us | bgpush |
+| Bandgap loop unity-gain frequency and gain margin, both phases alike | 244 to 403 kHz, 11.6 dB at least | bgloop |
+| Overshoot on the 2 to 0.1 mA release | 74.7 to 129.7 mV | ldstep |
+| VBG back within 1% after the push | 1.55 to 2.66 us | bgpush |
 | Wake to READY at 4 MHz | 12.5 us after EN | burst |
-| Model against transistors, VOUT over temperature | 0.26 mV (ff_cold) to 0.76 mV (ss) | model |
-| Model's mean box-method TC, nominal part | 17.7 to 24.8 ppm/C | model |
+| Model against transistors, VOUT over temperature | 0.26 mV (ff_cold) to 0.80 mV (ss) | model |
+| Model's mean box-method TC, nominal part | 17.0 to 22.5 ppm/C | model |
 | Model's trim yield over -40 to 125 C, 200 samples | 100% at every corner | model |
+| Chopped mean against the static mean, per corner | 0.13 (tt), 3.12 (ss_hot), 14.77 (ss_cold), 1.37 (ff_cold), 16.05 mV (sf_cold) | chopmean |
 
 Quiescent current at tt by block, from copies of the blocks on their own supply ammeters in the
 iq deck (iq, tt; the row is the whole macro's 70.3 uA):

@@ -65,51 +65,45 @@ samples use the PDK's mismatch models at tt with fixed seeds.
 All figures come from the CI run of the README's results (`make check` on a clean clone) unless
 another run is named. Min and max are over the five corners and, where a row has them, the
 mismatch samples. Typ is the nominal part at tt. Every transistor figure is on the extracted
-core, and the mean trimmed TC is the model's.
+core, and the mean trimmed TC is the model's. The macro is in continuous mode (CHOP low), the
+production mode, except for the quiescent current, which is taken chopped.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| VOUT error after trim | 27 C, 1.8 V, 0.1 and 2 mA, 30 samples | 0.004 | | 0.116 | % | trim27, tt, samples |
-| VOUT error over temperature with the 27 C code | -40 to 125 C, 0.1 and 2 mA, 1.62 and 1.98 V | | 0.33 | 0.52 | % | pvt, every corner (worst ff_cold, 1.62 V) |
-| The same, 10 samples each trimmed at 27 C | as above, tt | 0.29 | | 0.70 | % | pvt, tt, samples |
-| Box-method TC, nominal part | -40 to 125 C, 0.1 mA | 16.0 | 16.5 | 24.0 | ppm/C | pvt, every corner |
-| Mean box-method TC of trimmed samples | -40 to 125 C, 200 model samples | 26.0 | 27.3 | 31.0 | ppm/C | model, every corner |
+| VOUT error after trim | 27 C, 1.8 V, 0.1 and 2 mA, 30 samples | 0.005 | | 0.113 | % | trim27, tt, samples |
+| VOUT error over temperature with the 27 C code | -40 to 125 C, 0.1 and 2 mA, 1.62 and 1.98 V | | 0.31 | 0.47 | % | pvt, every corner (worst ff_cold, 1.62 V) |
+| The same, 10 samples each trimmed at 27 C | as above, tt | 0.30 | | 0.72 | % | pvt, tt, samples |
+| Box-method TC, nominal part | -40 to 125 C, 0.1 mA | 18.0 | 18.5 | 23.6 | ppm/C | pvt, every corner |
+| Mean box-method TC of trimmed samples | -40 to 125 C, 200 model samples | 25.8 | 27.0 | 30.3 | ppm/C | model, every corner |
 | Load regulation | 0.1 to 2 mA, 27 C | | 0.08 | 0.10 | mV | pvt, every corner |
-| Trim step | code 0 to 31, 27 C | 2.58 | | 2.78 | mV | trim27, tt, samples |
-| Trim range about 1.200 V | code 0 and code 31 | -59.8 | | +59.2 | mV | trim27, tt, samples |
-| Untrimmed VOUT error at code 16 | 27 C, 30 samples | -21.0 | | +14.9 | mV | trim27, tt, samples (sigma 7.5 mV) |
-| EN to VOUT within 1% | 2 mA, CLK 3.6 MHz | 8.55 | 9.67 | 11.15 | us | enable |
-| Overshoot after EN | 2 mA | | 0 | 0.001 | % | enable |
+| Trim step | code 0 to 31, 27 C | 2.61 | | 2.78 | mV | trim27, tt, samples |
+| Trim range about 1.200 V | code 0 and code 31 | -54.6 | | +58.7 | mV | trim27, tt, samples |
+| Untrimmed VOUT error at code 16 | 27 C, 30 samples | -15.2 | | +14.5 | mV | trim27, tt, samples (sigma 8.7 mV) |
+| EN to VOUT within 1% | 2 mA, CLK 3.6 MHz | 8.61 | 9.64 | 12.18 | us | enable |
+| Overshoot after EN | 2 mA, CLK 3.6 MHz | | 0.002 | 0.005 | % | enable |
 | EN to READY | CLK 4 MHz | | 12.5 | | us | burst, tt |
-| READY after VOUT within 1% | CLK 4.4 MHz | 1.22 | 2.72 | 3.84 | us | enable |
-| EN to VBG within 1% | after 1 and 100 us off | 2.13 | 2.58 | 3.55 | us | startup |
-| Undershoot, 0.1 to 2 mA in 1 us | | 61.7 | 70.9 | 77.8 | mV | ldstep |
-| Overshoot, 2 to 0.1 mA in 1 us | | 43.8 | 86.3 | 108.8 | mV | ldstep |
-| Regulator phase margin | 0.1 and 2 mA | 68.6 | 69.0 | 88.1 | deg | loop |
+| READY after VOUT within 1% | CLK 4.4 MHz | 0.32 | 2.73 | 3.79 | us | enable |
+| EN to VBG within 1% | after 1 and 100 us off, code 16 | 2.23 | 2.33 | 3.38 | us | startup |
+| The same at codes 0 and 31 | after 1 and 100 us off | 1.70 | | 3.94 | us | startup |
+| Undershoot, 0.1 to 2 mA in 1 us | | 61.5 | 70.8 | 77.7 | mV | ldstep |
+| Overshoot, 2 to 0.1 mA in 1 us | | 74.7 | 104.7 | 129.7 | mV | ldstep |
+| Dip below the settled level after that overshoot | | 4.1 | 9.8 | 13.8 | mV | ldstep |
+| Regulator phase margin | 0.1 and 2 mA | 68.8 | 69.2 | 88.3 | deg | loop |
 | Regulator unity-gain frequency | 0.1 and 2 mA | 159 | | 294 | kHz | loop |
 | Regulator gain margin | 0.1 and 2 mA | 31.5 | | 42.6 | dB | loop |
-| Bandgap loop phase margin | | 50.4 | 57.5 | 62.8 | deg | bgloop |
-| PSRR at 100 kHz | 0.1 and 2 mA | 4.6 | 7.1 | 10.3 | dB | psrr |
-| Output noise, 10 Hz to 100 kHz (estimate) | 0.1 and 2 mA | 295 | 350 | 430 | uV rms | noise, every corner, signoff sim |
-| Quiescent current | EN high, no load, CLK 4.4 MHz, 27 C | | 70.3 | | uA | iq, tt |
-| Off-state supply current | EN low, CLK 4.4 MHz, 125 C | 0.06 | 0.16 | 0.56 | uA | ioff |
-| Worst VOUT error in one burst | wake, 0.1 to 2 mA and back, shut down | | 0.023 | 0.36 | % | burst |
+| Bandgap loop phase margin | both chopper phases | 52.9 | 59.2 | 63.9 | deg | bgloop |
+| PSRR at 100 kHz | 0.1 and 2 mA | 5.3 | 7.4 | 10.1 | dB | psrr |
+| Output noise, 10 Hz to 100 kHz (estimate) | 0.1 and 2 mA | 164 | 175 | 207 | uV rms | noise, every corner, signoff sim |
+| Quiescent current | EN high, chopped, no load, CLK 4.4 MHz, 27 C | | 70.2 | | uA | iq, tt |
+| Off-state supply current | EN low, CLK 4.4 MHz, 125 C | 0.065 | 0.16 | 0.58 | uA | ioff |
+| Worst VOUT error in one burst | wake, 0.1 to 2 mA and back, shut down | | 0.050 | 0.37 | % | burst |
 
 The specification's stretch rows are missed on PSRR (at least 30 dB at 100 kHz) at every
 corner, and on the mean trimmed TC (at most 30 ppm/C) at ff_cold. PSRR is low because the
 Miller capacitor from PG to VOUT holds PG to VOUT rather than to VDD, so supply ripple reaches
 the gate of the pass device only through the error amplifier.
 
-Quiescent current by block (iq, tt, from copies of the blocks on their own ammeters):
-
-| Block | Current |
-|---|---|
-| bias | 7.7 uA |
-| bandgap core and OTA | 12.0 uA |
-| error amplifier | 28.7 uA |
-| bleeder | 19.6 uA |
-| fast path and gate hold | 1.5 uA |
-| sequencer | 0.8 uA |
+@IQ_BLOCKS@
 
 ## Trim
 
@@ -117,17 +111,20 @@ The production trim is run once, at 27 C, 1.8 V and 1 mA. ::trim::production in 
 simulates the macro in ngspice for each code that its search asks for. The search bisects the
 code range 0 to 31 for the two codes that bracket 1.200 V and keeps the nearer of them, and
 measures each code once. The procedure fails when VOUT is still outside
-0.5% at the chosen code, and logs the code, VOUT, its error and the time taken for every part
-(doc/production_trim.rst). On silicon the same search runs on a measured VOUT.
+0.5% at the chosen code, and logs the mode, the code, VOUT, its error and the time taken for
+every part (doc/production_trim.rst). On silicon the same search runs on a measured VOUT. The
+trim is made in the mode in which the part will run: in continuous mode on phase 1, and in
+chopped mode on the mean of the two static phases, each its own code.
 
 | Figure | Value | Run |
 |---|---|---|
-| Codes chosen, 30 samples at tt | 10 to 24 | trim27, tt, samples |
+| Codes chosen, 30 samples at tt, continuous | 11 to 22 | trim27, tt, samples |
+| Codes chosen, 10 samples at tt, chopped | 12 to 19 | trim27, tt, chopped, samples |
 | Code of the nominal part | 16 (17 at sf_cold) | pvt, every corner |
-| Simulations for one trim, nominal part | 5 (24 s) | make trim_macro, tt (doc/production_trim.rst) |
+| Simulations for one trim, nominal part | 5 (26.9 s), code 16, VOUT 1.200168 V | make trim_macro, tt, continuous |
 | Model samples within 0.5% at 27 C after the search | 200 of 200 at every corner | model |
-| Model samples within 0.5% at 27 C, and within 2.5% from -40 to 125 C | 3000 of 3000, 3000 of 3000 | make trim_yield, tt (doc/model.rst) |
-| Duty-cycled record of 30 bursts, wake to within 1% | 8.71 to 9.02 us | make records, model with the sequencer in Icarus, tt |
+| Model samples within 0.5% at 27 C, and within 2.5% from -40 to 125 C | 3000 of 3000, 3000 of 3000 | make trim_yield, tt, run on the first release's OTA (doc/model.rst) |
+| Duty-cycled record of 30 bursts, wake to within 1% | 8.71 to 9.02 us | make records, model with the sequencer in Icarus, tt, run on the first release's OTA |
 
 ## What the trim leaves
 
@@ -145,11 +142,13 @@ These residues set the spread of trimmed parts over temperature:
 | Resistor tracking, the Q2 string above the tap | 1 ppm/K | 0 | -0.12 mV | +0.31 mV |
 | Q1 warmer than Q2 | 0.1 K | -1.97 mV | -0.33 mV | +0.52 mV |
 
-These come from the model with the parameters of the CI run at tt (model_parameters.spice of
-the model bench), one residue at a time on the nominal part at code 16, with the error at 27 C
-taken out as the trim does it, in proportion to absolute temperature. The sigmas are those
-the model's mismatch samples draw (doc/model.rst): the OTA's from the offset bench (100
-samples) and the error amplifier's from ea_offset in the CI run. The kit gives no TC mismatch
+These come from the model with the parameters of the first release's CI run at tt
+(model_parameters.spice of the model bench), one residue at a time on the nominal part at code
+16, with the error at 27 C taken out as the trim does it, in proportion to absolute
+temperature. They were not rerun on the chopped OTA, whose continuous mode has the same pair
+and loads. The sigmas are those the model's mismatch samples draw (doc/model.rst): the OTA's
+from the offset bench (100 samples) and the error amplifier's from ea_offset in that run (the
+CI run of the README's results gives 2.65 mV). The kit gives no TC mismatch
 for res_high_po, so tracking is shown per ppm/K.
 
 A gradient that is there at trim and stays is removed except for the residue above. One that
@@ -158,9 +157,11 @@ made at 1 mA, so the pass device's dissipation at 2 mA (about 0.6 mW more at 1.8
 warm one side of the pnp array. Place the macro's core away from the pass device's heat, with
 the array's axis of symmetry facing it.
 
-On trimmed transistor samples the residues give slopes of -45 to +25 uV/K at tt (mean -7,
-sigma 24 uV/K; pvt, tt, 10 samples at 1.62 and 1.98 V) and, over 30 samples at 1.8 V, a mean
-box-method TC of 26.7 ppm/C (make pvt_mismatch, doc/mismatch_temperature.rst).
+On trimmed transistor samples the residues give slopes of -54 to +39 uV/K at tt (mean +0.3,
+sigma 27 uV/K; pvt, tt, 10 samples at 1.62 and 1.98 V, CI run of the README's results, mean
+box-method TC 27.3 ppm/C) and, over 30 samples at 1.8 V on the first release, a mean box-method
+TC of 26.7 ppm/C (make pvt_mismatch, doc/mismatch_temperature.rst). In chopped mode the OTA's
+share would fall to the chopped residual, once that residual is within its budget.
 
 ## Chopped mode
 
@@ -192,18 +193,23 @@ the code at 16, the 500 pF and a noiseless load). The res_high_po resistors make
 noise in ngspice (a lone 1.41 by 76 um unit gives the 4kT/R of its 17.8 kOhm), and the MOS
 models add flicker noise. The sequencer is idle in the ON state and is not included.
 
+The figures are for continuous mode with the slower filter section in, as after READY. In
+chopped mode the OTA's flicker noise would be moved to the chopper frequency, which ngspice's
+.noise cannot show, so the figures hold for one static phase.
+
 | Figure | 0.1 mA | 2 mA | Run |
 |---|---|---|---|
-| 10 Hz to 100 kHz, tt | 354 uV rms | 347 uV rms | noise, tt |
-| 10 Hz to 100 kHz, lowest and highest corner | 299 to 430 uV rms | 295 to 417 uV rms | noise, ff_cold and ss_hot |
+| 10 Hz to 100 kHz, tt | 175 uV rms | 175 uV rms | noise, tt |
+| 10 Hz to 100 kHz, lowest and highest corner | 164 to 207 uV rms | 164 to 207 uV rms | noise, ss_cold and sf_cold |
 | Density at 100 Hz, tt | 4.2 uV/sqrt(Hz) | 4.2 uV/sqrt(Hz) | noise, tt |
-| Density at 10 kHz, tt | 1.17 uV/sqrt(Hz) | 1.17 uV/sqrt(Hz) | noise, tt |
+| Density at 10 kHz, tt | 0.82 uV/sqrt(Hz) | 0.82 uV/sqrt(Hz) | noise, tt |
 
-The same band at VREF gives 349 uV rms at tt, so nearly all of it is the reference's. The
-bandgap OTA's noise reaches VOUT with the same gain of about 16 as its offset, and the
-reference filter (130 kOhm and 5 pF, about 245 kHz) passes the whole band. The figures come
-from `signoff sim signoff/livewake_ldo.toml noise --corner tt,ss_hot,ss_cold,ff_cold,sf_cold
---at iload=100u,2m`, run on the same revision as the CI run.
+The same band at VREF gives 161 uV rms at tt, so most of it is still the reference's. The
+second filter section (1 MOhm and 15 pF, 10.6 kHz) halves the first release's 350 uV, but the
+flicker noise of the bandgap OTA below 10 kHz, which reaches VOUT with the same gain of about
+16 as its offset, passes it. The aim of 100 uV is missed. The figures come from `signoff sim
+signoff/livewake_ldo.toml noise --corner tt,ss_hot,ss_cold,ff_cold,sf_cold --at
+iload=100u,2m`, run on the same revision as the CI run.
 
 ## Curves
 
