@@ -292,7 +292,7 @@ stays continuous and the chopped mode is held by rows of its own.
      - Every chopper switch is a transmission gate of nfet_01v8_lvt (W = 2 um, L = 0.15 um)
        and pfet_01v8_lvt (W = 2 um, L = 0.35 um), eight alike on each side, so TA and TB see
        the same resistance and junction load.
-     - bgloop in both phases at every corner (53.4 to 64.4 degrees); startup at codes 0, 16
+     - bgloop in both phases at every corner (52.9 to 63.9 degrees); startup at codes 0, 16
        and 31 at every corner; pvt at 1.62 V
    * - R3
      - The mean of two static phases misses the charge that the chopper moves, and OUT sits
@@ -323,7 +323,7 @@ stays continuous and the chopped mode is held by rows of its own.
        the new benches.
      - serious
      - CTA and CM are both 0.39 pF and the start-up pull on OUT is 8 uA. The bandgap margin is
-       at least 53.4 degrees in both phases (budget 52). EN to VBG is at most 3.94 us over
+       at least 52.9 degrees in both phases (budget 52). EN to VBG is at most 3.94 us over
        codes 0, 16 and 31 (ss_hot, code 31, 1 us off), which meets the 4 us row and misses
        the 3.2 us budget. CI time is held by the changes of C9.
      - bgloop and startup at every corner in CI; the CI time in the README

@@ -125,7 +125,8 @@ back to a transient one, a garbled or infinite value and a missing name.
    * - bandgap
      - bias, bg_ota and bg_core on at code 16, loaded by ref_filter, CH1 and CH2 through
        1 kOhm
-     - V(TA) - V(TB) over temperature (OTA offset), the mean of the two static chopper phases
+     - V(TA) - V(TB) over temperature (OTA offset), in phase 1 in continuous mode and as the
+       mean of the two static chopper phases in chopped mode
    * - bandgap_wake
      - the same in chopper phase 1, EN through 1 kOhm with 10 ns edges, at the corner's
        temperature
@@ -187,7 +188,8 @@ Agreement with the transistors
 ------------------------------
 
 The transistors are ldo_analog with the extracted core in benches/ldo_dc.inc, the DC circuit
-that pvt and trim27 run, and every VOUT is the mean of the two static chopper phases. The kit's
+that pvt and trim27 run, in the mode of ::blocks::chopped: phase 1 in continuous mode, the
+production mode and the default, or the mean of the two static chopper phases. The kit's
 tie cell is copied into the run folder, because the command bench's netlist holds only the
 listed blocks. The code is the production trim's: ::trim::search of tcl/trim.tcl measures each
 code that it asks for with ::trim::simulate, the production deck at 27 C, 1.8 V and 1 mA, but
@@ -196,7 +198,7 @@ simulated at that code over -40 to 125 C (13 temperatures) at the corner's suppl
 The model runs the same temperatures at the same code, supply and load. dvout_mv is the
 largest difference. The model's own code comes from the same search on a table of the model.
 
-.. list-table:: Model bench, CI sample count (200), extracted core, CI run of the README's results
+.. list-table:: Model bench, CI sample count (200), extracted core, continuous mode, CI run of the README's results
    :header-rows: 1
 
    * - Corner
@@ -206,36 +208,36 @@ largest difference. The model's own code comes from the same search on a table o
      - tc_mean_ppm, 200 samples
    * - tt
      - 16
-     - 0.60
-     - 19.4 ppm/C
-     - 27.3 ppm/C
+     - 0.65
+     - 17.7 ppm/C
+     - 27.0 ppm/C
    * - ss_hot
      - 16
-     - 0.76
-     - 17.7 ppm/C
-     - 26.0 ppm/C
+     - 0.80
+     - 17.0 ppm/C
+     - 25.8 ppm/C
    * - ss_cold
      - 16
-     - 0.76
-     - 17.7 ppm/C
-     - 26.0 ppm/C
+     - 0.80
+     - 17.0 ppm/C
+     - 25.8 ppm/C
    * - ff_cold
      - 16
      - 0.26
-     - 24.8 ppm/C
-     - 31.0 ppm/C
+     - 22.1 ppm/C
+     - 30.3 ppm/C
    * - sf_cold
      - 17
-     - 0.71
-     - 20.2 ppm/C
-     - 26.7 ppm/C
+     - 0.75
+     - 22.5 ppm/C
+     - 27.3 ppm/C
 
-The row model_agreement (at most 3 mV at tt) is met with 0.60 mV. One run of the bench
+The row model_agreement (at most 3 mV at tt) is met with 0.65 mV. One run of the bench
 takes about 2 minutes on one thread (2.0 to 2.1 minutes at each of the five corners in one
 sequential run), of which the table of 200 samples at 32 codes takes about 70 s. The model's
 own trim picks the transistors' code at every corner.
 
-Each transistor operating point is now two, one a chopper phase. The production search
+In chopped mode each transistor operating point is two, one a chopper phase. The production search
 measures five codes where a table of all 32 was simulated before, so the bench nearly keeps
 its time: 142 s at tt against 134 s before the change, run one after the other with signoff
 sim while other simulations shared the machine, with the same figures (dvout_mv 0.6043,
@@ -312,13 +314,14 @@ Each mismatch sample draws the model's mismatch parameters with a fixed seed (SI
      - the same for the divider's top and bottom, times 1 - VDIV/VBG
    * - ota_mismatch
      - 0.431 mV, mean 0
-     - the chopped OTA's residual input offset, ota_residual_sigma and ota_residual_mean in
-       model/samples.tcl, from the chopped transient run of bg_ota over mismatch samples; until
-       that run has figures, the continuous sigma of the offset bench (tt, 100 samples,
-       doc/offset_budget.rst) and no mean
+     - ota_residual_sigma and ota_residual_mean in model/samples.tcl: in continuous mode, the
+       production mode, the sigma of the offset bench (tt, 100 samples, doc/offset_budget.rst)
+       and no mean; in chopped mode the chopped residual of make chop_residual (-78 uV mean and
+       295 uV sigma, 30 samples at tt) would take their place
    * - ea_mismatch
      - 2.86 mV
-     - ea_offset bench, tt, 30 samples, sigma in the CI run of the README's results
+     - ea_offset bench, tt, 30 samples, sigma in the first release's CI run (2.65 mV in the CI
+       run of the README's results)
 
 Each sample is trimmed at 27 C, 1.8 V and 1 mA by ::trim::search on a table of all 32 codes,
 which one ngspice run makes for 250 samples at a time (8000 model instances). The samples are
@@ -435,11 +438,12 @@ settled error is the mean VOUT over the last 2 us of each load level after READY
 deviation is the largest distance of VOUT from 1.200 V between READY and EN falling, steps
 included.
 
-The enable bench on the transistors at tt gives 9.67 us at 3.6 MHz and 8.79 us at 4.4 MHz
-(CI run), against 8.7 to 9.0 us from the model at 4 MHz. Its READY margin is 4.33 and 2.72 us, against
-3.7 to 3.8 us here. The ldstep bench on the transistors at tt gives 70.9 mV of undershoot and
-86.3 mV of overshoot on the release, against the model's largest deviation of 60 mV (enable
-and ldstep, tt, extracted core). The model's load steps are therefore milder than the
+The enable bench on the transistors at tt gives 9.64 us at 3.6 MHz and 8.77 us at 4.4 MHz
+(CI run of the README's results, continuous mode), against 8.7 to 9.0 us from the model at
+4 MHz in the records, which were made on the first release. Its READY margin is 4.36 and
+2.73 us, against 3.7 to 3.8 us here. The ldstep bench on the transistors at tt gives 70.8 mV
+of undershoot and 104.7 mV of overshoot on the release, against the model's largest deviation
+of 60 mV (enable and ldstep, tt, extracted core). The model's load steps are therefore milder than the
 transistors', and of the records only the wake time and the settled error stand for the
 macro.
 
@@ -452,7 +456,7 @@ core multiplies by about 16. The model takes it through the bandgap block run, i
 VOUT leaves the trim range, and the row model_trim_yield_27c (every one of the 200 model
 samples within 0.5% at 27 C) fails.
 
-.. list-table:: Fault, model bench at tt, 200 samples (clean: CI run; patched: signoff sim on a patched copy, centred divider)
+.. list-table:: Fault, model bench at tt, 200 samples (clean: CI run of the README's results; patched: signoff sim on a patched copy of the same revision)
    :header-rows: 1
 
    * - Figure
@@ -463,16 +467,16 @@ samples within 0.5% at 27 C) fails.
      - 0.0%
    * - yield_pvt_pct
      - 100.0%
-     - 11.5%
+     - 10.0%
    * - Code, transistors and model
      - 16
      - 0
    * - dvout_mv
-     - 0.60
-     - 1.23
+     - 0.65
+     - 1.21
    * - tc_mean_ppm
-     - 27.3
-     - 49.9
+     - 27.0
+     - 52.6
 
 Limits of the model
 -------------------
@@ -483,8 +487,9 @@ Limits of the model
 - The bandgap settles through two equal poles fitted to its first 99% time, which is well
   inside the 4 us of BG. The start-up branch and the zero-current state are not modelled.
 - The mismatch sigmas are typical-process figures, applied at every corner.
-- The chopper is not modelled in time. The bandgap block run gives the mean of the two static
-  phases, and what the chopper leaves beyond it enters only as the drawn residual offset.
+- The chopper is not modelled in time. In chopped mode the bandgap block run gives the mean of
+  the two static phases, and what the chopper leaves beyond it would enter only as the drawn
+  residual offset.
 - The pull-down (100 Ohm), the PG hold (1 mS) and the VREF hold (10 ns) are set values, not
   fitted. They only decide how fast VOUT, PG and VREF reach their off levels, which happens
   well inside the 200 us between bursts.

@@ -171,7 +171,27 @@ transmission gates, so the offsets of the input pair and of the loads are both m
 the reference filter's second section (1 MOhm and 15 pF, 10.6 kHz) removes the ripple. The
 bandgap starts in phase 1, as in continuous mode.
 
-@CHOPPED_TABLE@
+| Parameter | Conditions | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Chopper frequency | CLK/4 | 0.9 | 1.0 | 1.1 | MHz | by design (rtl/ldo_seq.sv) |
+| OTA input offset, one static phase | 30 samples, tt | | 0.44 sigma | | mV | offset, phase 1 and 2, signoff sim, seed 1 |
+| OTA input offset, mean of the two static phases | 30 samples, tt | | 0.022 sigma | | mV | the same run |
+| Chopped residual at the OTA input, against the static mean | nominal, five corners | -109 | +6 | +1322 | uV | make chop_corners |
+| The same over samples | 30 samples, tt | -551 | -78 mean, 295 sigma | +532 | uV | make chop_residual |
+| Chopped VOUT against the mean of the static phases | nominal, 0.9 MHz, five corners | | 0.13 | 16.05 | mV | chopmean |
+| Chopper ripple at VOUT, peak to peak | nominal, 0.9 MHz, five corners | 0.019 | 0.023 | 0.068 | mV | chopmean |
+| The same, 3 sigma with the sign of the phase split | 10 samples, tt | | | 0.080 | mV | chopmean |
+| The same over samples, 1 MHz | 30 samples, tt | 0.013 | 0.051 mean | 0.104 | mV | make chop_residual |
+| Step of VREF when the slower section switches in | nominal, five corners | 0.26 | 0.48 | 1.01 | mV | make chop_corners |
+| The same over samples | 30 samples, tt | 0.03 | 0.53 mean | 1.12 | mV | make chop_residual |
+| Half the VOUT split of the static phases (a stopped CLK) | 10 samples, tt | -11.0 | 7.7 sigma | +10.6 | mV | trim27, chopped, samples |
+| VOUT error after its own trim, static mean | 27 C, 10 samples | 0.021 | | 0.097 | % | trim27, chopped, samples |
+| Chopper clock and phase drivers, supply current | CLK 4 MHz, tt | | 0.62 | | uA | scratch runs of the sequencer netlist with 78 fF a phase, not committed |
+
+The figures named chopmean and trim27 come from the CI run of the README's results, the make
+targets from runs on the same revision. The step of VREF when the slower section switches in reaches 1.01 mV
+at sf_cold and 1.12 mV in one sample, just over the 1 mV that the plan allows, so VOUT can move
+by about a millivolt after READY.
 
 In chopped mode the static phases agree with the OTA's offset removed, but the chopped part in
 steady state does not sit at their mean. The difference grows with the level difference
@@ -183,7 +203,8 @@ production mode and every binding figure above is for continuous mode
 A part trimmed in one mode must be trimmed again for the other, because the OTA offset that
 the chopper removes (about 7 mV sigma at VOUT) is part of the continuous trim. CLK must run
 while EN is high in chopped mode. A clock stopped after READY freezes the chopper in one phase,
-and VOUT then moves by that phase's share of the OTA offset, half the phase split: @SPLIT@.
+and VOUT then moves by that phase's share of the OTA offset, half the split of the static
+phases: 7.7 mV sigma and up to 11 mV over 10 samples at tt (table above).
 
 ## Output noise
 
