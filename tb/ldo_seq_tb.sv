@@ -85,17 +85,10 @@ module ldo_seq_tb;
 
   // Outputs may move only on a rising CLK edge while EN is high. The unit delay of the
   // gate-level models is allowed for, also after a short low glitch on EN.
-  always @(outputs) begin
+  always @(outputs or phases) begin
     if (EN === 1'b1 && !forcing && $realtime - last_rise > SETTLE_NS
         && $realtime - last_enable_rise > SETTLE_NS) begin
-      check(1'b0, $sformatf("outputs moved to %b between clock edges", outputs));
-    end
-  end
-
-  always @(phases) begin
-    if (EN === 1'b1 && !forcing && $realtime - last_rise > SETTLE_NS
-        && $realtime - last_enable_rise > SETTLE_NS) begin
-      check(1'b0, $sformatf("phases moved to %b between clock edges", phases));
+      check(1'b0, $sformatf("outputs %b, phases %b moved between clock edges", outputs, phases));
     end
   end
 
