@@ -268,17 +268,19 @@ Other figures of the same run:
 | Model's trim yield over -40 to 125 C, 200 samples | 100% at every corner | model |
 | Chopped mean against the static mean, per corner | 0.13 (tt), 3.12 (ss_hot), 14.77 (ss_cold), 1.37 (ff_cold), 16.05 mV (sf_cold) | chopmean |
 
-Quiescent current at tt by block, from copies of the blocks on their own supply ammeters in the
-iq deck (iq, tt; the row is the whole macro's 70.3 uA):
+Quiescent current at tt by block, from `make iq_blocks` on the same revision (chopped, CLK at
+4.4 MHz, copies of the blocks on their own supply ammeters beside the macro, averaged over 32
+clocks from 20 us; the macro itself reads 70.97 uA there and 70.25 uA in the iq row's shorter
+window):
 
 | Block | Current |
 |---|---|
-| bias, with the reference currents it hands out | 7.7 uA |
-| bandgap core and OTA | 12.0 uA |
-| error amplifier | 28.7 uA |
-| bleeder | 19.6 uA |
-| fast path and gate hold | 1.5 uA |
-| sequencer | 0.8 uA |
+| bias, with the reference currents it hands out | 7.68 uA |
+| bandgap core and OTA | 12.13 uA |
+| error amplifier | 28.66 uA |
+| bleeder | 19.60 uA |
+| fast path and gate hold | 1.48 uA |
+| sequencer, with the chopper divider and phase drivers | 1.31 uA |
 | reference filter | under 0.001 uA |
 
 Commands

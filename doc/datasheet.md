@@ -103,7 +103,17 @@ corner, and on the mean trimmed TC (at most 30 ppm/C) at ff_cold. PSRR is low be
 Miller capacitor from PG to VOUT holds PG to VOUT rather than to VDD, so supply ripple reaches
 the gate of the pass device only through the error amplifier.
 
-@IQ_BLOCKS@
+Quiescent current by block (make iq_blocks, tt, chopped, copies of the blocks on their own
+ammeters beside the macro, 70.97 uA for the macro in that run's window):
+
+| Block | Current |
+|---|---|
+| bias | 7.68 uA |
+| bandgap core and OTA | 12.13 uA |
+| error amplifier | 28.66 uA |
+| bleeder | 19.60 uA |
+| fast path and gate hold | 1.48 uA |
+| sequencer, with the chopper divider and phase drivers | 1.31 uA |
 
 ## Trim
 
