@@ -173,10 +173,12 @@ with the chopped part in steady state.
 Results
 -------
 
-All figures below come from one clean-clone run of `.ci/run` on 8 cores: `make sim` on ioff from
-a clean tree, then `make check` (`make test`, then signoff run on both configurations), 24.6
-minutes and 9,347 core-seconds in all (make check alone 23.9 minutes, 9,305 core-seconds, as
-/usr/bin/time printed them). Every bench simulates the bandgap core extracted from its layout
+All figures below come from one clean-clone run of `.ci/run` on 8 cores, with a read-only copy
+of shared/ beside the clone: `make sim` on ioff from a clean tree, then `make check` (`make
+test`, then signoff run on both configurations), 24.4 minutes and 9,419 core-seconds in all
+(make check alone 23.8 minutes and 9,382 core-seconds, as /usr/bin/time printed them). An
+earlier run of the same circuits without shared/ beside it gave a values.csv identical line
+for line (24.6 minutes, 9,347 core-seconds). Every bench simulates the bandgap core extracted from its layout
 (capacitance only) and the other blocks as schematics with estimated wire loads. signoff
 prints such a row as met "on the schematic", because not every block is drawn. Corners are tt
 (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, res and cap high), ss_cold (the same at -40 C),
@@ -227,7 +229,7 @@ figures as minimum, typical and maximum.
 
 The verdicts were SIGNOFF PASS for signoff/bg_core.toml and SIGNOFF OPEN for
 signoff/livewake_ldo.toml, whose only failed rows are the two chopped-mean rows of
-signoff/pending. The four planted faults of signoff/livewake_ldo.toml were each caught in the
+signoff/pending. The lock check passed in both. The four planted faults of signoff/livewake_ldo.toml were each caught in the
 same run (fault_circuit by startup_level, fault_logic by logic_bench, fault_chopper by
 chop_phase_split, fault_circuit_model by model_trim_yield_27c), and the layout fault of
 signoff/bg_core.toml by LVS.
