@@ -81,8 +81,9 @@ EN is high: a clock stopped after READY freezes the chopper in one phase, and VO
 by that phase's share of the OTA offset.
 
 The chopper modulates the pair's and the loads' offsets as planned (over 30 samples the mean
-of the two static phases is within 21.6 uV sigma at the OTA input, against 0.44 mV in one
-phase), but the chopped part in steady state does not sit at that mean. Its residual grows
+of the two static phases has a sigma of 21.6 uV at the OTA input, against 0.44 mV in one phase;
+offset bench, signoff sim at tt, seed 1, outside CI), but the chopped part in steady state does
+not sit at that mean. Its residual grows
 with the level difference between OUT and DMX and with the chopper frequency, and reaches
 1.3 mV at the OTA input (16 mV at VOUT) at ss_cold and sf_cold. Until it is within its 30 uV
 budget the production mode is continuous, and the chopped mode is held only by its own rows
