@@ -12,15 +12,6 @@ Vclock clock_drive 0 pulse(0 {vdd} 0 5n 5n {0.5/fclk - 5n} {1/fclk})
 Rclock clock_drive clk 1k
 Vchop chop_drive 0 {vdd*chop}
 Rchop chop_drive chop 1k
-Vtrim0 trim0_drive 0 {vdd*(trim_code - 2*floor(trim_code/2))}
-Vtrim1 trim1_drive 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-Vtrim2 trim2_drive 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-Vtrim3 trim3_drive 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
-Vtrim4 trim4_drive 0 {vdd*floor(trim_code/16)}
-Rtrim0 trim0_drive trim0 1k
-Rtrim1 trim1_drive trim1 1k
-Rtrim2 trim2_drive trim2 1k
-Rtrim3 trim3_drive trim3 1k
-Rtrim4 trim4_drive trim4 1k
+.include trim_code.inc
 Xmacro vdd 0 vout en clk chop trim0 trim1 trim2 trim3 trim4 ready livewake_ldo
 Xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500

@@ -7,17 +7,7 @@
 Vsupply vdd 0 {vdd}
 Vtoff toff_value 0 {toff}
 
-* TRIM CODE THROUGH 1 KOHM
-Vtrim0 trim0_drive 0 {vdd*(trim_code - 2*floor(trim_code/2))}
-Vtrim1 trim1_drive 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-Vtrim2 trim2_drive 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-Vtrim3 trim3_drive 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
-Vtrim4 trim4_drive 0 {vdd*floor(trim_code/16)}
-Rtrim0 trim0_drive trim0 1k
-Rtrim1 trim1_drive trim1 1k
-Rtrim2 trim2_drive trim2 1k
-Rtrim3 trim3_drive trim3 1k
-Rtrim4 trim4_drive trim4 1k
+.include trim_code.inc
 
 * TYPICAL VBG AT THE CODE
 * The steps are those of a typical part at 27 C below and above code 16, where the

@@ -22,19 +22,7 @@ module ldo_seq_reset_tb;
 
     assign outputs[mode] = {EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY, CH1, CH2};
 
-    ldo_seq dut (
-        .EN(EN),
-        .CLK(CLK),
-        .CHOP(CHOP[mode]),
-        .EN_BIAS(EN_BIAS),
-        .EN_BG(EN_BG),
-        .EN_EA(EN_EA),
-        .SS_N(SS_N),
-        .PD(PD),
-        .READY(READY),
-        .CH1(CH1),
-        .CH2(CH2)
-    );
+    ldo_seq dut (.*, .CHOP(CHOP[mode]));
   end
 
   always begin

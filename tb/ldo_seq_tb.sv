@@ -47,19 +47,7 @@ module ldo_seq_tb;
   int   flip_points[4] = '{10, 20, 30, 55};
   int   stop_points[2] = '{53, 56};
 
-  ldo_seq dut (
-      .EN(EN),
-      .CLK(CLK),
-      .CHOP(CHOP),
-      .EN_BIAS(EN_BIAS),
-      .EN_BG(EN_BG),
-      .EN_EA(EN_EA),
-      .SS_N(SS_N),
-      .PD(PD),
-      .READY(READY),
-      .CH1(CH1),
-      .CH2(CH2)
-  );
+  ldo_seq dut (.*);
 
   // CLOCK
   always #(period / 2.0) if (!clock_stopped) CLK = !CLK;
