@@ -176,10 +176,11 @@ Results
 
 All figures below come from one clean-clone run of `.ci/run` on 8 cores, with a read-only copy
 of shared/ beside the clone: `make sim` on ioff from a clean tree, then `make check` (`make
-test`, then signoff run on both configurations), 24.4 minutes and 9,419 core-seconds in all
-(make check alone 23.8 minutes and 9,382 core-seconds, as /usr/bin/time printed them). An
-earlier run of the same circuits without shared/ beside it gave a values.csv identical line
-for line (24.6 minutes, 9,347 core-seconds). Every bench simulates the bandgap core extracted from its layout
+test`, then signoff run on both configurations), 25.7 minutes and 9,906 core-seconds in all
+(make check alone 25.0 minutes and 9,862 core-seconds, as /usr/bin/time printed them). Two
+earlier runs of the same circuits gave a values.csv identical line for line in 24.4 and 24.6
+minutes and 9,419 and 9,347 core-seconds, so the core time varies by about 6% from run to run
+and is close to its 10,000 s budget. Every bench simulates the bandgap core extracted from its layout
 (capacitance only) and the other blocks as schematics with estimated wire loads. signoff
 prints such a row as met "on the schematic", because not every block is drawn. Corners are tt
 (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, res and cap high), ss_cold (the same at -40 C),
