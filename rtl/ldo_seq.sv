@@ -91,20 +91,20 @@ module ldo_seq (
   );
 
   // CHOPPER DIVIDER
-  // CLK/4 from the start of RAMP until EN falls, so RAMP opens with a whole half period (two
+  // CLK/8 from the start of RAMP until EN falls, so RAMP opens with a whole half period (four
   // CLK) of phase 1. The clear and a low chop_mode hold phase 1.
-  logic chop_run;
-  logic chop_half;
-  logic chop_next;
-  logic phase1;
-  logic phase2;
+  logic       chop_run;
+  logic [1:0] chop_count;  // CLK edges within the half period
+  logic       chop_next;
+  logic       phase1;
+  logic       phase2;
 
   assign chop_run  = EN_EA & chop_mode;
-  assign chop_next = chop_run & (phase2 ^ chop_half);
+  assign chop_next = chop_run & (phase2 ^ (chop_count == 2'd3));
 
   always_ff @(posedge gated_clock or negedge EN) begin
-    if (!EN) chop_half <= 1'b0;
-    else chop_half <= chop_run & !chop_half;
+    if (!EN) chop_count <= 2'd0;
+    else chop_count <= chop_run ? chop_count + 2'd1 : 2'd0;
   end
 
   // Each phase has its own flop, so both switch on the same edge. phase1 is set by the clear.

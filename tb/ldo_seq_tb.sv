@@ -17,7 +17,7 @@ module ldo_seq_tb;
   localparam logic [1:0] PHASE1 = 2'b10;
   localparam logic [1:0] PHASE2 = 2'b01;
   localparam int CHOP_START = SYNC_EDGES + BG_EDGES;  // last edge before RAMP
-  localparam int CHOP_HALF_EDGES = 2;  // CLK/4
+  localparam int CHOP_HALF_EDGES = 4;  // CLK/8
 
   // The gate-level flops switch one unit delay after the clock edge.
   localparam real SETTLE_NS = 2.0;
@@ -188,7 +188,7 @@ module ldo_seq_tb;
     check(outputs === OFF, $sformatf("%s: EN low gives %b", label, outputs));
     check(phases === PHASE1, $sformatf("%s: EN low gives phases %b", label, phases));
 `ifndef GATE_LEVEL
-    check({dut.enable_meta, dut.enable_sync, dut.count, dut.chop_half} === '0,
+    check({dut.enable_meta, dut.enable_sync, dut.count, dut.chop_count} === '0,
           $sformatf("%s: EN low leaves inner flops set", label));
 `endif
     @(negedge CLK);
@@ -362,12 +362,12 @@ module ldo_seq_tb;
 
 `ifndef GATE_LEVEL
   // The wake flops are set to each of their 2^13 codes with EN high, and ON must follow and
-  // hold, in each mode. The three chopper flops do not feed the wake flops, so their code is
-  // folded from the same bits and goes through all eight values. The longest legal path is a
+  // hold, in each mode. The four chopper flops do not feed the wake flops, so their code is
+  // folded from the same bits and goes through all sixteen values. The longest legal path is a
   // BG count of 16, which needs 64 edges.
   localparam int RECOVERY_EDGES = 72;
 
-  logic [15:0] forced_state;
+  logic [16:0] forced_state;
 
   task recover_from_every_state();
     for (int mode = 1; mode >= 0; mode--) recover_in_mode(mode[0]);
@@ -382,8 +382,8 @@ module ldo_seq_tb;
     EN = 1'b1;
     for (int code = 0; code < (1 << 13); code++) begin
       logic       held;
-      logic [1:0] seen[5];
-      forced_state = {code[2:0] ^ code[12:10], code[12:0]};
+      logic [1:0] seen[2*CHOP_HALF_EDGES + 1];
+      forced_state = {code[3:0] ^ code[12:9], code[12:0]};
       @(negedge CLK);
       forcing = 1'b1;
       dut.enable_meta = forced_state[0];
@@ -395,9 +395,9 @@ module ldo_seq_tb;
       dut.PD = forced_state[6];
       dut.READY = forced_state[7];
       dut.count = forced_state[12:8];
-      dut.chop_half = forced_state[13];
-      dut.phase1 = forced_state[14];
-      dut.phase2 = forced_state[15];
+      dut.chop_count = forced_state[14:13];
+      dut.phase1 = forced_state[15];
+      dut.phase2 = forced_state[16];
       #1.0;
       forcing = 1'b0;
       repeat (RECOVERY_EDGES) @(negedge CLK);
@@ -408,7 +408,7 @@ module ldo_seq_tb;
         seen[index] = phases;
         held &= (chop ? (phases === PHASE1 || phases === PHASE2) : (phases === PHASE1));
       end
-      for (int index = 0; index + CHOP_HALF_EDGES < 5; index++) begin
+      for (int index = 0; index + CHOP_HALF_EDGES < $size(seen); index++) begin
         if (chop) held &= (seen[index + CHOP_HALF_EDGES] === ~seen[index]);
       end
       checks++;

@@ -140,14 +140,14 @@ final layout with its fill, and the antenna nets that check_antennas finds. A fa
 or a missing report stops it without figures. Its procedures are tested by
 tests/flow_figures.test, which `make flow` runs first.
 
-The last run was `signoff sim signoff/livewake_ldo.toml flow --corner tt` on the routed and
-extracted block with the chopper divider and its phase drivers (41 cells from synthesis, 54
-after the flow's port buffers, clock tree and repairs), 64 s on two cores:
+The last run was `make flow` on the routed and extracted block with the CLK/8 chopper divider
+and its phase drivers (45 cells from synthesis, 58 after the flow's port buffers, clock tree
+and repairs), 73 s on two cores:
 
 | Figure | Slow corner | Fast corner | Limit |
 |---|---|---|---|
-| Worst setup slack | 178.561 ns | 180.837 ns | at least 0 ns |
-| Worst hold slack | 0.695 ns | 0.208 ns | at least 0 ns |
+| Worst setup slack | 178.534 ns | 180.826 ns | at least 0 ns |
+| Worst hold slack | 0.693 ns | 0.208 ns | at least 0 ns |
 | DRC markers and antenna nets | 0 | 0 | 0 |
 
 The setup figure is set by the output budget. The worst hold path runs from enable_meta to
