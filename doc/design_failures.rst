@@ -142,6 +142,30 @@ Chopped residual, further attempts
    The production mode therefore stays continuous, the binding and transient rows run in it,
    and the chopped mode keeps its own rows, which signoff/pending lists while they miss.
 
+Chopped mean at the default reltol
+   With reltol at its default of 1e-3, chopmean put the chopped VOUT 0.13 mV from the static
+   mean at tt and 16.05 mV at sf_cold. The same deck at reltol 1e-4 gives 3.30 and 13.57 mV
+   (scratch runs of its signoff deck, nominal part), because ngspice accepts each time point
+   within reltol of 1.2 V, about 1.2 mV, and the chopped mean is built from such points.
+   chopmean now runs at 1e-4 with a 30 ns step. Against reltol 1e-6 with a 20 ns step it stays
+   within 0.7% of the chopped mean (26 uV at tt, 105 uV at sf_cold, where it is 15 mV) and within
+   3 uV of the window drift. A 50 ns step put the drift 32 uV off at sf_cold and stopped one
+   mismatch sample on a timestep too small, and reltol 2e-4 moved the drift at tt by 13 uV.
+
+Averages that ran past their window
+   ngspice's meas avg ends on the first time point at or after the end of its window and sums
+   coarsely, so one-period means of the 21 mV VDIV ripple were off by tens of microvolts, as
+   much as the window drift that they had to show. chopmean now takes each mean as a
+   difference of integ() at time points that a source places on every window edge.
+
+VOUT after READY in chopped mode
+   With a 3-sigma OTA offset (1.32 mV at the input), the value that C2 keeps at READY is 0.007
+   to 0.26 mV from the running mean of VREF, because VREF, filtered twice, crosses its mean near
+   the chopper edges. VOUT is still 0.11 to 1.52 mV (ss_hot) from its settled value after READY,
+   because the chopped mean has not finished settling from static phase 1, about 21 mV away,
+   and the slower section then holds that error for R2 C2 (chopmean at each corner). Sampling
+   the mean at READY would remove only the first part, so the filter is unchanged.
+
 Bandgap margin with the switches and the longer driver
    The switches and the L = 2 um driver took bgloop at ff_cold from 50.4 to 49.4 degrees.
    CTA up to 0.65 pF or CM up to 0.45 pF each gave 55 degrees, but CTA alone slowed the start-up

@@ -316,8 +316,8 @@ Each mismatch sample draws the model's mismatch parameters with a fixed seed (SI
      - 0.431 mV, mean 0
      - ota_residual_sigma and ota_residual_mean in model/samples.tcl: in continuous mode, the
        production mode, the sigma of the offset bench (tt, 100 samples, doc/offset_budget.rst)
-       and no mean; in chopped mode the chopped residual of make chop_residual (-78 uV mean and
-       295 uV sigma, 30 samples at tt) would take their place
+       and no mean; in chopped mode the chopped residual of make chop_residual (-169 uV mean and
+       342 uV sigma, 30 samples at tt) would take their place
    * - ea_mismatch
      - 2.86 mV
      - ea_offset bench, tt, 30 samples, sigma in the first release's CI run (2.65 mV in the CI

@@ -2,7 +2,7 @@ namespace eval ::samples {
     # Input offset of the bandgap OTA that each sample draws, V(TA) - V(TB) in volts, beyond the
     # systematic offset that the bandgap block run carries. In continuous mode, the production
     # mode, it is the offset bench's sigma (100 samples, doc/offset_budget.rst). The chopped
-    # residual over the mean of the static phases, -78 uV mean and 294 uV sigma in make
+    # residual over the mean of the static phases, -169 uV mean and 342 uV sigma in make
     # chop_residual (30 samples at tt), replaces it in chopped mode.
     variable ota_residual_mean 0.0
     variable ota_residual_sigma 0.431e-3

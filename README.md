@@ -85,9 +85,18 @@ of the two static phases has a sigma of 21.6 uV at the OTA input, against 0.44 m
 offset bench, signoff sim at tt, seed 1, outside CI), but the chopped part in steady state does
 not sit at that mean. Its residual grows
 with the level difference between OUT and DMX and with the chopper frequency, and reaches
-1.3 mV at the OTA input (16 mV at VOUT) at ss_cold and sf_cold. Until it is within its 30 uV
+1.1 mV at the OTA input (17.4 mV at VOUT) at ss_cold, and 3.7 mV at VOUT at tt (chopmean,
+signoff sim at each corner, part with a 3-sigma OTA offset). Until it is within its 30 uV
 budget the production mode is continuous, and the chopped mode is held only by its own rows
 (doc/design_failures.rst, doc/design_review.rst case R3, signoff/pending).
+
+chopmean runs one chopped transient a corner. It takes both static phases of the nominal part
+(the phase split) and of the part with a 3-sigma offset at the OTA input (1.32 mV, a threshold
+shift on pair side A). It then runs the chopped part from static phase 1 and raises ON where
+READY would rise. The chopped mean is taken at VDIV over one whole period 25 periods after
+READY, and a window 4 periods after READY must agree with it. The same run gives the ripple of
+VOUT, the step that C2 keeps at READY and the residual at the OTA input. Mismatch samples run
+with no added offset and a second window right after the first.
 
 Layout
 ------
@@ -297,8 +306,8 @@ Commands
 | `make burst` | builds the drawn core, the sequencer netlist and the model, and simulates one burst at typical: 27 C trim, wake, 0.1 to 2 mA and back, shut-down |
 | `make sim BENCH=name CORNER=corner` | the same for any bench of signoff/livewake_ldo.toml at one corner |
 | `make iq_blocks` | the quiescent current at tt split by block, from copies of the blocks on their own ammeters beside the macro (outside CI) |
-| `make chop_residual` | chop_residual over 30 mismatch samples at tt, seed 1, and the mean and sigma of the chopped residual and ripple (outside CI) |
-| `make chop_corners` | chop_residual on the nominal part at the five corners (outside CI) |
+| `make chop_residual` | chopmean over 30 mismatch samples at tt, seed 1, with no added offset, and the mean and sigma of the chopped residual, window drift, ripple and step at READY (outside CI) |
+| `make chop_corners` | chopmean on the nominal part with a 3-sigma OTA offset at the five corners (outside CI) |
 | `make check` | builds everything from source, prints signoff/pending and runs `signoff run` whole on signoff/bg_core.toml and signoff/livewake_ldo.toml; this is what CI runs |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
 | `make pvt_mismatch` | pvt over 30 mismatch samples at tt and 1.8 V, then scripts/pvt_spread.tcl prints the spread, the mean box-method TC and the slope against code (doc/mismatch_temperature.rst) |

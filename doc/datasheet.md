@@ -186,22 +186,29 @@ bandgap starts in phase 1, as in continuous mode.
 | Chopper frequency | CLK/4 | 0.9 | 1.0 | 1.1 | MHz | by design (rtl/ldo_seq.sv) |
 | OTA input offset, one static phase | 30 samples, tt | | 0.44 sigma | | mV | offset, phase 1 and 2, signoff sim, seed 1 |
 | OTA input offset, mean of the two static phases | 30 samples, tt | | 0.022 sigma | | mV | the same run |
-| Chopped residual at the OTA input, against the static mean | nominal, five corners | -109 | +6 | +1322 | uV | make chop_corners |
-| The same over samples | 30 samples, tt | -551 | -78 mean, 295 sigma | +532 | uV | make chop_residual |
-| Chopped VOUT against the mean of the static phases | nominal, 0.9 MHz, five corners | | 0.13 | 16.05 | mV | chopmean |
-| Chopper ripple at VOUT, peak to peak | nominal, 0.9 MHz, five corners | 0.019 | 0.023 | 0.068 | mV | chopmean |
-| The same, 3 sigma with the sign of the phase split | 10 samples, tt | | | 0.080 | mV | chopmean |
-| The same over samples, 1 MHz | 30 samples, tt | 0.013 | 0.051 mean | 0.104 | mV | make chop_residual |
-| Step of VREF when the slower section switches in | nominal, five corners | 0.26 | 0.48 | 1.01 | mV | make chop_corners |
-| The same over samples | 30 samples, tt | 0.03 | 0.53 mean | 1.12 | mV | make chop_residual |
+| Chopped residual at the OTA input, against the static mean | 3-sigma offset, five corners | -335 | -230 | +1095 | uV | chopmean |
+| The same over samples | 30 samples, tt | -766 | -169 mean, 342 sigma | +867 | uV | make chop_residual |
+| Chopped VOUT against the mean of the static phases | 3-sigma offset, 0.9 MHz, five corners | 1.17 | 3.68 | 17.42 | mV | chopmean |
+| The same over samples | 10 samples, tt | 0.96 | | 5.36 | mV | chopmean |
+| Drift of the chopped mean over 20 periods | 3-sigma offset, five corners | 0.003 | 0.011 | 0.065 | mV | chopmean |
+| Chopper ripple at VOUT, peak to peak | 3-sigma offset, 0.9 MHz, five corners | 0.009 | 0.029 | 0.091 | mV | chopmean |
+| The same, 3 sigma with the sign of the phase split | 10 samples, tt | | | 0.032 | mV | chopmean |
+| The same over samples | 30 samples, tt | 0.003 | 0.010 mean | 0.029 | mV | make chop_residual |
+| Step that C2 keeps at READY, against the running mean of VREF | 3-sigma offset, five corners | 0.007 | 0.13 | 0.26 | mV | chopmean |
+| The same over samples | 30 samples, tt | 0.003 | 0.26 mean | 0.47 | mV | make chop_residual |
+| VOUT after READY against its settled chopped value | 3-sigma offset, five corners | 0.11 | 0.41 | 1.52 | mV | chopmean |
 | Half the VOUT split of the static phases (a stopped CLK) | 10 samples, tt | -11.0 | 7.7 sigma | +10.6 | mV | trim27, chopped, samples |
 | VOUT error after its own trim, static mean | 27 C, 10 samples | 0.021 | | 0.097 | % | trim27, chopped, samples |
 | Chopper clock and phase drivers, supply current | CLK 4 MHz, tt | | 0.62 | | uA | scratch runs of the sequencer netlist with 78 fF a phase, not committed |
 
-The figures named chopmean and trim27 come from the CI run of the README's results, the make
-targets from runs on the same revision. The step of VREF when the slower section switches in reaches 1.01 mV
-at sf_cold and 1.12 mV in one sample, just over the 1 mV that the plan allows, so VOUT can move
-by about a millivolt after READY.
+The figures named chopmean come from signoff sim of chopmean at each corner and over 10 samples
+at tt, those of make chop_residual from its 30 samples (seed 1), both on the same revision and
+with reltol at 1e-4, and the figures named trim27 from the CI run of the README's results. The
+3-sigma offset is 1.32 mV at the OTA input. The value that C2 keeps at READY is at most 0.26 mV
+from the running mean of VREF, because VREF crosses its mean near the chopper edges. VOUT is
+still up to 1.52 mV (ss_hot) from its settled value after READY, because the chopped mean has not
+finished settling when READY comes, and the slower section holds that difference for R2 C2
+(15 us).
 
 In chopped mode the static phases agree with the OTA's offset removed, but the chopped part in
 steady state does not sit at their mean. The difference grows with the level difference
