@@ -2,21 +2,21 @@
 
 .include ../cells/ldo_analog.spice
 .include analog_on.inc
-.param fchop=0.9e6 t_ramp=0.2u ota_offset=1.32m
+.param fchop=0.9e6 chop_divide=4 t_ramp=0.2u ota_offset=1.32m
 
 * With reltol at its default of 1e-3 the chopped mean lands millivolts away. Every operating
 * point here ends in gmin stepping, so noopiter skips the direct attempt.
 .options reltol=1e-4 noopiter
 
 * CHOPPER AT CLK/4, CLK AT THE SLOW END OF ITS RANGE
-* As from the sequencer, RAMP opens with half a period of phase 1.
+* As from the sequencer, RAMP opens with half a period of phase 1. chop_divide is CLK over fchop.
 .param chop_start={t_ramp + 0.5/fchop}
 .include chop_clock.inc
 
 * ON RISES AS READY WOULD
 * READY comes 32 CLK after RAMP, on an edge to phase 1. The filter is released throughout, so
 * VREF starts at VDIV of static phase 1.
-.param t_ready={t_ramp + 8/fchop}
+.param t_ready={t_ramp + 32/(chop_divide*fchop)}
 Von on_drive 0 pwl(0 0 {t_ready} 0 {t_ready + 2n} {vdd})
 Ron on_drive filter_on 1k
 
