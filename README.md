@@ -306,7 +306,7 @@ Commands
 | `make burst` | builds the drawn core, the sequencer netlist and the model, and simulates one burst at typical: 27 C trim, wake, 0.1 to 2 mA and back, shut-down |
 | `make sim BENCH=name CORNER=corner` | the same for any bench of signoff/livewake_ldo.toml at one corner |
 | `make iq_blocks` | the quiescent current at tt split by block, from copies of the blocks on their own ammeters beside the macro (outside CI) |
-| `make chop_residual` | chopmean over 30 mismatch samples at tt, seed 1, with no added offset, and the mean and sigma of the chopped residual, window drift, ripple and step at READY (outside CI) |
+| `make chop_residual` | chopmean over 30 mismatch samples at tt, seed 1, with no added offset, and the mean and sigma of the chopped residual, the chopped mean against the static one, the ripples and the step at READY (outside CI) |
 | `make chop_corners` | chopmean on the nominal part with a 3-sigma OTA offset at the five corners (outside CI) |
 | `make check` | builds everything from source, prints signoff/pending and runs `signoff run` whole on signoff/bg_core.toml and signoff/livewake_ldo.toml; this is what CI runs |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst) |
