@@ -1,7 +1,7 @@
 * chop_residual: bandgap and regulator chopped in steady state, against the mean of the two static phases
 
 .include analog_on.inc
-.param fchop=1e6 chop_start=1u t_on=6u periods=12
+.param fchop=0.5e6 chop_start=1u t_on=6u periods=12
 Vperiods periods_value 0 {periods}
 Vt_on t_on_value 0 {t_on}
 .include chop_clock.inc

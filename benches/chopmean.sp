@@ -2,9 +2,9 @@
 
 .include ../cells/ldo_analog.spice
 .include analog_on.inc
-.param fchop=0.9e6 chop_start=1u
+.param fchop=0.45e6 chop_start=1u
 
-* CHOPPER AT CLK/4, CLK AT THE SLOW END OF ITS RANGE
+* CHOPPER AT CLK/8, CLK AT THE SLOW END OF ITS RANGE
 .include chop_clock.inc
 
 * ON RISES AS READY WOULD, AFTER THE MEAN IS TAKEN
