@@ -72,7 +72,7 @@ Modes
 | Mode | CHOP | Bandgap OTA | Status |
 |---|---|---|---|
 | continuous | low | held in chopper phase 1 | production mode; every binding row is held in it |
-| chopped | high | chopped at CLK/4 from RAMP until EN falls | built and characterised; its residual is beyond budget, see below |
+| chopped | high | chopped at CLK/4 from RAMP until EN falls | built and characterised; the OTA now needs CLK/8, see below |
 
 CHOP passes a kit latch while EN is low and is held from EN rising, so the mode never changes
 within a burst. Each mode needs its own trim code, because the chopper removes the OTA offset
@@ -80,14 +80,17 @@ within a burst. Each mode needs its own trim code, because the chopper removes t
 EN is high: a clock stopped after READY freezes the chopper in one phase, and VOUT then moves
 by that phase's share of the OTA offset.
 
-The chopper modulates the pair's and the loads' offsets as planned (over 30 samples the mean
-of the two static phases has a sigma of 21.6 uV at the OTA input, against 0.44 mV in one phase;
-offset bench, signoff sim at tt, seed 1, outside CI), but the chopped part in steady state does
-not sit at that mean. Its residual grows
-with the level difference between OUT and DMX and with the chopper frequency, and reaches
-1.3 mV at the OTA input (16 mV at VOUT) at ss_cold and sf_cold. Until it is within its 30 uV
-budget the production mode is continuous, and the chopped mode is held only by its own rows
-(doc/design_failures.rst, doc/design_review.rst case R3, signoff/pending).
+The bandgap OTA carries a cascode on each branch, and its output choppers swap the pair's and
+the loads' drain currents at the cascodes' sources, so OUT and the mirror node DMX never swap.
+With the chopper at CLK/8 (0.45 MHz in the benches) the nominal chopped VOUT sits within
+0.091 mV of the mean of the two static phases at the five corners (chopmean). Over 30 samples
+at tt the residual at the OTA input has a mean of -0.8 uV and a sigma of 22.3 uV (make
+chop_residual, seed 1), within its 30 uV budget, and in continuous mode the OTA offset has a
+sigma of 0.42 mV at its input in the same run. At CLK/4 the nominal residual reached 0.37 mV
+at VOUT at ss_hot, so the sequencer's divider must move to CLK/8; it still divides by 4. Two
+chopped rows still miss at tt over 10 samples: single samples sit 0.06 to 1.0 mV from their
+static mean against 0.2 mV, and the ripple of a 3-sigma part is 0.53 mV against 0.5 mV. Until
+they are met the production mode stays continuous (doc/design_failures.rst, signoff/pending).
 
 Layout
 ------
