@@ -2,13 +2,13 @@
 
 .include ../cells/ldo_analog.spice
 .include analog_on.inc
-.param fchop=0.9e6 chop_divide=4 t_ramp=0.2u ota_offset=1.32m
+.param fchop=0.45e6 chop_divide=8 t_ramp=0.2u ota_offset=1.32m
 
 * With reltol at its default of 1e-3 the chopped mean lands millivolts away. Every operating
 * point here ends in gmin stepping, so noopiter skips the direct attempt.
 .options reltol=1e-4 noopiter
 
-* CHOPPER AT CLK/4, CLK AT THE SLOW END OF ITS RANGE
+* CHOPPER AT CLK/8, CLK AT THE SLOW END OF ITS RANGE
 * As from the sequencer, RAMP opens with half a period of phase 1. chop_divide is CLK over fchop.
 .param chop_start={t_ramp + 0.5/fchop}
 .include chop_clock.inc
