@@ -15,4 +15,12 @@ let trim_code = 16
 let trim_vout = 0
 let trim_vout_phase1 = 0
 let trim_vout_phase2 = 0
+let trim_low_known = 0
+let trim_high_known = 0
+let trim_low_v = 0
+let trim_low_v1 = 0
+let trim_low_v2 = 0
+let trim_high_v = 0
+let trim_high_v1 = 0
+let trim_high_v2 = 0
 .include chop_declare.inc

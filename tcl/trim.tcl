@@ -35,8 +35,7 @@ proc ::trim::options {caller defaults arguments} {
 
 # SEARCH
 # The bisection and the final choice are those of benches/trim_search.inc. A code is measured
-# once and its VOUT kept, because the bench measures the two bracketing codes again and a
-# production run pays a full simulation for each.
+# once and its VOUT kept, because a production run pays a full simulation for each.
 proc ::trim::search {measure args} {
     variable max_steps
     set options [options "trim search" [dict create -target 1.2 -low 0 -high 31] $args]
