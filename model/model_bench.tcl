@@ -207,9 +207,70 @@ proc table_lookup {table code} {
     return [lindex $table $code]
 }
 
-# Each sample is trimmed at 27 C, 1.8 V and 1 mA by the production search on its own table of
-# 32 codes, then swept at 0.1 and 2 mA over temperature at the corner's supply. Samples go in
-# batches, each one deck for the codes and one for the temperatures.
+proc code_lookup {table code} {
+    if {![dict exists $table $code]} {
+        error "trim search asked for code $code, which the search decks did not simulate"
+    }
+    return [dict get $table $code]
+}
+
+# SEARCH IN STEP
+# The bisection of the production search runs in step for every sample of a batch, one deck a
+# step, so that a sample simulates only the codes that its search visits and the middle code
+# instead of all 32. The first deck holds the middle code too, and a last one the bracketing
+# codes that no step measured. Returns each sample's table of code to VOUT.
+proc search_samples {cards first last} {
+    set tables [dict create]
+    set bounds [dict create]
+    for {set index $first} {$index <= $last} {incr index} {
+        dict set tables $index [dict create]
+        dict set bounds $index [list 0 31]
+    }
+    set step 0
+    while 1 {
+        set instances {}
+        for {set index $first} {$index <= $last} {incr index} {
+            lassign [dict get $bounds $index] low high
+            set wanted [expr {$step == 0 ? [list $::blocks::middle_code] : {}}]
+            if {$high - $low > 1} {
+                lappend wanted [expr {($low + $high)/2}]
+            } else {
+                lappend wanted $low $high
+            }
+            foreach code [lsort -unique -integer $wanted] {
+                if {![dict exists $tables $index $code]} {
+                    lappend instances [list ${index}_$code s$index $code 1.2k]
+                }
+            }
+        }
+        if {[llength $instances] == 0} {
+            break
+        }
+        set values [model_run sample_codes_${first}_$step \
+            "model samples from $first, search step $step at 27 C, 1.8 V, 1 mA" $cards $instances 1.8 27]
+        dict for {key volts} $values {
+            lassign [split $key _] index code
+            dict set tables $index $code [lindex $volts 0]
+        }
+        for {set index $first} {$index <= $last} {incr index} {
+            lassign [dict get $bounds $index] low high
+            if {$high - $low > 1} {
+                set try [expr {($low + $high)/2}]
+                if {[dict get $tables $index $try] < 1.2} {
+                    dict set bounds $index [list $try $high]
+                } else {
+                    dict set bounds $index [list $low $try]
+                }
+            }
+        }
+        incr step
+    }
+    return $tables
+}
+
+# Each sample is trimmed at 27 C, 1.8 V and 1 mA by the production search, then swept at 0.1 and
+# 2 mA over temperature at the corner's supply. Samples go in batches, each with its search
+# decks and one deck for the temperatures.
 proc run_samples {parameters nominal draws vdd temperatures} {
     set batch 250
     set errors_27 {}
@@ -222,27 +283,19 @@ proc run_samples {parameters nominal draws vdd temperatures} {
     for {set first 0} {$first < [llength $draws]} {incr first $batch} {
         set last [expr {min($first + $batch, [llength $draws]) - 1}]
         set cards [list $nominal]
-        set instances {}
         for {set index $first} {$index <= $last} {incr index} {
             lappend cards [::samples::card s$index $parameters [lindex $draws $index]]
-            for {set code 0} {$code < 32} {incr code} {
-                lappend instances [list ${index}_$code s$index $code 1.2k]
-            }
         }
-        set table [model_run sample_codes_$first "model samples from $first, every code at 27 C, 1.8 V, 1 mA" \
-            $cards $instances 1.8 27]
+        set tables [search_samples $cards $first $last]
 
         set instances {}
         set batch_errors {}
         for {set index $first} {$index <= $last} {incr index} {
-            set row {}
-            for {set code 0} {$code < 32} {incr code} {
-                lappend row [lindex [dict get $table ${index}_$code] 0]
-            }
-            set result [::trim::search [list table_lookup $row]]
+            set table [dict get $tables $index]
+            set result [::trim::search [list code_lookup $table]]
             set error [expr {abs([dict get $result error_pct])}]
             lappend batch_errors $error
-            lappend untrimmed [expr {1e3*([lindex $row $::blocks::middle_code] - 1.2)}]
+            lappend untrimmed [expr {1e3*([dict get $table $::blocks::middle_code] - 1.2)}]
             set code [dict get $result code]
             lappend sample_codes $code
             lappend instances [list ${index}_light s$index $code 12k] [list ${index}_heavy s$index $code 600]
