@@ -1,6 +1,6 @@
 CONFIG := signoff/livewake_ldo.toml
 
-.PHONY: all cells check burst sim iq_blocks clean layout layout_png plots
+.PHONY: all cells check burst sim iq_blocks trim_sweep clean layout layout_png plots
 
 all: cells seq layout model
 
@@ -71,6 +71,11 @@ burst: sim
 iq_blocks: BENCH := iq_blocks
 iq_blocks: CORNER := tt
 iq_blocks: sim
+
+# TRIM STEP, ORDER AND RANGE, OUTSIDE CI
+# trim27 with its code sweep, over the mismatch samples of both its rows
+trim_sweep: seq layout model
+	signoff sim $(CONFIG) trim27 --corner tt --at sweep=1 -j 2 --out build/trim_sweep
 
 clean:
 	rm -rf build
