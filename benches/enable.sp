@@ -11,12 +11,17 @@ Rload vout 0 600
 
 .control
 save vout ready
-tran 5n 20u 0 20n
+
+* WINDOW
+* READY rises 50 to 51 clock periods after EN, at 15 us with CLK at 3.6 MHz. At sf_cold VOUT
+* still creeps by tenths of a mV after that, and a final level taken before 17 us raised the
+* ready margin there by 5% or more, so the run stops at 18 us.
+tran 5n 18u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata enable_wave.txt v(vout) v(ready)
-meas tran vout_final avg v(vout) from=19u to=20u
-meas tran vout_peak max v(vout) from=1u to=20u
+meas tran vout_final avg v(vout) from=17u to=18u
+meas tran vout_peak max v(vout) from=1u to=18u
 let half_supply = @vsupply[dc]/2
 meas tran t_ready when v(ready)=$&half_supply rise=1
 let outside = abs(v(vout) - vout_final) gt 0.01*vout_final
