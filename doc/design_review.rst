@@ -39,7 +39,7 @@ First review
      - serious
      - An interpolating string of 32 segments in parallel across about 1 kOhm of the PTAT
        resistor.
-     - trim27 code sweep (trim_step_mv, trim_monotonic)
+     - trim27 code sweep, ``make trim_sweep`` (trim_step_mv, trim_monotonic)
    * - DR4
      - A 12 uS error amplifier cannot be biased at a 1.2 V common mode, and the second pole is
        lower than planned, so the margin comes out at 18 to 41 degrees.

@@ -160,10 +160,12 @@ Trim in the benches
 -------------------
 
 trim27, pvt and burst search the code at 27 C, 1.8 V and 1 mA and keep it for every other
-supply, load and temperature. burst searches it on a second copy of ldo_analog, because an
-operating point of the whole macro leaves the sequencer's flops undefined. With nominal devices
-the copy is the same part, so burst is never given mismatch samples. Trimmed mismatch samples
-over temperature come from pvt, which trims each sample itself.
+supply, load and temperature. burst searches it on ldo_analog alone, in a deck of its own that
+benches/burst.tcl runs before the burst deck, because an operating point of the whole macro
+leaves the sequencer's flops undefined. With nominal devices that circuit is the same part, so
+burst is never given mismatch samples. Trimmed mismatch samples over temperature come from pvt,
+which trims each sample itself. trim27 sweeps every code and measures both ends of the range
+only with sweep=1 (`make trim_sweep`), because no row reads those figures.
 
 The DC benches (trim27, pvt, the production trim of tcl/trim.tcl and the model's transistor
 runs) share one circuit, benches/ldo_dc.inc. Its parameter chop selects the mode. In
@@ -257,8 +259,8 @@ Other figures of the same run:
 | The same in chopped mode, static mean, 10 samples | -7.6 to +10.2 mV, sigma 4.5 mV | trim27, tt |
 | Codes chosen by the trim | 11 to 22 continuous, 12 to 19 chopped (nominal part: 16, 17 at sf_cold) | trim27, tt; pvt at every corner |
 | Half the phase split at VOUT, 10 samples at tt | -11.0 to +10.6 mV, sigma 7.7 mV | trim27, tt, chopped |
-| Trim step, code sweep 0 to 31 | 2.61 to 2.78 mV, monotonic in every sample | trim27, tt |
-| Trim range about the target | -54.6 to -26.6 mV at code 0, +26.8 to +58.7 mV at code 31 | trim27, tt |
+| Trim step, code sweep 0 to 31 | 2.61 to 2.78 mV, monotonic in every sample | trim27 with its sweep, tt (now `make trim_sweep`) |
+| Trim range about the target | -54.6 to -26.6 mV at code 0, +26.8 to +58.7 mV at code 31 | trim27 with its sweep, tt (now `make trim_sweep`) |
 | VOUT slope over -40 to 125 C at 0.1 mA, 1.62 V | +6.2 uV/K (tt), +9.2 uV/K (ss), -3.9 uV/K (ff), +22.3 uV/K (sf) | pvt |
 | Slope of 10 trimmed samples | -53.8 to +38.9 uV/K over both supplies | pvt, tt, 1.62 and 1.98 V |
 | PG at 2 mA and 1.62 V, lowest over temperature | 0.42 V (sf), 0.45 V (ss), 0.47 V (tt), 0.49 V (ff) | pvt |
@@ -297,6 +299,7 @@ Commands
 | `make burst` | builds the drawn core, the sequencer netlist and the model, and simulates one burst at typical: 27 C trim, wake, 0.1 to 2 mA and back, shut-down |
 | `make sim BENCH=name CORNER=corner` | the same for any bench of signoff/livewake_ldo.toml at one corner |
 | `make iq_blocks` | the quiescent current at tt split by block, from copies of the blocks on their own ammeters beside the macro (outside CI) |
+| `make trim_sweep` | trim27 over the mismatch samples of its two rows with its sweep of codes 0 to 31 and both ends of the range, for the trim step, order and range (outside CI) |
 | `make chop_residual` | chop_residual over 30 mismatch samples at tt, seed 1, and the mean and sigma of the chopped residual and ripple (outside CI) |
 | `make chop_corners` | chop_residual on the nominal part at the five corners (outside CI) |
 | `make check` | builds everything from source, prints signoff/pending and runs `signoff run` whole on signoff/bg_core.toml and signoff/livewake_ldo.toml; this is what CI runs |
