@@ -263,6 +263,20 @@ Sequencer upset in the macro benches
    set chgtol=1e-16 and trtol=1, which gave the same sequence as the 0.1 ns run at typical
    (EN_BIAS 3 CLK, EN_EA 16 CLK and READY 32 CLK later) at about a tenth of the cost.
 
+No slack in the macro benches' step control
+   To cut the cost of CI, looser settings were tried on enable at typical with CLK at 4.4 MHz.
+   trtol=7 left VOUT unregulated, trtol=2 gave 8% overshoot and chgtol=1e-15 left VOUT 8 mV
+   low, each a sequencer upset as above. method=gear kept the right sequence with 40% more
+   time steps, and a 100 ns maximum step saved 4%. Nine in ten time steps lie within 11 ns of
+   a clock edge, at steps of a few picoseconds, so a macro bench costs in proportion to its
+   clock edges. The settings stay, and the benches stop as early as their figures allow.
+
+Trim copy switched out by .if
+   The burst's trim copy was first put in an .if block, to be dropped by alterparam and reset
+   before the transient. No run got past the netlist: with an .if in the deck ngspice reads
+   the kit's parameters in file order, and the corner files define some of them (rrdl, cp1f)
+   after their first use. The trim now runs in a deck of its own from benches/burst.tcl.
+
 Merged output flops
    Yosys put EN_BIAS and EN_BG, and EN_EA and SS_N, on shared flops with a buffer, so the
    outputs no longer came straight from flops. read_slang gives $aldff cells, on which a keep
