@@ -11,12 +11,8 @@ Rload vout 0 12k
 
 .control
 save i(vsupply) vout
-
-* AVERAGE OVER FOUR CLOCK PERIODS FROM 2 US
-* With EN low the current repeats with every clock period, and every clock edge costs time steps
-* in the sequencer's input cells, so four periods are enough.
 let clock = @vclock[pulse]
-let window_end = 2u + 4*clock[6]
+let window_end = 2u + 16*clock[6]
 tran 5n $&window_end 0 10n
 meas tran supply_avg avg i(vsupply) from=2u to=$&window_end
 meas tran vout_off max v(vout) from=2u to=$&window_end
