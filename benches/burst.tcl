@@ -75,8 +75,8 @@ proc main {} {
     # TRIM AT 27 C
     # The search runs on ldo_analog alone in a deck of its own, because an operating point of
     # the macro leaves the sequencer's flops undefined, and a copy of ldo_analog left in the
-    # burst's circuit, even unpowered, doubled the cost of each of its time steps. With nominal
-    # devices the part is the same, so burst must not be given mismatch samples.
+    # burst's circuit, even unpowered, is evaluated at every time step. With nominal devices the
+    # part is the same, so burst must not be given mismatch samples.
     set trim_deck [join [list "* burst: production trim at 27 C, 1.8 V and 1 mA" \
         ".include $env(SIGNOFF_HEADER)" ".include $cells" \
         ".include [file join $root cells ldo_analog.spice]" \
