@@ -382,3 +382,15 @@ extreme trim codes and at skewed corners outside CI.
      - Every make target that simulates builds the drawn core, the sequencer netlist and the
        model first (make sim, which make burst and make iq_blocks call).
      - .ci/run runs make sim on the ioff bench from a clean tree before make check
+   * - C14
+     - make check took 30,592 core-seconds on another 8-core machine of this kind, three times
+       the figure quoted from this one, which would take a 2-core machine about three hours.
+     - serious
+     - trim27 sweeps its codes only in make trim_sweep. The trim search keeps the VOUT of every
+       code it measures, and the model bench searches its samples in step instead of
+       simulating all 32 codes. burst runs its trim in a deck of its own and takes its levels
+       sooner after each step, and enable stops at 18 us. Looser step control upset the
+       sequencer (doc/design_failures.rst), so the macro benches still cost about a hundred time
+       steps a clock edge, and make check is estimated at 7,000 core-seconds here from one
+       signoff sim run of each bench at tt and sf_cold, above the 6,000 s budget.
+     - the CI time in the README
