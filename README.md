@@ -167,11 +167,11 @@ burst is never given mismatch samples. Trimmed mismatch samples over temperature
 which trims each sample itself. trim27 sweeps every code and measures both ends of the range
 only with sweep=1 (`make trim_sweep`), because no row reads those figures.
 
-The DC benches (trim27, pvt, the production trim of tcl/trim.tcl and the model's transistor
-runs) share one circuit, benches/ldo_dc.inc. Its parameter chop selects the mode. In
-continuous mode they take one operating point in phase 1. In chopped mode they take one in
-each static phase and judge the mean, and the transient bench chopmean then compares that mean
-with the chopped part in steady state.
+The DC benches (trim27, pvt, the trim of burst, the production trim of tcl/trim.tcl and the
+model's transistor runs) share one circuit, benches/ldo_dc.inc. Its parameter chop selects the
+mode. In continuous mode they take one operating point in phase 1. In chopped mode they take
+one in each static phase and judge the mean, and the transient bench chopmean then compares
+that mean with the chopped part in steady state.
 
 Results
 -------
