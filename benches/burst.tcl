@@ -60,8 +60,8 @@ proc main {} {
         }
     }
     set folder [::ngspice::prepare $env(SIGNOFF_DIR) hsa]
-    set fclk [setting fclk 4e6]
-    set chop [setting chop 0]
+    set fclk [setting fclk 4.4e6]
+    set chop [setting chop 1]
     set sequencer [file join $root build ldo_seq.spice]
     if {![file exists $sequencer]} {
         error "$sequencer is missing (make seq)"
@@ -95,7 +95,7 @@ proc main {} {
         ".include [file join $root benches burst.sp]" \
         ".param fclk=$fclk chop=$chop trim_code=$code" ".end"] \n]
     set text [::ngspice::run $folder burst $burst_deck\n]
-    set figures {level_light level_heavy level_after vout_off_v ready_us reg_err_pct}
+    set figures {level_wake level_light level_heavy vout_off_v ready_us ready_margin_us reg_err_pct}
     set values [::ngspice::parse burst $text $figures]
     foreach name $figures {
         puts "$name = [lindex [dict get $values $name] end]"

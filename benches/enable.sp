@@ -1,7 +1,7 @@
 * enable: EN rising with CLK running, 2 mA load
 
 .include ../cells/livewake_ldo.spice
-.param fclk=3.6e6 trim_code=16 chop=0
+.param fclk=3.6e6 trim_code=16 chop=1
 .include macro_drive.inc
 
 * ENABLE AND LOAD

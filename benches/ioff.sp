@@ -1,7 +1,7 @@
 * ioff: supply current with EN low and CLK running
 
 .include ../cells/livewake_ldo.spice
-.param fclk=4.4e6 trim_code=16 chop=0
+.param fclk=4.4e6 trim_code=16 chop=1
 .include macro_drive.inc
 
 * ENABLE HELD LOW, DOMAIN LOAD

@@ -11,7 +11,7 @@ Renable enable_drive en 1k
 
 .control
 save i(vsupply) vout
-* The average runs over 16 clock periods, which are four whole chopper periods, from 16 us, when
+* The average runs over 16 clock periods, which are two whole chopper periods, from 16 us, when
 * READY has risen at every corner and VOUT has settled.
 let clock = @vclock[pulse]
 let window_end = 16u + 16*clock[6]

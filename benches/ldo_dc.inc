@@ -1,10 +1,10 @@
 * LDO_ANALOG FOR THE DC BENCHES AND THE PRODUCTION TRIM
 * The deck brings the subcircuits and sets 27 C, 1.8 V and 1 mA in its control section. The
 * enables are held in the ON state by a kit tie cell, and the trim and chopper pins are driven
-* through 1 kOhm. chop = 0 is the continuous mode, the production mode, and 1 the chopped one,
+* through 1 kOhm. chop = 1 is the chopped mode, the production mode, and 0 the continuous one,
 * read through vmode.
 * The control pieces address vsupply, rload, vtrim0 to vtrim4, vch1 and vch2.
-.param chop=0
+.param chop=1
 Vsupply vdd 0 {vdd}
 Xtie 0 0 vdd vdd on off sky130_fd_sc_hd__conb_1
 Vmode mode 0 {chop}

@@ -2,9 +2,13 @@
 
 .include ../cells/ldo_analog.spice
 .include analog_on.inc
+.param fchop=0.45e6 chop_start=0
 
-* REGULATOR IN ITS ON STATE, CONTINUOUS MODE
-Xldo vdd 0 vout vout on on on on off on on off off off off off trim4 ldo_analog
+* CHOPPER AT CLK/8, CLK AT THE SLOW END OF ITS RANGE
+.include chop_clock.inc
+
+* REGULATOR IN ITS ON STATE, CHOPPED
+Xldo vdd 0 vout vout on on on on off on ch1 ch2 off off off off trim4 ldo_analog
 Xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500
 
 * LOAD: A KIT NFET MIRROR, SO THE SINK COLLAPSES NEAR 0 V

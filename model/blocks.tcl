@@ -3,9 +3,9 @@ namespace eval ::blocks {
     variable temperatures {-40 -25 -10 5 20 27 35 50 65 80 95 110 125}
     variable middle_code 16
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    # The production mode is continuous, because the chopped residual is still beyond its budget
-    # (doc/design_failures.rst). 1 runs the blocks and the transistors in chopped mode.
-    variable chopped 0
+    # The production mode is chopped: the blocks and the transistors run as the mean of the two
+    # static chopper phases. 0 runs them in continuous mode, the test mode.
+    variable chopped 1
 }
 
 # ngspice lines that put a code on five sources named vtrim0 to vtrim4

@@ -1,11 +1,16 @@
 namespace eval ::samples {
     # Input offset of the bandgap OTA that each sample draws, V(TA) - V(TB) in volts, beyond the
-    # systematic offset that the bandgap block run carries. In continuous mode, the production
-    # mode, it is the offset bench's sigma (100 samples, doc/offset_budget.rst). The chopped
-    # residual over the mean of the static phases, -169 uV mean and 342 uV sigma in make
-    # chop_residual (30 samples at tt), replaces it in chopped mode.
-    variable ota_residual_mean 0.0
-    variable ota_residual_sigma 0.431e-3
+    # systematic offset that the bandgap block run carries. In chopped mode, the production mode,
+    # it is the chopped residual against the mean of the two static phases: -0.8 uV mean and
+    # 22.3 uV sigma over 30 samples at tt (make chop_residual, seed 1). In continuous mode, the
+    # test mode, it is the offset bench's sigma of one phase (100 samples, doc/offset_budget.rst).
+    if {![info exists ::blocks::chopped] || $::blocks::chopped} {
+        variable ota_residual_mean -0.8e-6
+        variable ota_residual_sigma 22.3e-6
+    } else {
+        variable ota_residual_mean 0.0
+        variable ota_residual_sigma 0.431e-3
+    }
 
     # Sigmas of one draw, each from the run or kit figure named beside it
     variable unit_resistor [expr {2.06e-2/sqrt(1.41*76)}] ;# res_high_po 2.06%/sqrt(w l), core unit
@@ -24,7 +29,7 @@ namespace eval ::samples {
     #   W3p40L3p40, over the square root of the unit count (Q2 is eight units)
     # r*: the unit sigma over the square root of the units in each part of the strings
     # divider_error: the ratio moves by (1 - VDIV/VBG) times the top and bottom errors
-    # ota_mismatch: the chopped residual above
+    # ota_mismatch: the OTA residual above, as the mode asks
     # ea_mismatch: ea_offset bench, 30 samples, sigma of the first release's CI run (2.65 mV in the
     #   second release's, kept so that the model's figures stay comparable)
     variable means [dict create ota_mismatch $ota_residual_mean]

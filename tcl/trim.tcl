@@ -169,7 +169,7 @@ proc ::trim::production {args} {
     variable root
     variable limit_pct
     set settings [dict create -header {} -netlist {} -analog [file join $root cells ldo_analog.spice] \
-        -ngspice {ngspice -b} -folder [file join $root build trim] -log {} -part macro -sweep 0 -mode continuous]
+        -ngspice {ngspice -b} -folder [file join $root build trim] -log {} -part macro -sweep 0 -mode chopped]
     if {[info exists ::env(SIGNOFF_HEADER)]} {dict set settings -header $::env(SIGNOFF_HEADER)}
     if {[info exists ::env(SIGNOFF_NETLIST)]} {dict set settings -netlist $::env(SIGNOFF_NETLIST)}
     set settings [options "trim production" $settings $args]

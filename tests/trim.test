@@ -154,12 +154,12 @@ proc real_trim {name args} {
     return $line
 }
 
-test production-chopped-mean "the chopped part trims on the mean of phases 3 mV apart either side" -body {
-    real_trim chopped -mode chopped
+test production-chopped-mean "chopped mode, the default, trims on the mean of phases 3 mV apart either side" -body {
+    real_trim chopped
 } -result {part=real_chopped status=pass mode=chopped code=16 vout=1.199800 error_pct=-0.0167 phase1=1.202800 phase2=1.196800 steps=5 runs=5 seconds=T}
 
-test production-continuous "continuous mode, the default, trims on phase 1 alone, to its own code" -body {
-    real_trim continuous
+test production-continuous "continuous mode trims on phase 1 alone, to its own code" -body {
+    real_trim continuous -mode continuous
 } -result {part=real_continuous status=pass mode=continuous code=15 vout=1.200000 error_pct=0.0000 steps=5 runs=5 seconds=T}
 
 test production-sweep-mean "the sweep deck prints the mean over temperature" -body {
