@@ -159,7 +159,8 @@ Input switch width
    (+0.08, -0.02 and -0.08 mV).
 
 Chopper at CLK/4
-   At 0.9 MHz the same part gave -0.37 mV at ss_hot, against -0.08 mV at 0.45 MHz, and at
+   At 0.9 MHz the same part gave -0.37 mV at ss_hot (0.39 mV in chopmean with the final
+   netlist), against -0.08 mV at 0.45 MHz, and at
    sf_cold the chopped mean moved from 0.04 to 0.09 mV between periods 8 to 12 and 32 to 36.
    The benches now chop at CLK/8. At the fast end of that range (0.55 MHz) ss_hot and sf_cold
    give -0.12 and +0.13 mV. The sequencer's divider still makes CLK/4.

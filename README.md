@@ -82,12 +82,12 @@ by that phase's share of the OTA offset.
 
 The bandgap OTA carries a cascode on each branch, and its output choppers swap the pair's and
 the loads' drain currents at the cascodes' sources, so OUT and the mirror node DMX never swap.
-With the chopper at CLK/8 (0.45 MHz in the benches) the nominal chopped VOUT sits within
-0.091 mV of the mean of the two static phases at the five corners (chopmean). Over 30 samples
-at tt the residual at the OTA input has a mean of -0.8 uV and a sigma of 22.3 uV (make
-chop_residual, seed 1), within its 30 uV budget, and in continuous mode the OTA offset has a
-sigma of 0.42 mV at its input in the same run. At CLK/4 the nominal residual reached 0.37 mV
-at VOUT at ss_hot, so the sequencer's divider must move to CLK/8; it still divides by 4. Two
+With the chopper at CLK/8 (0.45 MHz in the benches) the nominal chopped VOUT sits within 0.091
+mV of the mean of the two static phases at the five corners (chopmean). Over 30 samples at tt
+the residual at the OTA input has a mean of -0.8 uV and a sigma of 22.3 uV (make chop_residual,
+seed 1), within its 30 uV budget, and in continuous mode the OTA offset has a sigma of 0.42 mV
+at its input in the same run. At CLK/4 (0.9 MHz) the nominal chopped mean reached 0.39 mV at
+VOUT at ss_hot, so the sequencer's divider must move to CLK/8; it still divides by 4. Two
 chopped rows still miss at tt over 10 samples: single samples sit 0.06 to 1.0 mV from their
 static mean against 0.2 mV, and the ripple of a 3-sigma part is 0.53 mV against 0.5 mV. Until
 they are met the production mode stays continuous (doc/design_failures.rst, signoff/pending).
