@@ -11,13 +11,14 @@ Renable enable_drive en 1k
 
 .control
 save i(vsupply) vout
-* The average runs over 16 clock periods, which are two whole chopper periods, from 16 us, when
-* READY has risen at every corner and VOUT has settled.
+* The average runs over 16 clock periods, which are two whole chopper periods, from 13.5 us.
+* READY rises 50 to 51 clock periods after EN, by 12.6 us at 4.4 MHz, and VOUT has settled
+* before it at every corner (ready_after_settle).
 let clock = @vclock[pulse]
-let window_end = 16u + 16*clock[6]
+let window_end = 13.5u + 16*clock[6]
 tran 5n $&window_end 0 20n
-meas tran supply_avg avg i(vsupply) from=16u to=$&window_end
-meas tran vout_on avg v(vout) from=16u to=$&window_end
+meas tran supply_avg avg i(vsupply) from=13.5u to=$&window_end
+meas tran vout_on avg v(vout) from=13.5u to=$&window_end
 let iq_ua = abs(supply_avg)*1e6
 print iq_ua
 .endc
