@@ -3,7 +3,7 @@ package require Tcl 8.6
 package require json
 
 set top ldo_seq
-set top_ports {EN CLK CHOP EN_BIAS EN_BG EN_EA SS_N PD READY CH1 CH2 VDD VSS}
+set top_ports {EN CLK CHOP EN_BIAS EN_BG EN_EA SS_N PD READY ON_LATE CH1 CH2 VDD VSS}
 set supply_map {VPWR VDD VPB VDD VGND VSS VNB VSS}
 
 lassign [list {*}$argv {} {}] json_file spice_file

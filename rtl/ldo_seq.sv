@@ -9,6 +9,7 @@ module ldo_seq (
     output logic SS_N,
     output logic PD,
     output logic READY,
+    output logic ON_LATE,
     output logic CH1,
     output logic CH2
 );
@@ -116,6 +117,19 @@ module ldo_seq (
   always_ff @(posedge gated_clock or negedge EN) begin
     if (!EN) phase1 <= 1'b1;
     else phase1 <= !chop_next;
+  end
+
+  // SECOND FILTER HALF
+  // The reference filter samples the chopper ripple on two successive edges, READY's and the
+  // next one, so in chopped mode ON_LATE waits for the divider to wrap, four CLK after READY.
+  // In continuous mode there is no ripple and it follows READY by one CLK.
+  logic on_late_next;
+
+  assign on_late_next = ON_LATE | (READY & (!chop_mode | (chop_count == 2'd3)));
+
+  always_ff @(posedge gated_clock or negedge EN) begin
+    if (!EN) ON_LATE <= 1'b0;
+    else ON_LATE <= on_late_next;
   end
 
   // PHASE DRIVERS

@@ -4,7 +4,7 @@ module ldo_seq_reset_tb;
 
   localparam real PERIOD = 250.0;
   localparam int WAKE_EDGES = 50;
-  localparam int WIDTH = 8;
+  localparam int WIDTH = 9;
 
   logic EN;
   logic CLK;
@@ -18,9 +18,9 @@ module ldo_seq_reset_tb;
 
   // One sequencer for each CHOP level, on the same EN and CLK
   for (genvar mode = 0; mode < 2; mode++) begin : g_mode
-    wire EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY, CH1, CH2;
+    wire EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY, ON_LATE, CH1, CH2;
 
-    assign outputs[mode] = {EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY, CH1, CH2};
+    assign outputs[mode] = {EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY, ON_LATE, CH1, CH2};
 
     ldo_seq dut (.*, .CHOP(CHOP[mode]));
   end

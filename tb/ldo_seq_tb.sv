@@ -2,11 +2,12 @@
 
 module ldo_seq_tb;
 
-  // OUTPUT CODES {EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY}
-  localparam logic [5:0] OFF  = 6'b000010;
-  localparam logic [5:0] BG   = 6'b110010;
-  localparam logic [5:0] RAMP = 6'b111100;
-  localparam logic [5:0] ON   = 6'b111101;
+  // OUTPUT CODES {EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY, ON_LATE}
+  localparam logic [6:0] OFF  = 7'b0000100;
+  localparam logic [6:0] BG   = 7'b1100100;
+  localparam logic [6:0] RAMP = 7'b1111000;
+  localparam logic [6:0] ON   = 7'b1111010;
+  localparam logic [6:0] LATE = 7'b1111011;
 
   localparam int SYNC_EDGES = 2;
   localparam int BG_EDGES = 16;
@@ -29,8 +30,8 @@ module ldo_seq_tb;
   logic EN = 1'b1;
   logic CLK = 1'b0;
   logic CHOP = 1'b1;
-  wire  EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY, CH1, CH2;
-  wire  [5:0] outputs = {EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY};
+  wire  EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY, ON_LATE, CH1, CH2;
+  wire  [6:0] outputs = {EN_BIAS, EN_BG, EN_EA, SS_N, PD, READY, ON_LATE};
   wire  [1:0] phases = {CH1, CH2};
 
   real  period = PERIOD_NOMINAL;
@@ -55,14 +56,14 @@ module ldo_seq_tb;
   // EDGE AND TOGGLE MONITORS
   realtime last_rise = -1.0;
   realtime last_enable_rise = -1.0;
-  int      toggles[6];
+  int      toggles[7];
   int      phase_toggles[2];
   int      gated_toggles = 0;
 
   always @(posedge CLK) last_rise = $realtime;
   always @(posedge EN) last_enable_rise = $realtime;
 
-  for (genvar bit_index = 0; bit_index < 6; bit_index++) begin : g_toggle
+  for (genvar bit_index = 0; bit_index < 7; bit_index++) begin : g_toggle
     always @(outputs[bit_index]) toggles[bit_index]++;
   end
 
@@ -95,11 +96,13 @@ module ldo_seq_tb;
   end
 
   // HELPERS
-  function automatic logic [5:0] expected_code(int edge_index);
+  // ON_LATE rises on the chopper edge after READY's, or one CLK after READY when unchopped.
+  function automatic logic [6:0] expected_code(int edge_index);
     if (edge_index <= SYNC_EDGES) return OFF;
     if (edge_index <= SYNC_EDGES + BG_EDGES) return BG;
     if (edge_index <= WAKE_EDGES) return RAMP;
-    return ON;
+    if (edge_index <= WAKE_EDGES + (burst_chopped ? CHOP_HALF_EDGES : 1)) return ON;
+    return LATE;
   endfunction
 
   function automatic logic [1:0] expected_phases(int edge_index);
@@ -361,13 +364,13 @@ module ldo_seq_tb;
   end
 
 `ifndef GATE_LEVEL
-  // The wake flops are set to each of their 2^13 codes with EN high, and ON must follow and
-  // hold, in each mode. The four chopper flops do not feed the wake flops, so their code is
-  // folded from the same bits and goes through all sixteen values. The longest legal path is a
+  // The wake flops are set to each of their 2^13 codes with EN high, and ON with ON_LATE must
+  // follow and hold, in each mode. The four chopper flops and ON_LATE do not feed the wake
+  // flops, so their codes are folded from the same bits and each goes through all its values. The longest legal path is a
   // BG count of 16, which needs 64 edges.
   localparam int RECOVERY_EDGES = 72;
 
-  logic [16:0] forced_state;
+  logic [17:0] forced_state;
 
   task recover_from_every_state();
     for (int mode = 1; mode >= 0; mode--) recover_in_mode(mode[0]);
@@ -383,7 +386,7 @@ module ldo_seq_tb;
     for (int code = 0; code < (1 << 13); code++) begin
       logic       held;
       logic [1:0] seen[2*CHOP_HALF_EDGES + 1];
-      forced_state = {code[3:0] ^ code[12:9], code[12:0]};
+      forced_state = {code[4] ^ code[7], code[3:0] ^ code[12:9], code[12:0]};
       @(negedge CLK);
       forcing = 1'b1;
       dut.enable_meta = forced_state[0];
@@ -398,13 +401,14 @@ module ldo_seq_tb;
       dut.chop_count = forced_state[14:13];
       dut.phase1 = forced_state[15];
       dut.phase2 = forced_state[16];
+      dut.ON_LATE = forced_state[17];
       #1.0;
       forcing = 1'b0;
       repeat (RECOVERY_EDGES) @(negedge CLK);
       held = 1'b1;
       foreach (seen[index]) begin
         @(negedge CLK);
-        held &= (outputs === ON);
+        held &= (outputs === LATE);
         seen[index] = phases;
         held &= (chop ? (phases === PHASE1 || phases === PHASE2) : (phases === PHASE1));
       end
@@ -414,7 +418,7 @@ module ldo_seq_tb;
       checks++;
       if (!held) begin
         stuck++;
-        if (stuck <= 10) $display("FAIL: CHOP %b, state %016b does not reach ON", chop, forced_state);
+        if (stuck <= 10) $display("FAIL: CHOP %b, state %018b does not reach ON", chop, forced_state);
       end
     end
     failures += stuck;
