@@ -17,7 +17,7 @@ Xcore vbg vdiv ta tb trim0 trim1 trim2 trim3 trim4 vdd 0 bg_core
 Xota ta tb vbg ib_ota on on off vdd 0 bg_ota
 
 * NEXT STAGE
-Xfilter vdiv vref on on vdd 0 ref_filter
+Xfilter vdiv vref on on on vdd 0 ref_filter
 
 .control
 save vdiv vbg

@@ -11,7 +11,7 @@ Xtie 0 0 vdd vdd on off sky130_fd_sc_hd__conb_1
 Xbias enable ib_ota ib_ea ib_fast ib_bleed vdd 0 bias
 Xota ta tb vbg ib_ota enable on off vdd 0 bg_ota
 Xcore vbg vdiv ta tb off off off off trim4 vdd 0 bg_core
-Xfilter vdiv vref enable enable vdd 0 ref_filter
+Xfilter vdiv vref enable enable enable vdd 0 ref_filter
 Xea vref vout pg ib_ea enable vdd 0 ea
 Xpass pg vout vref enable off ib_fast ib_bleed vdd 0 pass_stage
 Xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500

@@ -34,7 +34,7 @@ Xsink domain sink_gate 0 0 sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=29 as=29
 * Under mismatch it would be another part, so burst must not be given samples.
 Vsupply copy_vdd 0 0
 Xtie 0 0 copy_vdd copy_vdd on off sky130_fd_sc_hd__conb_1
-Xcopy copy_vdd 0 vout vout on on on on off on ch1 ch2 trim0 trim1 trim2 trim3 trim4 ldo_analog
+Xcopy copy_vdd 0 vout vout on on on on off on on ch1 ch2 trim0 trim1 trim2 trim3 trim4 ldo_analog
 Rload vout 0 1.2k
 
 .control

@@ -24,19 +24,20 @@ Xtie_copy 0 0 vdd_copy vdd_copy on_copy off_copy sky130_fd_sc_hd__conb_1
 Xbias_copy on_copy ib_ota ib_ea ib_fast ib_bleed vdd_bias 0 bias
 Xcore_copy vbg vdiv ta tb trim0 trim1 trim2 trim3 trim4 vdd_bandgap 0 bg_core
 Xota_copy ta tb vbg ib_ota on_copy seq_ch1 seq_ch2 vdd_bandgap 0 bg_ota
-Xfilter_copy vdiv vref on_copy seq_ready vdd_filter 0 ref_filter
+Xfilter_copy vdiv vref on_copy seq_ready seq_on_late vdd_filter 0 ref_filter
 Xea_copy vref vout_copy pg ib_ea on_copy vdd_ea 0 ea
 Xpass_copy pg vout_copy vref on_copy off_copy ib_fast ib_bleed vdd_pass 0 pass_stage
 Xcload_copy vout_copy 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500
 Rclock_copy clock_drive clk_copy 1k
 Renable_copy enable_drive en_copy 1k
 Rchop_copy chop_drive chop_copy 1k
-Xseq_copy en_copy clk_copy chop_copy seq_bias seq_bg seq_ea seq_ss seq_pd seq_ready seq_ch1 seq_ch2 vdd_seq 0 ldo_seq
+Xseq_copy en_copy clk_copy chop_copy seq_bias seq_bg seq_ea seq_ss seq_pd seq_ready seq_on_late seq_ch1 seq_ch2 vdd_seq 0 ldo_seq
 Cseq_bias seq_bias 0 15f
 Cseq_bg seq_bg 0 15f
 Cseq_ea seq_ea 0 25f
 Cseq_ss seq_ss 0 15f
 Cseq_pd seq_pd 0 15f
+Cseq_on_late seq_on_late 0 15f
 Cseq_ch1 seq_ch1 0 30f
 Cseq_ch2 seq_ch2 0 30f
 

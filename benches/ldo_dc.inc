@@ -12,6 +12,6 @@ Vmode mode 0 {chop}
 .include trim_pins.inc
 .include chop_pins.inc
 
-Xldo vdd 0 vout vout on on on on off on ch1 ch2 trim0 trim1 trim2 trim3 trim4 ldo_analog
+Xldo vdd 0 vout vout on on on on off on on ch1 ch2 trim0 trim1 trim2 trim3 trim4 ldo_analog
 Xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500
 Rload vout 0 1.2k

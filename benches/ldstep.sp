@@ -4,7 +4,7 @@
 .include analog_on.inc
 
 * REGULATOR IN ITS ON STATE, CONTINUOUS MODE
-Xldo vdd 0 vout vout on on on on off on on off off off off off trim4 ldo_analog
+Xldo vdd 0 vout vout on on on on off on on on off off off off off trim4 ldo_analog
 Xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500
 
 * LOAD: A KIT NFET MIRROR, SO THE SINK COLLAPSES NEAR 0 V

@@ -9,7 +9,7 @@ Rtrim4 trim4_drive trim4 1k
 
 * REGULATOR AND LOAD
 * The load resistor is noiseless because in use the domain's own current sets the load.
-Xldo vdd 0 vout vout on on on on off on on off off off off off trim4 ldo_analog
+Xldo vdd 0 vout vout on on on on off on on on off off off off off trim4 ldo_analog
 Xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500
 Rload vout 0 {1.2/iload} noisy=0
 

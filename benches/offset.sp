@@ -14,7 +14,7 @@ Xbias on ib_ota ib_ea ib_fast ib_bleed vdd 0 bias
 Xota ta tb_ota vbg ib_ota on ch1 ch2 vdd 0 bg_ota
 Vos_ota tb_ota tb dc 0
 Xcore vbg vdiv ta tb off off off off trim4 vdd 0 bg_core
-Xfilter vdiv vref on on vdd 0 ref_filter
+Xfilter vdiv vref on on on vdd 0 ref_filter
 Xea vref_ea vout pg ib_ea on vdd 0 ea
 Vos_ea vref_ea vref dc 0
 Xpass pg vout vref on off ib_fast ib_bleed vdd 0 pass_stage

@@ -18,7 +18,7 @@ Vreference vbg_reference 0 {vbg_typical + vbg_step_low*min(trim_code - 16, 0) + 
 Venable enable_drive 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 {2u + toff} 0 {2.002u + toff} {vdd})
 Renable enable_drive enable 1k
 Xtie 0 0 vdd vdd on off sky130_fd_sc_hd__conb_1
-Xldo vdd 0 vout vout enable enable off off on off on off trim0 trim1 trim2 trim3 trim4 ldo_analog
+Xldo vdd 0 vout vout enable enable off off on off off on off trim0 trim1 trim2 trim3 trim4 ldo_analog
 Xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500
 Rload vout 0 12k
 

@@ -132,7 +132,7 @@ Vsupply vdd 0 @VDD
 Xbias en ib_ota 0 0 0 vdd 0 bias
 Xcore vbg vdiv ta tb trim0 trim1 trim2 trim3 trim4 vdd 0 bg_core
 Xota ta tb vbg ib_ota en ch1 ch2 vdd 0 bg_ota
-Xfilter vdiv vref en en vdd 0 ref_filter
+Xfilter vdiv vref en en en vdd 0 ref_filter
 Cwire_vbg vbg 0 20f
 Cwire_vdiv vdiv 0 15f
 }]
@@ -291,7 +291,7 @@ Vsupply vdd 0 @VDD
 Vdiv vdiv 0 @VDIV
 Vdrive drive 0 pulse(0 @VDD 100n 10n 10n 1 2)
 Rss drive ss 1k
-Xfilter vdiv vref ss 0 vdd 0 ref_filter
+Xfilter vdiv vref ss 0 0 vdd 0 ref_filter
 Cwire_vref vref 0 40f
 }]
     append body [::spice::control_start] "\n" [string map [list @VDIV $vdiv @T $celsius_corner] {
