@@ -13,12 +13,14 @@
 .param chop_start={t_ramp + 0.5/fchop}
 .include chop_clock.inc
 
-* ON RISES AS READY WOULD
-* READY comes 32 CLK after RAMP, on an edge to phase 1. The filter is released throughout, so
-* VREF starts at VDIV of static phase 1.
-.param t_ready={t_ramp + 32/(chop_divide*fchop)}
+* ON AND ON_LATE RISE AS FROM THE SEQUENCER
+* READY comes 32 CLK after RAMP, on an edge to phase 1, and ON_LATE on the next chopper edge.
+* The filter is released throughout, so VREF starts at VDIV of static phase 1.
+.param t_ready={t_ramp + 32/(chop_divide*fchop)} t_late={t_ready + 0.5/fchop}
 Von on_drive 0 pwl(0 0 {t_ready} 0 {t_ready + 2n} {vdd})
 Ron on_drive filter_on 1k
+Vlate late_drive 0 pwl(0 0 {t_late} 0 {t_late + 2n} {vdd})
+Rlate late_drive filter_on_late 1k
 
 * WINDOWS
 * Windows of one whole period start a quarter period after an edge: the first 4 periods after
@@ -29,12 +31,12 @@ Ron on_drive filter_on 1k
 .param second_from={first_to+drift_periods/fchop} level_from={second_from - 1/fchop} second_to={second_from + 1/fchop}
 Vfirst_window first_window 0 pwl(0 0 {first_from} 0 {first_to} 0)
 Vsecond_window second_window 0 pwl(0 0 {level_from} 0 {second_from} 0 {second_to} 0)
-.csparam ota_offset={ota_offset} fchop={fchop} t_ready={t_ready}
+.csparam ota_offset={ota_offset} fchop={fchop} t_ready={t_ready} t_late={t_late}
 .csparam first_from={first_from} first_to={first_to}
 .csparam level_from={level_from} second_from={second_from} second_to={second_to}
 
 * REGULATOR AND LOAD
-Xldo vdd 0 vout vout on on on on off filter_on ch1 ch2 off off off off trim4 ldo_analog
+Xldo vdd 0 vout vout on on on on off filter_on filter_on_late ch1 ch2 off off off off trim4 ldo_analog
 Xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=500 l=500
 Rload vout 0 1.2k
 
@@ -153,22 +155,22 @@ meas tran vbg_top max v(xldo.vbg) from=$&second_from to=$&second_to
 meas tran vbg_bottom min v(xldo.vbg) from=$&second_from to=$&second_to
 
 * STEP AT READY
-* C2 keeps the value of VREF at READY. The step is that value against the running mean of VREF,
-* each side taken from the whole periods next to READY and carried to READY along their trend.
+* The step is the level that the two halves leave on VREF once both are in, against the chopped
+* mean of VDIV in the first window. VREF's level is its mean over the two whole periods after
+* ON_LATE, carried back to ON_LATE along its trend. VDIV's own means next to READY are not
+* used, because its ripple changes shape when the filter sections switch.
 let vref_area = integ(v(xldo.vref) - vdiv_static)
-let ready_edges = vector(5)
+let late_edges = vector(3)
 let k = 0
-while k < 5
-  let edge_time = t_ready + (k - 2)*period
+while k < 3
+  let edge_time = t_late + k*period
   meas tran vref_area_edge find vref_area at=$&edge_time
-  let ready_edges[k] = vref_area_edge
+  let late_edges[k] = vref_area_edge
   let k = k + 1
 end
-let vref_before2 = (ready_edges[1] - ready_edges[0])/period
-let vref_before1 = (ready_edges[2] - ready_edges[1])/period
-let vref_after1 = (ready_edges[3] - ready_edges[2])/period
-let vref_after2 = (ready_edges[4] - ready_edges[3])/period
-let vref_step = (1.5*vref_after1 - 0.5*vref_after2) - (1.5*vref_before1 - 0.5*vref_before2)
+let vref_after1 = vdiv_static + (late_edges[1] - late_edges[0])/period
+let vref_after2 = vdiv_static + (late_edges[2] - late_edges[1])/period
+let vref_step = 1.5*vref_after1 - 0.5*vref_after2 - vdiv_first
 
 * VOUT AFTER READY
 * VOUT settles at the chopped VDIV mean plus the regulator's own static offset. Every whole
