@@ -166,6 +166,45 @@ VOUT after READY in chopped mode
    and the slower section then holds that error for R2 C2 (chopmean at each corner). Sampling
    the mean at READY would remove only the first part, so the filter is unchanged.
 
+Step at READY from the ripple that C2 kept
+   With the OTA at CLK/8 and a 3-sigma offset, C2 kept the ripple of VREF at READY's chopper
+   edge, and VREF then moved by 0.76 (sf_cold) to 7.40 mV (ff_cold) through R2 C2 against the
+   1 mV row. The ripple at VOUT was 0.77 mV at ff_cold against 0.5 mV (chopmean at each
+   corner). C2 is now two equal halves that leave the soft start on successive chopper edges,
+   READY's and ON_LATE's, and R2 C2 is 4 MOhm and 10 pF.
+
+Halves sampled from a faster first section
+   The halves alone (10 pF each then, with Rf at 21 kOhm) still left 2.95 mV at ff_cold. Once
+   C2a has left rf_out, Rf charges only Cf and C2b, so rf_out moves faster through the next
+   half period and C2b keeps a value beyond the mirror image of C2a's. From ON the first
+   section now gains Rf2 in series, which keeps its time constant. Rf2 of 20, 24.6 and
+   30 kOhm left 0.80, 0.43 and 0.06 mV at ff_cold (scratch copies of chopmean with the filter
+   swapped), which puts VDIV's own source near 25 kOhm.
+
+Soft start slowed by a larger C2
+   With 25 pF charged in RAMP (Cf and two 10 pF halves, Rf cut to 21 kOhm to keep Rf C), READY
+   rose 0.35 us before VOUT was within 1% at sf_cold with CLK at 4.4 MHz (enable), where it had
+   risen 0.32 us after. The soft start draws its charge from VDIV, which fell from 1.205 to
+   0.72 V as SS_N rose and took about 5 us to recover (a scratch copy of enable that saved the
+   filter's nodes), so the charge sets the pace and Rf C does not. The halves are now 5 pF
+   each, 15 pF is charged in RAMP against 20 pF before, and R2 went to 4 MOhm for the ripple.
+
+Held half in front of the regulator
+   With C2a on VREF, VREF held C2a's sample for the half period up to ON_LATE, and VOUT's mean
+   over the first period after READY was 4.1 mV off at ff_cold. C2b, which follows the soft
+   start until ON_LATE, is now the half on VREF, and the same figure is 1.5 mV.
+
+Halves of unequal load
+   With C2b on VREF, the ea pair, the fast path and the route load C2b alone, and the step at
+   ff_cold went from 0.02 to 0.32 mV. The held half now carries 0.15 pF of its own, and Rf2 was
+   set again with it (0.24 mV at 25 kOhm, 0.04 mV at 29 kOhm).
+
+Step read against VDIV next to the switching
+   The step was first read against VDIV's means over the two periods after ON_LATE, carried back
+   along their trend. The switching of the sections changes the shape of VDIV's ripple there,
+   and the figure read 0.39 mV at tt while VREF sat within 0.05 mV of the settled mean. The
+   step is now read against the chopped mean of the first window.
+
 Cascoded OTA, chopped mean against leakage at OUT and DMX
    The output choppers were moved to the cascode sources (the plan, Chopped bandgap OTA).
    With DMX parked by an nfet and OUT held by a pfet, the two nodes leaked about 1 nA apart

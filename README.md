@@ -40,7 +40,7 @@ Block diagram
 | bias | cells/bias.spice | beta-multiplier reference with its own start-up, mirrors for the other blocks |
 | bg_core | cells/bg_core.spice | 5x5 common-centroid pnp_05v5 array, res_high_po strings, 32-tap interpolating trim, divider to 1.200 V |
 | bg_ota | cells/bg_ota.spice | bandgap OTA with an nfet_01v8_lvt pair of 450 um2 a device, input and branch-node choppers of lvt transmission gates, core driver, start-up released on the core current |
-| ref_filter | cells/ref_filter.spice | 26 kOhm and 5 pF soft start, then a 1 MOhm and 15 pF section switched in at READY, switched off from VDIV while SS_N is low |
+| ref_filter | cells/ref_filter.spice | 26 kOhm soft start into 5 pF with C2 beside it, then a 4 MOhm and 10 pF section whose two 5 pF halves leave the soft start on the chopper edges of READY and ON_LATE, with 29 kOhm added to the first section from READY, switched off from VDIV while SS_N is low |
 | ea | cells/ea.spice | degenerated folded-cascode error amplifier at a 1.2 V common mode |
 | pass_stage | cells/pass_stage.spice | 2 mm pfet_01v8 pass device, 20 pF Miller capacitor, non-linear fast path with a high-Vt rise source, bleeder, pull-down |
 | ldo_seq | rtl/ldo_seq.sv | wake sequencer, synthesised to sky130_fd_sc_hd cells and simulated as their transistors |
@@ -64,7 +64,9 @@ Pins
 The wake sequence is OFF, then BG for 16 CLK (bias and bandgap on), then RAMP for 32 CLK (error
 amplifier on, VREF released), then ON with READY high. In chopped mode the bandgap OTA is
 chopped at CLK/4 from the start of RAMP until EN falls, and at READY the reference filter's
-slower section, precharged through RAMP, is switched in.
+slower section, precharged through RAMP, is switched in. Its capacitor is in two halves, and the
+second half follows one chopper half period later on the sequencer's internal ON_LATE (one CLK
+after READY in continuous mode), so the two keep values of the ripple whose average is its mean.
 
 Modes
 -----
@@ -94,11 +96,12 @@ they are met the production mode stays continuous (doc/design_failures.rst, sign
 
 chopmean runs one chopped transient a corner. It takes both static phases of the nominal part
 (the phase split) and of the part with a 3-sigma offset at the OTA input (1.32 mV, a threshold
-shift on pair side A). It then runs the chopped part from static phase 1 and raises ON where
-READY would rise. The chopped mean is taken at VDIV over one whole period 25 periods after
-READY, and a window 4 periods after READY must agree with it. The same run gives the ripple of
-VOUT, the step that C2 keeps at READY and the residual at the OTA input. Mismatch samples run
-with no added offset and a second window right after the first.
+shift on pair side A). It then runs the chopped part from static phase 1, raises ON where
+READY would rise and ON_LATE half a chopper period later. The chopped mean is taken at VDIV over
+one whole period 25 periods after READY, and a window 4 periods after READY must agree with it.
+The same run gives the ripple of VOUT, the step that the two C2 halves leave on VREF against the
+chopped mean of VDIV, and the residual at the OTA input. Mismatch samples run with no added
+offset and a second window right after the first.
 
 Layout
 ------
@@ -151,14 +154,14 @@ final layout with its fill, and the antenna nets that check_antennas finds. A fa
 or a missing report stops it without figures. Its procedures are tested by
 tests/flow_figures.test, which `make flow` runs first.
 
-The last run was `make flow` on the routed and extracted block with the CLK/8 chopper divider
-and its phase drivers (45 cells from synthesis, 58 after the flow's port buffers, clock tree
-and repairs), 73 s on two cores:
+The last run was `make flow` on the routed and extracted block with the CLK/8 chopper divider,
+its phase drivers and the ON_LATE flop (49 cells from synthesis, 63 after the flow's port
+buffers, clock tree and repairs), 71 s on two cores:
 
 | Figure | Slow corner | Fast corner | Limit |
 |---|---|---|---|
-| Worst setup slack | 178.534 ns | 180.826 ns | at least 0 ns |
-| Worst hold slack | 0.693 ns | 0.208 ns | at least 0 ns |
+| Worst setup slack | 178.519 ns | 180.786 ns | at least 0 ns |
+| Worst hold slack | 0.701 ns | 0.210 ns | at least 0 ns |
 | DRC markers and antenna nets | 0 | 0 | 0 |
 
 The setup figure is set by the output budget. The worst hold path runs from enable_meta to
@@ -217,7 +220,7 @@ figures as minimum, typical and maximum.
 | Model against extracted transistors, VOUT over -40 to 125 C | at most 3 mV | 0.65 mV | model, tt | met |
 | Sequencer testbench failures, reset test unknown outputs | 0 | 0, 0 | logic (Icarus, RTL) | met |
 | Routed sequencer: DRC and antenna violations | 0 | 0 | flow | met |
-| Routed sequencer: worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 178.6 ns, 0.208 ns | flow | met |
+| Routed sequencer: worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 178.5 ns, 0.210 ns | flow | met |
 | READY after VOUT settles, CLK at 4.4 MHz (our row) | at least 0 us | 0.32 us | enable, sf_cold | met |
 | EN to VBG at -40 C, 10 mismatch samples (our row) | at most 4 us | 2.88 us | startup, tt at -40 C, sample 7 | met |
 | VBG level after start-up, against 1.2296 V (our row) | at most 4% | 0.48% | startup, sf_cold, 1 us off | met |
