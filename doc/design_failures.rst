@@ -188,6 +188,7 @@ Soft start slowed by a larger C2
    0.72 V as SS_N rose and took about 5 us to recover (a scratch copy of enable that saved the
    filter's nodes), so the charge sets the pace and Rf C does not. The halves are now 5 pF
    each, 15 pF is charged in RAMP against 20 pF before, and R2 went to 4 MOhm for the ripple.
+   READY now rises 1.35 us after VOUT is within 1% in the same bench.
 
 Held half in front of the regulator
    With C2a on VREF, VREF held C2a's sample for the half period up to ON_LATE, and VOUT's mean
@@ -197,7 +198,8 @@ Held half in front of the regulator
 Halves of unequal load
    With C2b on VREF, the ea pair, the fast path and the route load C2b alone, and the step at
    ff_cold went from 0.02 to 0.32 mV. The held half now carries 0.15 pF of its own, and Rf2 was
-   set again with it (0.24 mV at 25 kOhm, 0.04 mV at 29 kOhm).
+   set again with it (0.24 mV at 25 kOhm, 0.04 mV at 29 kOhm). These steps were read against
+   VDIV's means after ON_LATE, the first form of the figure below.
 
 Step read against VDIV next to the switching
    The step was first read against VDIV's means over the two periods after ON_LATE, carried back
