@@ -139,8 +139,7 @@ Chopped residual, further attempts
    also depends on how the two phases cross. In the macro, with CH1 and CH2 from the
    sequencer at 4.4 MHz, ss_hot settled 33 mV low and was still rising 7 us after READY, so
    ready_after_settle gave -0.86 us there. In continuous mode the same run gives +1.49 us.
-   The production mode therefore stays continuous, the binding and transient rows run in it,
-   and the chopped mode keeps its own rows, which signoff/pending lists while they miss.
+   The production mode therefore stayed continuous until the cascoded OTA below.
 
 Chopped mean at the default reltol
    With reltol at its default of 1e-3, chopmean put the chopped VOUT 0.13 mV from the static
@@ -228,14 +227,34 @@ Chopper at CLK/4
    netlist), against -0.08 mV at 0.45 MHz, and at
    sf_cold the chopped mean moved from 0.04 to 0.09 mV between periods 8 to 12 and 32 to 36.
    The benches now chop at CLK/8. At the fast end of that range (0.55 MHz) ss_hot and sf_cold
-   give -0.12 and +0.13 mV. The sequencer's divider still makes CLK/4.
+   give -0.12 and +0.13 mV. The sequencer's divider now makes CLK/8 as well.
 
 Ripple and single samples at CLK/8
    At 0.45 MHz the ripple of a 3-sigma part is 0.53 mV against 0.5 mV, and single samples sit
    0.06 to 1.0 mV from their static mean against 0.2 mV (chopmean, 10 samples at tt, seed 1).
    The residual over 30 samples is within its budget (mean -0.8 uV, sigma 22.3 uV at the OTA
-   input, make chop_residual) and does not follow the sample's offset. A larger CM would cut
-   the ripple but slow the start-up (below). This is open.
+   input, make chop_residual with the earlier chop_residual bench at ngspice's default
+   reltol; chopmean at reltol 1e-4, which make chop_residual now runs, gives -12.6 uV and
+   21.9 uV over 29 samples, one sample's run having stopped on a time step) and does not
+   follow the sample's offset. A larger CM would cut
+   the ripple but slow the start-up (below). The two-half filter with R2 at 4 MOhm took the
+   ripple to 0.24 mV at worst (below). The single samples are still open, and with them the
+   rows chop_mean_difference and chop_mean_difference_mismatch: the three attempts on this
+   topology are the leakage twins, the input switch width and the chopper frequency above.
+
+One mismatch sample stopped on a time step
+   make chop_residual (chopmean, 30 samples at tt, seed 1) lost sample 16 to "timestep too
+   small" at 10.2 us, near an edge of the chopper. The other 29 give the residual's figures.
+   The row's 10 samples in CI do not reach it. This is not mended.
+
+Chopped RAMP overshoot at the cold corners
+   In the macro at ss_cold and CLK at 3.6 MHz, VOUT overshoots its final level by 0.96%
+   in chopped mode (enable, CI run) and by 0.0003% in continuous mode (enable with chop=0,
+   signoff sim at ss_cold). In the burst at ss_cold VOUT reaches 1.222 V late in RAMP, and
+   the slower filter section, switched in at READY, carries the excess down with its 40 us
+   time constant (11 mV high 2 us after READY, 7 mV 15 us later). chopmean starts from a
+   settled static phase and does not show it. The cause is not yet known; the rows hold
+   (enable_overshoot at most 5%, function at most 2.5%), and it is listed in the datasheet.
 
 Cascode bias late at wake
    The first NMOS cascode bias was a two-diode stack to VSS fed with 0.5 uA, and the cascodes

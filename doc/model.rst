@@ -313,11 +313,11 @@ Each mismatch sample draws the model's mismatch parameters with a fixed seed (SI
      - 0.013%
      - the same for the divider's top and bottom, times 1 - VDIV/VBG
    * - ota_mismatch
-     - 0.431 mV, mean 0
-     - ota_residual_sigma and ota_residual_mean in model/samples.tcl: in continuous mode, the
-       production mode, the sigma of the offset bench (tt, 100 samples, doc/offset_budget.rst)
-       and no mean; in chopped mode the chopped residual of make chop_residual (-169 uV mean and
-       342 uV sigma, 30 samples at tt) would take their place
+     - 21.9 uV, mean -12.6 uV
+     - ota_residual_sigma and ota_residual_mean in model/samples.tcl: in chopped mode, the
+       production mode, the chopped residual of make chop_residual (30 samples at tt, seed 1);
+       in continuous mode, the test mode, the sigma of the offset bench (0.431 mV, tt, 100
+       samples, doc/offset_budget.rst) and no mean
    * - ea_mismatch
      - 2.86 mV
      - ea_offset bench, tt, 30 samples, sigma in the first release's CI run (2.65 mV in the CI
@@ -450,13 +450,16 @@ macro.
 Planted fault
 -------------
 
-tests/faults/fault_circuit_model.patch draws the diode-side load XMLB of bg_ota 18 um long
-instead of 20 um. The 11% current mismatch in the OTA's load is a systematic offset that the
-core multiplies by about 16. The model takes it through the bandgap block run, its untrimmed
-VOUT leaves the trim range, and the row model_trim_yield_27c (every one of the 200 model
-samples within 0.5% at 27 C) fails.
+tests/faults/fault_circuit_model.patch types the output-side folding source XMp2 of the error
+amplifier W = 36 um instead of the 56 um of its twin. The folded currents then differ by about
+4 uA, which the degenerated input pair must steer, a systematic offset near 0.1 V between VREF
+and VOUT that no chopper removes. The model takes it through the regulator's block run, its
+untrimmed VOUT leaves the trim range, and the row model_trim_yield_27c (every one of the 200
+model samples within 0.5% at 27 C) fails. The first form of this fault, a load of bg_ota drawn
+18 um long instead of 20 um, was no longer caught once the chopped mode became the production
+mode, because the output chopper removes the loads' mismatch.
 
-.. list-table:: Fault, model bench at tt, 200 samples (clean: CI run of the README's results; patched: signoff sim on a patched copy of the same revision)
+.. list-table:: Fault, model bench at tt, 200 samples, chopped mode (clean: CI run of the README's results; patched: signoff sim on a patched copy of the same revision)
    :header-rows: 1
 
    * - Figure
@@ -467,16 +470,16 @@ samples within 0.5% at 27 C) fails.
      - 0.0%
    * - yield_pvt_pct
      - 100.0%
-     - 10.0%
+     - 6.5%
    * - Code, transistors and model
      - 16
      - 0
    * - dvout_mv
-     - 0.65
-     - 1.21
+     - 0.60
+     - 40.4
    * - tc_mean_ppm
-     - 27.0
-     - 52.6
+     - @TC_TT@
+     - 52.4
 
 Limits of the model
 -------------------
@@ -487,9 +490,9 @@ Limits of the model
 - The bandgap settles through two equal poles fitted to its first 99% time, which is well
   inside the 4 us of BG. The start-up branch and the zero-current state are not modelled.
 - The mismatch sigmas are typical-process figures, applied at every corner.
-- The chopper is not modelled in time. In chopped mode the bandgap block run gives the mean of
-  the two static phases, and what the chopper leaves beyond it would enter only as the drawn
-  residual offset.
+- The chopper is not modelled in time. In chopped mode, the production mode, the bandgap
+  block run gives the mean of the two static phases, and what the chopper leaves beyond it
+  enters only as the drawn residual offset.
 - The pull-down (100 Ohm), the PG hold (1 mS) and the VREF hold (10 ns) are set values, not
   fitted. They only decide how fast VOUT, PG and VREF reach their off levels, which happens
   well inside the 200 us between bursts.

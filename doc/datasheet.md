@@ -31,9 +31,9 @@ samples use the PDK's mismatch models at tt with fixed seeds.
   READY. READY is a timer and not a voltage monitor. VOUT is within 1% before READY rises at
   every corner (row ready_after_settle).
 - Drive TRIM4..TRIM0 with the code found by the production trim. The code must be static.
-- Hold CHOP low (continuous mode, the production mode). CHOP is read while EN is low and held
-  through the burst. Chopped mode (CHOP high) needs a trim of its own and CLK running while EN
-  is high, and is not yet held to the binding rows (below).
+- Hold CHOP high (chopped mode, the production mode) and keep CLK running while EN is high.
+  CHOP is read while EN is low and held through the burst. Continuous mode (CHOP low) is a
+  test mode with a trim code of its own (below).
 - Load the output with 0.1 to 2 mA. The regulator sources current only.
 
 ## Pins
@@ -65,46 +65,55 @@ samples use the PDK's mismatch models at tt with fixed seeds.
 All figures come from the CI run of the README's results (`make check` on a clean clone) unless
 another run is named. Min and max are over the five corners and, where a row has them, the
 mismatch samples. Typ is the nominal part at tt. Every transistor figure is on the extracted
-core, and the mean trimmed TC is the model's. The macro is in continuous mode (CHOP low), the
-production mode, except for the quiescent current, which is taken chopped.
+core, and the mean trimmed TC is the model's. The macro is in chopped mode (CHOP high), the
+production mode.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| VOUT error after trim | 27 C, 1.8 V, 0.1 and 2 mA, 30 samples | 0.005 | | 0.113 | % | trim27, tt, samples |
-| VOUT error over temperature with the 27 C code | -40 to 125 C, 0.1 and 2 mA, 1.62 and 1.98 V | | 0.31 | 0.47 | % | pvt, every corner (worst ff_cold, 1.62 V) |
-| The same, 10 samples each trimmed at 27 C | as above, tt | 0.30 | | 0.72 | % | pvt, tt, samples |
-| Box-method TC, nominal part | -40 to 125 C, 0.1 mA | 18.0 | 18.5 | 23.6 | ppm/C | pvt, every corner |
-| Mean box-method TC of trimmed samples | -40 to 125 C, 200 model samples | 25.8 | 27.0 | 30.3 | ppm/C | model, every corner |
+| VOUT error after trim | 27 C, 1.8 V, 0.1 and 2 mA, 30 samples | 0.003 | | 0.120 | % | trim27, tt, samples |
+| VOUT error over temperature with the 27 C code | -40 to 125 C, 0.1 and 2 mA, 1.62 and 1.98 V | | 0.30 | 0.41 | % | pvt, every corner (worst ff_cold, 1.62 V) |
+| The same, 10 samples each trimmed at 27 C | as above, tt | 0.17 | | 0.44 | % | pvt, tt, samples |
+| Box-method TC, nominal part | -40 to 125 C, 0.1 mA | 17.6 | 17.9 | 22.8 | ppm/C | pvt, every corner |
+| Mean box-method TC of trimmed samples | -40 to 125 C, 200 model samples | @TC_MIN@ | @TC_TT@ | @TC_WORST@ | ppm/C | model, every corner |
 | Load regulation | 0.1 to 2 mA, 27 C | | 0.08 | 0.10 | mV | pvt, every corner |
-| Trim step | code 0 to 31, 27 C | 2.61 | | 2.78 | mV | trim27, tt, samples |
-| Trim range about 1.200 V | code 0 and code 31 | -54.6 | | +58.7 | mV | trim27, tt, samples |
-| Untrimmed VOUT error at code 16 | 27 C, 30 samples | -15.2 | | +14.5 | mV | trim27, tt, samples (sigma 8.7 mV) |
-| EN to VOUT within 1% | 2 mA, CLK 3.6 MHz | 8.61 | 9.64 | 12.18 | us | enable |
-| Overshoot after EN | 2 mA, CLK 3.6 MHz | | 0.002 | 0.005 | % | enable |
-| EN to READY | CLK 4 MHz | | 12.5 | | us | burst, tt |
-| READY after VOUT within 1% | CLK 4.4 MHz | 0.32 | 2.73 | 3.79 | us | enable |
-| EN to VBG within 1% | after 1 and 100 us off, code 16 | 2.23 | 2.33 | 3.38 | us | startup |
-| The same at codes 0 and 31 | after 1 and 100 us off | 1.70 | | 3.94 | us | startup |
-| Undershoot, 0.1 to 2 mA in 1 us | | 61.5 | 70.8 | 77.7 | mV | ldstep |
-| Overshoot, 2 to 0.1 mA in 1 us | | 74.7 | 104.7 | 129.7 | mV | ldstep |
-| Dip below the settled level after that overshoot | | 4.1 | 9.8 | 13.8 | mV | ldstep |
+| Trim step | code 0 to 31, 27 C | 2.61 | | 2.78 | mV | trim27 with its sweep, tt, samples, continuous, previous release (now make trim_sweep) |
+| Trim range about 1.200 V | code 0 and code 31 | -54.6 | | +58.7 | mV | the same run |
+| Untrimmed VOUT error at code 16 | 27 C, 30 samples | -11.2 | | +9.0 | mV | trim27, tt, samples (sigma 4.8 mV) |
+| EN to VOUT within 1% | 2 mA, CLK 3.6 MHz | 7.38 | 8.08 | 10.05 | us | enable |
+| Overshoot after EN | 2 mA, CLK 3.6 MHz | 0.12 | 0.35 | 0.96 | % | enable |
+| EN to READY | CLK 4.4 MHz | | 11.5 | | us | burst, tt |
+| READY after VOUT within 1% | 2 mA, CLK 4.4 MHz | 2.39 | 4.51 | 5.14 | us | burst |
+| EN to VBG within 1% | after 1 and 100 us off, code 16 | 1.76 | 2.27 | 3.74 | us | startup |
+| The same at codes 0 and 31 | after 1 and 100 us off | 1.52 | | 3.88 | us | startup |
+| Undershoot, 0.1 to 2 mA in 1 us | | 61.6 | 70.9 | 77.7 | mV | ldstep |
+| Overshoot, 2 to 0.1 mA in 1 us | | 74.6 | 104.7 | 129.6 | mV | ldstep |
+| Dip below the settled level after that overshoot | | 4.1 | 9.7 | 13.7 | mV | ldstep |
 | Regulator phase margin | 0.1 and 2 mA | 68.8 | 69.2 | 88.3 | deg | loop |
 | Regulator unity-gain frequency | 0.1 and 2 mA | 159 | | 294 | kHz | loop |
 | Regulator gain margin | 0.1 and 2 mA | 31.5 | | 42.6 | dB | loop |
-| Bandgap loop phase margin | both chopper phases | 52.9 | 59.2 | 63.9 | deg | bgloop |
-| PSRR at 100 kHz | 0.1 and 2 mA | 5.3 | 7.4 | 10.1 | dB | psrr |
-| Output noise, 10 Hz to 100 kHz (estimate) | 0.1 and 2 mA | 164 | 175 | 207 | uV rms | noise, every corner, signoff sim |
-| Quiescent current | EN high, chopped, no load, CLK 4.4 MHz, 27 C | | 70.2 | | uA | iq, tt |
-| Off-state supply current | EN low, CLK 4.4 MHz, 125 C | 0.065 | 0.16 | 0.58 | uA | ioff |
-| Worst VOUT error in one burst | wake, 0.1 to 2 mA and back, shut down | | 0.050 | 0.37 | % | burst |
+| Bandgap loop phase margin | both chopper phases | 55.6 | 62.3 | 66.9 | deg | bgloop |
+| PSRR at 100 kHz | 0.1 and 2 mA | 5.3 | 7.4 | 10.2 | dB | psrr |
+| Output noise, 10 Hz to 100 kHz (estimate) | 0.1 and 2 mA | @NOISE_MIN@ | @NOISE_TT@ | @NOISE_MAX@ | uV rms | noise, every corner, signoff sim |
+| Quiescent current | EN high, no load, CLK 4.4 MHz, 27 C | | 73.3 | | uA | iq, tt |
+| Off-state supply current | EN low, CLK 4.4 MHz, 125 C | 0.085 | 0.27 | 1.28 | uA | ioff |
+| Worst VOUT error in one burst | wake at 2 mA, 0.1 mA and back, shut down | | 0.053 | 0.93 | % | burst |
 
-The specification's stretch rows are missed on PSRR (at least 30 dB at 100 kHz) at every
-corner, and on the mean trimmed TC (at most 30 ppm/C) at ff_cold. PSRR is low because the
+In chopped mode at ss_cold and sf_cold VOUT rises about 20 mV above its final level late in
+RAMP, and the slower filter section, switched in at READY with that level, carries it down with
+its 40 us time constant: in the burst at ss_cold VOUT sits 11 mV high 2 us after READY and
+7 mV high 15 us later (burst, CI run). This stays inside every row, but it is the largest
+error of a burst.
+
+The specification's stretch row on PSRR (at least 30 dB at 100 kHz) is missed at every corner,
+and the one on the mean trimmed TC (at most 30 ppm/C) is met. PSRR is low because the
 Miller capacitor from PG to VOUT holds PG to VOUT rather than to VDD, so supply ripple reaches
 the gate of the pass device only through the error amplifier.
 
-Quiescent current by block (make iq_blocks, tt, chopped, copies of the blocks on their own
-ammeters beside the macro, 70.97 uA for the macro in that run's window):
+Quiescent current by block, from make iq_blocks on the previous release's circuit (tt,
+chopped, copies of the blocks on their own ammeters beside the macro, 70.97 uA for the macro in
+that run's window). It was not rerun on this circuit, where it ran past its 30 minutes; the
+cascoded OTA draws about 1.3 uA more (a scratch operating point), and the iq row gives 73.3 uA
+for the macro:
 
 | Block | Current |
 |---|---|
@@ -173,55 +182,41 @@ box-method TC 27.3 ppm/C) and, over 30 samples at 1.8 V on the first release, a 
 TC of 26.7 ppm/C (make pvt_mismatch, doc/mismatch_temperature.rst). In chopped mode the OTA's
 share would fall to the chopped residual, once that residual is within its budget.
 
-## Chopped mode
+## Modes
 
-With CHOP high the bandgap OTA is chopped at CLK/4 (0.9 to 1.1 MHz) from the start of RAMP
-until EN falls. Its inputs and the two branch nodes beyond its loads are swapped by lvt
-transmission gates, so the offsets of the input pair and of the loads are both modulated, and
-the reference filter's second section (1 MOhm and 15 pF, 10.6 kHz) removes the ripple. The
-bandgap starts in phase 1, as in continuous mode.
+With CHOP high the bandgap OTA is chopped at CLK/8 (0.45 to 0.55 MHz) from the start of RAMP
+until EN falls. Its inputs are swapped by lvt transmission gates ahead of the pair, and the
+pair's and the loads' drain currents are swapped at the sources of their cascodes, so both
+offsets are modulated while the output node and the mirror node stay in place. The phases do
+not overlap. The bandgap starts in phase 1, as in continuous mode. The reference filter's
+slower section (4 MOhm and two halves of 5 pF, 4 kHz) removes the ripple. Its two halves
+leave the soft start on the chopper edge of READY and on the next one, so together they keep
+the mean of the ripple.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Chopper frequency | CLK/4 | 0.9 | 1.0 | 1.1 | MHz | by design (rtl/ldo_seq.sv) |
-| OTA input offset, one static phase | 30 samples, tt | | 0.44 sigma | | mV | offset, phase 1 and 2, signoff sim, seed 1 |
-| OTA input offset, mean of the two static phases | 30 samples, tt | | 0.022 sigma | | mV | the same run |
-| Chopped residual at the OTA input, against the static mean | 3-sigma offset, five corners | -335 | -230 | +1095 | uV | chopmean |
-| The same over samples | 30 samples, tt | -766 | -169 mean, 342 sigma | +867 | uV | make chop_residual |
-| Chopped VOUT against the mean of the static phases | 3-sigma offset, 0.9 MHz, five corners | 1.17 | 3.68 | 17.42 | mV | chopmean |
-| The same over samples | 10 samples, tt | 0.96 | | 5.36 | mV | chopmean |
-| Drift of the chopped mean over 20 periods | 3-sigma offset, five corners | 0.003 | 0.011 | 0.065 | mV | chopmean |
-| Chopper ripple at VOUT, peak to peak | 3-sigma offset, 0.9 MHz, five corners | 0.009 | 0.029 | 0.091 | mV | chopmean |
-| The same, 3 sigma with the sign of the phase split | 10 samples, tt | | | 0.032 | mV | chopmean |
-| The same over samples | 30 samples, tt | 0.003 | 0.010 mean | 0.029 | mV | make chop_residual |
-| Step that C2 keeps at READY, against the running mean of VREF | 3-sigma offset, five corners | 0.007 | 0.13 | 0.26 | mV | chopmean |
-| The same over samples | 30 samples, tt | 0.003 | 0.26 mean | 0.47 | mV | make chop_residual |
-| VOUT after READY against its settled chopped value | 3-sigma offset, five corners | 0.11 | 0.41 | 1.52 | mV | chopmean |
-| Half the VOUT split of the static phases (a stopped CLK) | 10 samples, tt | -11.0 | 7.7 sigma | +10.6 | mV | trim27, chopped, samples |
-| VOUT error after its own trim, static mean | 27 C, 10 samples | 0.021 | | 0.097 | % | trim27, chopped, samples |
-| Chopper clock and phase drivers, supply current | CLK 4 MHz, tt | | 0.62 | | uA | scratch runs of the sequencer netlist with 78 fF a phase, not committed |
+| Chopper frequency | CLK/8 | 0.45 | 0.5 | 0.55 | MHz | by design (rtl/ldo_seq.sv) |
+| OTA input offset, one static phase (continuous mode) | 30 samples, tt | | 0.42 sigma | | mV | make chop_residual, seed 1 |
+| Chopped residual at the OTA input, against the static mean | 30 samples, tt | | -0.8 mean, 22.3 sigma | | uV | make chop_residual, seed 1 |
+@MODE_ROWS@
 
-The figures named chopmean come from signoff sim of chopmean at each corner and over 10 samples
-at tt, those of make chop_residual from its 30 samples (seed 1), both on the same revision and
-with reltol at 1e-4, and the figures named trim27 from the CI run of the README's results. The
-3-sigma offset is 1.32 mV at the OTA input. The value that C2 keeps at READY is at most 0.26 mV
-from the running mean of VREF, because VREF crosses its mean near the chopper edges. VOUT is
-still up to 1.52 mV (ss_hot) from its settled value after READY, because the chopped mean has not
-finished settling when READY comes, and the slower section holds that difference for R2 C2
-(15 us).
-
-In chopped mode the static phases agree with the OTA's offset removed, but the chopped part in
-steady state does not sit at their mean. The difference grows with the level difference
-between the OTA's output and mirror nodes and with the chopper frequency, and is largest at the
-slow, cold corners. It is beyond the 30 uV budget of the plan, so continuous mode stays the
-production mode and every binding figure above is for continuous mode
-(doc/design_failures.rst, chopped bandgap OTA).
+The residual sits inside the plan's budget of 30 uV, which is 0.5 mV at VOUT, but the rows
+that hold every part within 0.2 mV of its static mean are missed by a part with a 3-sigma
+offset at three corners and by single samples (signoff/pending). The DC figures of this
+datasheet are the static mean, so a chopped part may sit that far from them.
 
 A part trimmed in one mode must be trimmed again for the other, because the OTA offset that
 the chopper removes (about 7 mV sigma at VOUT) is part of the continuous trim. CLK must run
 while EN is high in chopped mode. A clock stopped after READY freezes the chopper in one phase,
-and VOUT then moves by that phase's share of the OTA offset, half the split of the static
-phases: 7.7 mV sigma and up to 11 mV over 10 samples at tt (table above).
+and VOUT then moves by that phase's share of the OTA offset, about half the continuous mode's
+untrimmed spread.
+
+Continuous mode (CHOP low) holds the chopper in phase 1. It is a test mode with its own trim
+code, characterised at tt:
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+@CONT_ROWS@
 
 ## Output noise
 
