@@ -198,7 +198,7 @@ simulated at that code over -40 to 125 C (13 temperatures) at the corner's suppl
 The model runs the same temperatures at the same code, supply and load. dvout_mv is the
 largest difference. The model's own code comes from the same search on a table of the model.
 
-.. list-table:: Model bench, CI sample count (200), extracted core, continuous mode, CI run of the README's results
+.. list-table:: Model bench, CI sample count (200), extracted core, chopped mode, CI run of the README's results
    :header-rows: 1
 
    * - Corner
@@ -208,33 +208,34 @@ largest difference. The model's own code comes from the same search on a table o
      - tc_mean_ppm, 200 samples
    * - tt
      - 16
-     - 0.65
-     - 17.7 ppm/C
-     - 27.0 ppm/C
+     - 0.60
+     - 16.8 ppm/C
+     - 20.7 ppm/C
    * - ss_hot
      - 16
-     - 0.80
-     - 17.0 ppm/C
-     - 25.8 ppm/C
+     - 0.72
+     - 16.2 ppm/C
+     - 20.0 ppm/C
    * - ss_cold
      - 16
-     - 0.80
-     - 17.0 ppm/C
-     - 25.8 ppm/C
+     - 0.72
+     - 16.2 ppm/C
+     - 20.0 ppm/C
    * - ff_cold
      - 16
-     - 0.26
-     - 22.1 ppm/C
-     - 30.3 ppm/C
+     - 0.31
+     - 20.7 ppm/C
+     - 23.1 ppm/C
    * - sf_cold
      - 17
-     - 0.75
-     - 22.5 ppm/C
-     - 27.3 ppm/C
+     - 0.70
+     - 21.6 ppm/C
+     - 21.6 ppm/C
 
-The row model_agreement (at most 3 mV at tt) is met with 0.65 mV. One run of the bench
-takes about 2 minutes on one thread (2.0 to 2.1 minutes at each of the five corners in one
-sequential run), of which the table of 200 samples at 32 codes takes about 70 s. The model's
+The row model_agreement (at most 3 mV at tt) is met with 0.60 mV. In continuous mode, on the
+previous release, tc_mean_ppm was 25.8 to 30.3 ppm/C, because the OTA offset itself was left
+for the trim to turn into slope. One run of the bench takes about 1.4 minutes on one thread
+in chopped mode (CI run), since its samples are searched in step. The model's
 own trim picks the transistors' code at every corner.
 
 In chopped mode each transistor operating point is two, one a chopper phase. The production search
@@ -478,7 +479,7 @@ mode, because the output chopper removes the loads' mismatch.
      - 0.60
      - 40.4
    * - tc_mean_ppm
-     - @TC_TT@
+     - 20.7
      - 52.4
 
 Limits of the model

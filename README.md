@@ -89,7 +89,7 @@ chopped part as the mean of its two static phases, and chopmean compares that me
 chopped part in steady state. Over 30 samples at tt the residual at the OTA input has a mean
 of -12.6 uV and a sigma of 21.9 uV (make chop_residual, seed 1, 29 samples: one sample's run
 stopped on a time step), within its 30 uV budget, and in
-continuous mode the OTA offset has a sigma of 0.42 mV at its input in the same run. At CLK/4
+continuous mode the OTA offset has a sigma of 0.41 mV at its input in the same run. At CLK/4
 (0.9 MHz) the nominal chopped mean reached 0.39 mV at VOUT at ss_hot, so the divider makes
 CLK/8. Two chopped rows of our own still miss: a part with a 3-sigma OTA offset sits up to
 0.29 mV from its static mean, and single samples up to about 1 mV, against 0.2 mV
@@ -193,11 +193,11 @@ Results
 
 All figures below come from one clean-clone run of `.ci/run` on 8 cores, with a read-only copy
 of shared/ beside the clone and an empty HOME: `make sim` on ioff from a clean tree, then `make
-check` (`make test`, then signoff run on both configurations), @CI_WALL@ minutes and @CI_CORE@
-core-seconds in all (make check alone @CHECK_WALL@ minutes and @CHECK_CORE@ core-seconds, as
+check` (`make test`, then signoff run on both configurations), 27.3 minutes and 10,896
+core-seconds in all (make check alone 26.1 minutes and 10,821 core-seconds, as
 /usr/bin/time printed them). That is far above the 6,000 core-seconds that CI must stay within
 (doc/design_review.rst, case C14): the macro transients now run chopped, and burst (five runs,
-about 1,000 s each), enable (five, about 540 s each), pvt (30 runs, 46 s each) and iq (610 s)
+about 720 s each), enable (five, about 400 s each), pvt (30 runs, 43 s each) and iq (420 s)
 take most of it. Every bench simulates the bandgap core extracted from its layout (capacitance
 only) and the other blocks as schematics with estimated wire loads. signoff prints such a row
 as met "on the schematic", because not every block is drawn. Corners are tt (1.8 V, 27 C),
@@ -220,7 +220,7 @@ benches/. Every binding row is held in chopped mode, the production mode. The da
 | One burst at every corner | at most 2.5% | 0.93% | burst, ss_cold | met |
 | Bandgap loop phase margin, worse of the two chopper phases | at least 45 deg | 55.6 deg | bgloop, ff_cold | met |
 | EN to VBG within 1%, after 1 and 100 us off, code 16 | at most 4 us | 3.74 us | startup, ss_cold, 100 us off | met |
-| Model against extracted transistors, VOUT over -40 to 125 C | at most 3 mV | @MODEL_AGREE@ mV | model, tt | met |
+| Model against extracted transistors, VOUT over -40 to 125 C | at most 3 mV | 0.60 mV | model, tt | met |
 | Sequencer testbench failures, reset test unknown outputs | 0 | 0, 0 | logic (Icarus, RTL) | met |
 | Routed sequencer: DRC and antenna violations | 0 | 0 | flow | met |
 | Routed sequencer: worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 178.5 ns, 0.210 ns | flow | met |
@@ -246,9 +246,9 @@ benches/. Every binding row is held in chopped mode, the production mode. The da
 | Chopped VOUT against the mean of the static phases, 3-sigma OTA offset (our row) | at most 0.2 mV | 0.293 mV | chopmean, tt (0.10 to 0.28 mV elsewhere) | missed, pending |
 | The same, 10 mismatch samples (our row) | at most 0.2 mV | 0.70 mV | chopmean, tt, sample 1 | missed, pending |
 | PSRR at 100 kHz, 0.1 and 2 mA (stretch) | at least 30 dB | 5.3 dB | psrr, ss_hot, 0.1 mA | missed |
-| Mean box-method TC of trimmed samples (stretch, model) | at most 30 ppm/C | @TC_WORST@ ppm/C | model, @TC_WHERE@ | met |
+| Mean box-method TC of trimmed samples (stretch, model) | at most 30 ppm/C | 23.1 ppm/C | model, ff_cold (20.0 to 21.6 elsewhere) | met |
 
-The verdicts were SIGNOFF PASS for signoff/bg_core.toml and @VERDICT@ for
+The verdicts were SIGNOFF PASS for signoff/bg_core.toml and SIGNOFF OPEN for
 signoff/livewake_ldo.toml, whose only failed rows are the three of signoff/pending (the two
 chopped-mean rows and the error amplifier's offset sigma). The lock check passed in both. The
 four planted faults of signoff/livewake_ldo.toml were each caught in the same run (fault_circuit
@@ -286,8 +286,8 @@ Other figures of the same run:
 | Bandgap loop unity-gain frequency and gain margin, both phases alike | 294 to 475 kHz, 11.2 dB at least | bgloop |
 | Overshoot on the 2 to 0.1 mA release | 74.7 to 129.7 mV | ldstep |
 | Wake to READY at 4.4 MHz | 11.5 us after EN | burst |
-| Model against transistors, VOUT over temperature | @MODEL_RANGE@ | model |
-| Model's mean box-method TC, nominal part | @MODEL_NOMINAL@ | model |
+| Model against transistors, VOUT over temperature | 0.31 mV (ff_cold) to 0.72 mV (ss) | model |
+| Model's mean box-method TC, nominal part | 16.2 to 21.6 ppm/C | model |
 | Model's trim yield over -40 to 125 C, 200 samples | 100% at every corner | model |
 | Chopped mean against the static mean, 3-sigma OTA offset, per corner | 0.29 (tt), 0.23 (ss_hot), 0.10 (ss_cold), 0.28 (ff_cold), 0.11 mV (sf_cold) | chopmean |
 | Chopped residual at the OTA input, the same part | -18.2 (tt), -14.0 (ss_hot), +6.4 (ss_cold), -17.6 (ff_cold), -6.9 uV (sf_cold) | chopmean |

@@ -74,7 +74,7 @@ production mode.
 | VOUT error over temperature with the 27 C code | -40 to 125 C, 0.1 and 2 mA, 1.62 and 1.98 V | | 0.30 | 0.41 | % | pvt, every corner (worst ff_cold, 1.62 V) |
 | The same, 10 samples each trimmed at 27 C | as above, tt | 0.17 | | 0.44 | % | pvt, tt, samples |
 | Box-method TC, nominal part | -40 to 125 C, 0.1 mA | 17.6 | 17.9 | 22.8 | ppm/C | pvt, every corner |
-| Mean box-method TC of trimmed samples | -40 to 125 C, 200 model samples | @TC_MIN@ | @TC_TT@ | @TC_WORST@ | ppm/C | model, every corner |
+| Mean box-method TC of trimmed samples | -40 to 125 C, 200 model samples | 20.0 | 20.7 | 23.1 | ppm/C | model, every corner |
 | Load regulation | 0.1 to 2 mA, 27 C | | 0.08 | 0.10 | mV | pvt, every corner |
 | Trim step | code 0 to 31, 27 C | 2.61 | | 2.78 | mV | trim27 with its sweep, tt, samples, continuous, previous release (now make trim_sweep) |
 | Trim range about 1.200 V | code 0 and code 31 | -54.6 | | +58.7 | mV | the same run |
@@ -93,7 +93,7 @@ production mode.
 | Regulator gain margin | 0.1 and 2 mA | 31.5 | | 42.6 | dB | loop |
 | Bandgap loop phase margin | both chopper phases | 55.6 | 62.3 | 66.9 | deg | bgloop |
 | PSRR at 100 kHz | 0.1 and 2 mA | 5.3 | 7.4 | 10.2 | dB | psrr |
-| Output noise, 10 Hz to 100 kHz (estimate) | 0.1 and 2 mA | @NOISE_MIN@ | @NOISE_TT@ | @NOISE_MAX@ | uV rms | noise, every corner, signoff sim |
+| Output noise, 10 Hz to 100 kHz (estimate, one static phase) | 0.1 and 2 mA | 134 | 142 | 179 | uV rms | noise, every corner, signoff sim |
 | Quiescent current | EN high, no load, CLK 4.4 MHz, 27 C | | 73.3 | | uA | iq, tt |
 | Off-state supply current | EN low, CLK 4.4 MHz, 125 C | 0.085 | 0.27 | 1.28 | uA | ioff |
 | Worst VOUT error in one burst | wake at 2 mA, 0.1 mA and back, shut down | | 0.053 | 0.93 | % | burst |
@@ -132,13 +132,13 @@ code range 0 to 31 for the two codes that bracket 1.200 V and keeps the nearer o
 measures each code once. The procedure fails when VOUT is still outside
 0.5% at the chosen code, and logs the mode, the code, VOUT, its error and the time taken for
 every part (doc/production_trim.rst). On silicon the same search runs on a measured VOUT. The
-trim is made in the mode in which the part will run: in continuous mode on phase 1, and in
-chopped mode on the mean of the two static phases, each its own code.
+trim is made in the mode in which the part will run: in chopped mode, the production mode, on
+the mean of the two static phases, and in continuous mode on phase 1, each its own code.
 
 | Figure | Value | Run |
 |---|---|---|
-| Codes chosen, 30 samples at tt, continuous | 11 to 22 | trim27, tt, samples |
-| Codes chosen, 10 samples at tt, chopped | 12 to 19 | trim27, tt, chopped, samples |
+| Codes chosen, 30 samples at tt, chopped | 13 to 20 | trim27, tt, samples |
+| Codes chosen, 10 samples at tt, continuous | 11 to 22 | trim27, tt, continuous, samples |
 | Code of the nominal part | 16 (17 at sf_cold) | pvt, every corner |
 | Simulations for one trim, nominal part | 5 (26.9 s), code 16, VOUT 1.200168 V | make trim_macro, tt, continuous |
 | Model samples within 0.5% at 27 C after the search | 200 of 200 at every corner | model |
@@ -155,7 +155,8 @@ These residues set the spread of trimmed parts over temperature:
 
 | Residue | Size | At 27 C before trim | After trim, at -40 C | After trim, at 125 C |
 |---|---|---|---|---|
-| OTA input offset, times about 16 to VOUT | 0.431 mV sigma | -7.0 mV | -1.57 mV | +2.26 mV |
+| OTA residual in chopped mode, times about 16 to VOUT | 21.9 uV sigma | -0.36 mV | -0.08 mV | +0.11 mV |
+| OTA input offset in continuous mode, the same gain | 0.431 mV sigma | -7.0 mV | -1.57 mV | +2.26 mV |
 | Error amplifier offset | 2.86 mV sigma | +2.86 mV | +0.64 mV | -0.93 mV |
 | Resistor tracking, the Q2 string below the tap | 1 ppm/K | 0 | +0.11 mV | -0.27 mV |
 | Resistor tracking, the Q2 string above the tap | 1 ppm/K | 0 | -0.12 mV | +0.31 mV |
@@ -164,8 +165,8 @@ These residues set the spread of trimmed parts over temperature:
 These come from the model with the parameters of the first release's CI run at tt
 (model_parameters.spice of the model bench), one residue at a time on the nominal part at code
 16, with the error at 27 C taken out as the trim does it, in proportion to absolute
-temperature. They were not rerun on the chopped OTA, whose continuous mode has the same pair
-and loads. The sigmas are those the model's mismatch samples draw (doc/model.rst): the OTA's
+temperature. The row of the chopped residual is the continuous row scaled by 21.9 uV over
+0.431 mV, because the residue is linear in the offset; the model was not rerun for it. The sigmas are those the model's mismatch samples draw (doc/model.rst): the OTA's
 from the offset bench (100 samples) and the error amplifier's from ea_offset in that run (the
 CI run of the README's results gives 2.65 mV). The kit gives no TC mismatch
 for res_high_po, so tracking is shown per ppm/K.
@@ -176,11 +177,10 @@ made at 1 mA, so the pass device's dissipation at 2 mA (about 0.6 mW more at 1.8
 warm one side of the pnp array. Place the macro's core away from the pass device's heat, with
 the array's axis of symmetry facing it.
 
-On trimmed transistor samples the residues give slopes of -54 to +39 uV/K at tt (mean +0.3,
-sigma 27 uV/K; pvt, tt, 10 samples at 1.62 and 1.98 V, CI run of the README's results, mean
-box-method TC 27.3 ppm/C) and, over 30 samples at 1.8 V on the first release, a mean box-method
-TC of 26.7 ppm/C (make pvt_mismatch, doc/mismatch_temperature.rst). In chopped mode the OTA's
-share would fall to the chopped residual, once that residual is within its budget.
+On trimmed transistor samples in chopped mode the residues give slopes of -9.6 to +29.8 uV/K
+at tt (mean +9.7, sigma 13.1 uV/K; pvt, tt, 10 samples at 1.62 and 1.98 V, CI run of the
+README's results, mean box-method TC 20.7 ppm/C), against -54 to +39 uV/K (sigma 27 uV/K,
+27.3 ppm/C) in continuous mode in the previous release's CI run. @PVT_MISMATCH@
 
 ## Modes
 
@@ -196,9 +196,16 @@ the mean of the ripple.
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | Chopper frequency | CLK/8 | 0.45 | 0.5 | 0.55 | MHz | by design (rtl/ldo_seq.sv) |
-| OTA input offset, one static phase (continuous mode) | 30 samples, tt | | 0.42 sigma | | mV | make chop_residual, seed 1 |
-| Chopped residual at the OTA input, against the static mean | 30 samples, tt | | -0.8 mean, 22.3 sigma | | uV | make chop_residual, seed 1 |
-@MODE_ROWS@
+| OTA input offset, one static phase (continuous mode) | 30 samples, tt | -1.10 | 0.41 sigma | +0.74 | mV | make chop_residual, seed 1 |
+| Chopped residual at the OTA input, against the static mean | 29 samples, tt | -39 | -12.6 mean, 21.9 sigma | +47 | uV | make chop_residual, seed 1 (one run stopped on a time step) |
+| Chopped VOUT against the static mean, part with a 3-sigma OTA offset | five corners | 0.10 | 0.29 | 0.29 | mV | chopmean |
+| The same, single samples with no added offset | 10 samples, tt | 0.045 | | 0.70 | mV | chopmean, samples |
+| Chopped mean, two windows 20 periods apart | five corners | | | 0.006 | mV | chopmean |
+| Chopper ripple at VOUT, 3-sigma OTA offset | five corners | 0.037 | 0.097 | 0.236 | mV | chopmean |
+| The same, 3 sigma with the sign of the phase split | 10 samples, tt | | | 0.16 | mV | chopmean, samples |
+| Step of VREF once both C2 halves are in, 3-sigma OTA offset | five corners | 0.004 | 0.004 | 0.143 | mV | chopmean |
+| VOUT's largest error over whole periods after READY, the same part | five corners | 0.92 | 1.41 | 1.72 | mV | chopmean |
+| Half the VOUT split of the static phases (a stopped CLK) | 30 samples, tt | -13.9 | 7.1 sigma | +14.8 | mV | trim27, samples |
 
 The residual sits inside the plan's budget of 30 uV, which is 0.5 mV at VOUT, but the rows
 that hold every part within 0.2 mV of its static mean are missed by a part with a 3-sigma
@@ -216,7 +223,9 @@ code, characterised at tt:
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-@CONT_ROWS@
+| Untrimmed VOUT error at code 16 | 27 C, 10 samples | -15.2 | 8.5 sigma | +13.4 | mV | trim27, continuous, samples |
+| Codes chosen by the trim | 10 samples | 11 | | 22 | | trim27, continuous, samples |
+| VOUT error after its own trim | 27 C, 0.1 and 2 mA, 10 samples | 0.028 | | 0.117 | % | trim27, continuous, samples |
 
 ## Output noise
 
@@ -226,23 +235,25 @@ the code at 16, the 500 pF and a noiseless load). The res_high_po resistors make
 noise in ngspice (a lone 1.41 by 76 um unit gives the 4kT/R of its 17.8 kOhm), and the MOS
 models add flicker noise. The sequencer is idle in the ON state and is not included.
 
-The figures are for continuous mode with the slower filter section in, as after READY. In
-chopped mode the OTA's flicker noise would be moved to the chopper frequency, which ngspice's
-.noise cannot show, so the figures hold for one static phase.
+The figures are for one static chopper phase with the slower filter section in, as after READY.
+In chopped mode the OTA's flicker noise is moved to the chopper frequency, which ngspice's
+.noise cannot show, so the figures are an upper estimate of what the chopped part gives below
+the chopper frequency.
 
 | Figure | 0.1 mA | 2 mA | Run |
 |---|---|---|---|
-| 10 Hz to 100 kHz, tt | 175 uV rms | 175 uV rms | noise, tt |
-| 10 Hz to 100 kHz, lowest and highest corner | 164 to 207 uV rms | 164 to 207 uV rms | noise, ss_cold and sf_cold |
+| 10 Hz to 100 kHz, tt | 142 uV rms | 141 uV rms | noise, tt |
+| 10 Hz to 100 kHz, lowest and highest corner | 134 to 179 uV rms | 134 to 179 uV rms | noise, ss_cold and sf_cold |
 | Density at 100 Hz, tt | 4.2 uV/sqrt(Hz) | 4.2 uV/sqrt(Hz) | noise, tt |
-| Density at 10 kHz, tt | 0.82 uV/sqrt(Hz) | 0.82 uV/sqrt(Hz) | noise, tt |
+| Density at 10 kHz, tt | 0.47 uV/sqrt(Hz) | 0.47 uV/sqrt(Hz) | noise, tt |
 
-The same band at VREF gives 161 uV rms at tt, so most of it is still the reference's. The
-second filter section (1 MOhm and 15 pF, 10.6 kHz) halves the first release's 350 uV, but the
-flicker noise of the bandgap OTA below 10 kHz, which reaches VOUT with the same gain of about
-16 as its offset, passes it. The aim of 100 uV is missed. The figures come from `signoff sim
-signoff/livewake_ldo.toml noise --corner tt,ss_hot,ss_cold,ff_cold,sf_cold --at
-iload=100u,2m`, run on the same revision as the CI run.
+The same band at VREF gives 123 uV rms at tt, so most of it is still the reference's. The
+slower filter section (4 MOhm and 10 pF, 4 kHz) takes the 10 kHz density from 0.82 to
+0.47 uV/sqrt(Hz) against the previous 10.6 kHz section, but the flicker noise of the bandgap
+OTA below a few kHz, which reaches VOUT with the same gain of about 16 as its offset, passes
+it in a static phase. The aim of 100 uV is missed in that estimate. The figures come from
+`signoff sim signoff/livewake_ldo.toml noise --corner tt,ss_hot,ss_cold,ff_cold,sf_cold --at
+iload=100u,2m`, run on the revision of the CI run.
 
 ## Curves
 
