@@ -281,6 +281,7 @@ Other figures of the same run:
 | Trim range about the target | -54.6 to -26.6 mV at code 0, +26.8 to +58.7 mV at code 31 | the same run |
 | VOUT slope over -40 to 125 C at 0.1 mA, 1.62 V | +5.3 uV/K (tt), +7.3 uV/K (ss), +0.1 uV/K (ff), +20.2 uV/K (sf) | pvt |
 | Slope of 10 trimmed samples | -9.6 to +29.8 uV/K over both supplies, mean box-method TC 20.7 ppm/C | pvt, tt, 1.62 and 1.98 V |
+| Mean box-method TC of 30 trimmed transistor samples, 1.8 V | 22.9 ppm/C (slopes -31.6 to +45.5 uV/K), against 26.7 ppm/C in continuous mode on the first release | make pvt_mismatch's signoff sim with seven jobs, tt, outside CI |
 | PG at 2 mA and 1.62 V, lowest over temperature | 0.42 V (sf), 0.45 V (ss), 0.47 V (tt), 0.49 V (ff) | pvt |
 | Regulator unity-gain frequency and gain margin | 159 to 294 kHz, 31.5 dB at least | loop |
 | Bandgap loop unity-gain frequency and gain margin, both phases alike | 294 to 475 kHz, 11.2 dB at least | bgloop |

@@ -180,7 +180,10 @@ the array's axis of symmetry facing it.
 On trimmed transistor samples in chopped mode the residues give slopes of -9.6 to +29.8 uV/K
 at tt (mean +9.7, sigma 13.1 uV/K; pvt, tt, 10 samples at 1.62 and 1.98 V, CI run of the
 README's results, mean box-method TC 20.7 ppm/C), against -54 to +39 uV/K (sigma 27 uV/K,
-27.3 ppm/C) in continuous mode in the previous release's CI run. @PVT_MISMATCH@
+27.3 ppm/C) in continuous mode in the previous release's CI run. Over 30 samples at 1.8 V the
+chopped part gives a mean box-method TC of 22.9 ppm/C (slopes -31.6 to +45.5 uV/K, sigma
+18.4 uV/K; the signoff sim command of make pvt_mismatch with seven jobs, then
+scripts/pvt_spread.tcl), against 26.7 ppm/C in continuous mode on the first release.
 
 ## Modes
 
