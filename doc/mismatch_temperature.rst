@@ -338,4 +338,5 @@ On transistors, 30 samples at tt and 1.8 V give a mean box-method TC of 22.9 ppm
 -31.6 to +45.5 uV/K with a sigma of 18.4 uV/K, and almost no slope against the chosen code
 (1.14 uV/K a code, correlation 0.11). That run is the signoff sim command of make pvt_mismatch
 with seven jobs in place of two, followed by scripts/pvt_spread.tcl. What spreads the slope
-now is no longer the OTA offset, and the error amplifier's offset (above) is its next share.
+now is no longer the OTA offset. By the same rule the error amplifier's offset (above), about
+3 mV sigma, gives about 10 uV/K sigma of slope, a large part of what is left.
