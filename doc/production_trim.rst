@@ -155,10 +155,10 @@ Results
 -------
 
 Both runs are on the macro at tt with nominal devices, the bandgap core extracted from its
-layout (capacitance only) and the other blocks as schematics, the bandgap OTA being the chopped
-one. The header loads the kit's tt section of sky130.lib.spice. They were made with ``make
-trim_macro`` and ``make drift``, outside CI, in continuous mode, the default and production
-mode, on the revision of the README's results.
+layout (capacitance only) and the other blocks as schematics. The header loads the kit's tt
+section of sky130.lib.spice. They were made with ``make trim_macro`` and ``make drift``,
+outside CI, in chopped mode, the default and production mode, on the revision of the README's
+results.
 
 .. list-table::
    :header-rows: 1
@@ -167,26 +167,27 @@ mode, on the revision of the README's results.
      - Value
      - Run
    * - Trim log line
-     - part=tt_nominal status=pass mode=continuous code=16 vout=1.200168 error_pct=0.0140 steps=5 runs=5 seconds=26.9
+     - part=tt_nominal status=pass mode=chopped code=16 vout=1.200062 error_pct=0.0052 phase1=1.200062 phase2=1.200062 steps=5 runs=5 seconds=35.7
      - make trim_macro
-   * - VOUT at codes 15, 16, 17, 19 and 23
-     - 1.197478, 1.200168, 1.202881, 1.208378 and 1.219661 V
+   * - VOUT at codes 15, 16, 17, 19 and 23 (mean of the two phases)
+     - 1.197345, 1.200062, 1.202804, 1.208358 and 1.219764 V
      - make trim_macro
    * - Code chosen by the pvt bench at tt
      - 16
      - pvt, tt, 1.62 and 1.98 V
    * - VOUT at code 16 from -40 to 125 C
-     - 1.196527 V at -40 C, 1.200168 V at 27 C, 1.197557 V at 125 C
+     - 1.196528 V at -40 C, 1.200062 V at 27 C, 1.197357 V at 125 C
      - make drift
    * - Drift of VOUT, least-squares slope
-     - +0.76 uV/K, +0.64 ppm/K of 1.19871 V at 300 K
+     - -0.64 uV/K, -0.54 ppm/K of 1.19861 V at 300 K
      - make drift
    * - Slope through absolute zero, kind
-     - 3709.3 uV/K, constant
+     - 3708.9 uV/K, constant
      - make drift
 
 The trimmed part now bows symmetrically about 27 C, so its least-squares slope is small and
 the fit through absolute zero calls it a constant, not a PTAT drift. Before the divider was
-centred the same runs gave +26.65 uV/K. Each code is one ngspice run of about 5 s, most of it
-spent reading the kit's .lib, so the second operating point of a chopped part adds about half
-a second a code. A trim of five codes logs about 27 s.
+centred the same runs gave +26.65 uV/K. The nominal part's two static phases agree, so both
+phases read the same VOUT. Each code is one ngspice run of about 7 s, most of it spent reading
+the kit's .lib and in the two operating points of the chopped part. A trim of five codes logs
+about 36 s (27 s in continuous mode on the previous release).

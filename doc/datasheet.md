@@ -140,7 +140,7 @@ the mean of the two static phases, and in continuous mode on phase 1, each its o
 | Codes chosen, 30 samples at tt, chopped | 13 to 20 | trim27, tt, samples |
 | Codes chosen, 10 samples at tt, continuous | 11 to 22 | trim27, tt, continuous, samples |
 | Code of the nominal part | 16 (17 at sf_cold) | pvt, every corner |
-| Simulations for one trim, nominal part | 5 (26.9 s), code 16, VOUT 1.200168 V | make trim_macro, tt, continuous |
+| Simulations for one trim, nominal part | 5 (35.7 s), code 16, VOUT 1.200062 V | make trim_macro, tt, chopped |
 | Model samples within 0.5% at 27 C after the search | 200 of 200 at every corner | model |
 | Model samples within 0.5% at 27 C, and within 2.5% from -40 to 125 C | 3000 of 3000, 3000 of 3000 | make trim_yield, tt, run on the first release's OTA (doc/model.rst) |
 | Duty-cycled record of 30 bursts, wake to within 1% | 8.71 to 9.02 us | make records, model with the sequencer in Icarus, tt, run on the first release's OTA |
