@@ -168,7 +168,7 @@ for case C1. Each case below was repaired or measured in the next work.
        (L = 4 um) with a 25 nA sink on DA against its leakage when hot.
      - bgpush at every corner (row bandgap_push_recovery: VBG lifted to VDD for 1 us, back
        within 2 mV of its level before; 0.001 to 0.026 mV, back within 1% in 0.97 to 1.71 us
-       in the CI run of the README's results);
+       in an earlier release's CI run);
        a block run with VBG forced from 0 V to VDD at the five corners and sf and fs at -40
        and 125 C, 1.62 and 1.98 V, res and cap high and low (run outside signoff);
        `make crossings` at sf and fs (doc/crossings.rst)
@@ -232,7 +232,7 @@ for case C1. Each case below was repaired or measured in the next work.
        within 1% with CLK at 4.4 MHz.
      - serious
      - Rf from 160 to 130 kOhm. The margin there is 0.72 us in the last crossings run, on the
-       repaired bandgap and the extracted core. In the CI run of the README's results the
+       repaired bandgap and the extracted core. In an earlier release's CI run the
        smallest margin at 4.4 MHz at the locked corners is 1.07 us (sf_cold), the longest enable
        time 11.31 us, and the overshoot stays under 0.001%.
      - enable in `make crossings` (doc/crossings.rst); enable and ready_after_settle at every

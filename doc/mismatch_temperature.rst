@@ -84,8 +84,8 @@ box_tc_ppm = (max - min)/(1.2 V x 165 K).
 
 The row vout_pvt_mismatch holds 10 samples at tt, at 1.62 and 1.98 V, to the specification's
 2.5%. The figures below are from that row's runs (pvt, tt, 10 samples, read by
-scripts/pvt_spread.tcl), first on the first circuit with the schematic core, then in the CI run
-of the README's results, after the OTA repair and with the extracted core:
+scripts/pvt_spread.tcl), first on the first circuit with the schematic core, then in an
+earlier release's CI run, after the OTA repair and with the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -297,9 +297,9 @@ Stretch row on the mean trimmed TC
 ----------------------------------
 
 The specification's stretch row asks for a mean box-method TC of trimmed samples of at most
-30 ppm/C on the model. In the CI run of the README's results the model bench gives 27.3 ppm/C
-at tt, 26.0 at ss_hot and ss_cold, 26.7 at sf_cold and 31.0 at ff_cold (200 model samples a
-corner, extracted core), so the row misses at ff_cold alone. Its best figure is 31.0 ppm/C at
+30 ppm/C on the model. In continuous mode, in an earlier release's CI run, the model bench
+gave 27.3 ppm/C at tt, 26.0 at ss_hot and ss_cold, 26.7 at sf_cold and 31.0 at ff_cold (200
+model samples a corner, extracted core), so the row missed at ff_cold alone. Its best figure is 31.0 ppm/C at
 the worst corner. Three attempts are recorded:
 
 .. list-table::

@@ -321,8 +321,8 @@ Each mismatch sample draws the model's mismatch parameters with a fixed seed (SI
        samples, doc/offset_budget.rst) and no mean
    * - ea_mismatch
      - 2.86 mV
-     - ea_offset bench, tt, 30 samples, sigma in the first release's CI run (2.65 mV in the CI
-       run of the README's results)
+     - ea_offset bench, tt, 30 samples, sigma in the first release's CI run (2.65 mV in the
+       previous release's CI run, 3.15 mV in the CI run of the README's results)
 
 Each sample is trimmed at 27 C, 1.8 V and 1 mA by ::trim::search on a table of all 32 codes,
 which one ngspice run makes for 250 samples at a time (8000 model instances). The samples are
@@ -367,8 +367,8 @@ defines it.
      - 27.9 ppm/C
      - 26.7 ppm/C
 
-All columns are on the centred divider (doc/mismatch_temperature.rst). The model's 200 samples
-are those of the CI run of the README's results. The transistor column is from make
+All columns are on the centred divider (doc/mismatch_temperature.rst), in continuous mode on
+the first release. The model's 200 samples are those of that release's CI run. The transistor column is from make
 pvt_mismatch (30 samples at 1.8 V, extracted core) for the slopes and TC, and from trim27 in
 the same CI run (30 samples) and its schematic-core run for the untrimmed spread and the codes.
 The model's trimmed slope spread is within 12% of the transistors', and its mean slope
@@ -440,7 +440,7 @@ deviation is the largest distance of VOUT from 1.200 V between READY and EN fall
 included.
 
 The enable bench on the transistors at tt gives 9.64 us at 3.6 MHz and 8.77 us at 4.4 MHz
-(CI run of the README's results, continuous mode), against 8.7 to 9.0 us from the model at
+(previous release's CI run, continuous mode), against 8.7 to 9.0 us from the model at
 4 MHz in the records, which were made on the first release. Its READY margin is 4.36 and
 2.73 us, against 3.7 to 3.8 us here. The ldstep bench on the transistors at tt gives 70.8 mV
 of undershoot and 104.7 mV of overshoot on the release, against the model's largest deviation

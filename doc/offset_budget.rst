@@ -126,7 +126,7 @@ Trim
 
 The trim27 row runs 30 mismatch samples at tt. The first column is from the README's run of
 the first circuit, the second from a signoff run of the spec rows on the present OTA with the
-schematic core, the third from the CI run of the README's results, on the present OTA with the
+schematic core, the third from the first chopped release's CI run, on that OTA with the
 extracted core. The seeds are the same, but the draws are not, because the device count and
 order differ between the three netlists.
 
