@@ -195,7 +195,9 @@ All figures below come from one clean-clone run of `.ci/run` on 8 cores, with a 
 of shared/ beside the clone and an empty HOME: `make sim` on ioff from a clean tree, then `make
 check` (`make test`, then signoff run on both configurations), 27.3 minutes and 10,896
 core-seconds in all (make check alone 26.1 minutes and 10,821 core-seconds, as
-/usr/bin/time printed them). That is far above the 6,000 core-seconds that CI must stay within
+/usr/bin/time printed them). A second clean-clone run, on the commit that brought these
+documents, gave a values.csv identical line for line in 28.2 minutes and 11,228 core-seconds.
+That is far above the 6,000 core-seconds that CI must stay within
 (doc/design_review.rst, case C14): the macro transients now run chopped, and burst (five runs,
 about 720 s each), enable (five, about 400 s each), pvt (30 runs, 43 s each) and iq (420 s)
 take most of it. Every bench simulates the bandgap core extracted from its layout (capacitance
