@@ -6,8 +6,9 @@
 * The control pieces address vsupply, rload, vtrim0 to vtrim4, vch1 and vch2.
 .param chop=1
 
-* Every operating point of the cascoded bandgap OTA ends in gmin stepping, so noopiter skips the
-* direct attempt (pvt at tt, 1.62 V: 39 s before, 32 s after, the same figures).
+* Every operating point of ldo_analog ends in gmin stepping, with the first chopped OTA as with
+* the cascoded one, so noopiter skips the direct attempt (pvt at tt, 1.62 V: 39 s before, 32 s
+* after, the same figures).
 .options noopiter
 Vsupply vdd 0 {vdd}
 Xtie 0 0 vdd vdd on off sky130_fd_sc_hd__conb_1
