@@ -2,7 +2,7 @@
 
 .include ../cells/ldo_analog.spice
 .include analog_on.inc
-.param fchop=0.45e6 chop_divide=8 t_ramp=0.2u ota_offset=1.32m
+.param fchop=0.45e6 chop_divide=8 t_ramp=0.2u ota_offset=1.37m
 
 * With reltol at its default of 1e-3 the chopped mean lands millivolts away. Every operating
 * point here ends in gmin stepping, so noopiter skips the direct attempt.
@@ -44,7 +44,7 @@ Rload vout 0 1.2k
 save vout xldo.vdiv xldo.vbg xldo.vref
 
 * OTA OFFSET
-* ota_offset is an offset at the OTA input in volts, 1.32 mV being 3 sigma of 0.44 mV. It is
+* ota_offset is an offset at the OTA input in volts, 1.37 mV being 3 sigma of 0.456 mV. It is
 * a threshold shift on the devices of pair side A, which share one gate, so the input chopper
 * modulates it as it does the pair's own offset. Mismatch samples run with none.
 set pair_side_a = ( m.xldo.xota.xmia.msky130_fd_pr__nfet_01v8_lvt m.xldo.xota.xmca.msky130_fd_pr__nfet_01v8_lvt )

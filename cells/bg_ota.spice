@@ -73,10 +73,12 @@ XMIB2P TB Q2B GA VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29
 
 * INPUT PAIR
 * TB reaches the pair through the trim tree and TA through five gates, so input capacitance
-* delays TB more. CTA adds to TA what the larger pair adds to TB.
+* delays TB more. CTA adds to TA what the pair adds to TB. Each chopper edge moves the pair's
+* gate charge between TA and TB, which slows the chopped bandgap loop several times against the
+* static one; the area is the balance of that against the continuous mode's offset.
 XCTA TA VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 ; 0.39 pF
-XMIA CA GA TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=15 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6 ; 450 um2, the continuous mode's offset must stay inside the trim range
-XMIB CB GB TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=15 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XMIA CA GA TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=24.5 L=12.25 nf=1 ad=7.1 as=7.1 pd=49.58 ps=49.58 ; 300 um2, 0.46 mV sigma; 450 um2 woke too slowly at CLK 4.4 MHz, 220 um2 started too slowly
+XMIB CB GB TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=24.5 L=12.25 nf=1 ad=7.1 as=7.1 pd=49.58 ps=49.58
 XMCA XA GA CA VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; self-cascode, the long lvt pair alone has a low output resistance
 XMCB XB GB CB VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 

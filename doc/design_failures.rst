@@ -247,14 +247,33 @@ One mismatch sample stopped on a time step
    small" at 10.2 us, near an edge of the chopper. The other 29 give the residual's figures.
    The row's 10 samples in CI do not reach it. This is not mended.
 
-Chopped RAMP overshoot at the cold corners
-   In the macro at ss_cold and CLK at 3.6 MHz, VOUT overshoots its final level by 0.96%
-   in chopped mode (enable, CI run) and by 0.0003% in continuous mode (enable with chop=0,
-   signoff sim at ss_cold). In the burst at ss_cold VOUT reaches 1.222 V late in RAMP, and
-   the slower filter section, switched in at READY, carries the excess down with its 40 us
-   time constant (11 mV high 2 us after READY, 7 mV 15 us later). chopmean starts from a
-   settled static phase and does not show it. The cause is not yet known; the rows hold
-   (enable_overshoot at most 5%, function at most 2.5%), and it is listed in the datasheet.
+Chopped wake slow after the soft start
+   With CLK at 4.4 MHz, the fast end of its range, the wake at ss_cold stayed outside 1% of
+   VOUT's settled level until 15.21 us after EN, and READY rose 3.70 us before VOUT was within
+   1% (burst against the mean of the two static phases, signoff sim). When the soft start
+   loads VDIV at the start of RAMP, VBG falls and then overshoots by about 50 mV. Unchopped,
+   the bandgap loop is back within 1 mV about 2 us later; chopped, VBG was still 31 mV high
+   9 us after EN (mean over a chopper period, a scratch wake deck), so VDIV was about 16 mV
+   high when READY and ON_LATE released the slower filter section, which kept the excess with
+   its 40 us time constant. This was also the late
+   overshoot of 0.96% in enable at ss_cold. In ldo_analog alone at ss_cold, with VBG knocked
+   down by 5 uA drawn from VDIV for 0.5 us, the chopped loop settled with a time constant near
+   1.7 us against 0.3 us unchopped; the same with the load-side chopper held still, about
+   1 us with a pair of one twenty-fifth the area, and 0.6 us with the chopper at CLK/16. Each
+   chopper edge moves the pair's gate charge between TA and TB. Attempts, in scratch copies:
+   the chopper at CLK/16 (chop_ripple 0.86 mV at ff_cold, row at most 0.5 mV); twice the tail
+   current (bgloop 48.4 deg at ff_cold, and the chopped mean 0.54 to 1.44 mV because the loads
+   left the driver's current density); a capacitor on TB equal to CTA (1.7 times faster, not
+   enough); chopping only from the middle of RAMP (a part with a 3-sigma offset would then meet
+   READY still moving from static phase 1 to its chopped mean); a pair of 220 um2 (wake
+   8.96 us at ss_cold and bgloop 71.2 deg, but startup_code_ends 4.63 us at sf_cold, code 0,
+   100 us off, past its 4 us). The pair is now 300 um2 (W = 24.5 um, L = 12.25 um): the
+   offset bench gives 0.456 mV sigma (0.431 mV before), chopmean's 3-sigma part carries
+   1.37 mV. make check on the circuit gives the wake at CLK 4.4 MHz within 1% 9.36 us after EN
+   (sf_cold), READY at least 2.14 us after that, enable at 3.6 MHz 10.57 us with 0.43%
+   overshoot (0.96% before), bgloop 65.3 deg, startup_code_ends 3.99 us (ss_cold, code 31,
+   1 us off; 3.88 us before), chop_mean_difference 0.294 mV (0.293 mV before) and
+   chop_mean_difference_mismatch 0.63 mV (0.70 mV before).
 
 Cascode bias late at wake
    The first NMOS cascode bias was a two-diode stack to VSS fed with 0.5 uA, and the cascodes

@@ -407,9 +407,8 @@ its recorded failures. Every case below was run on the revised circuit.
        and the loads' at the PMOS cascodes' sources, so OUT and DMX never swap. The residual
        that remained followed the input switches' charge and the chopper frequency, so the
        input switches are W = 1 um and the chopper runs at CLK/8. Over 30 samples at tt the
-       residual is -12.6 uV mean and 21.9 uV sigma at the OTA input (29 samples, budget
-       30 uV). A part
-       with a 3-sigma offset sits 0.10 to 0.29 mV from its static mean at VOUT over the five
+       residual is -11.4 uV mean and 19.1 uV sigma at the OTA input (budget 30 uV). A part
+       with a 3-sigma offset sits 0.04 to 0.29 mV from its static mean at VOUT over the five
        corners, against the row's 0.2 mV, so chop_mean_difference and its mismatch row stay
        pending with their attempts (doc/design_failures.rst).
      - chopmean at every corner and over 10 samples; make chop_residual (30 samples, seed 1)
@@ -440,9 +439,9 @@ its recorded failures. Every case below was run on the revised circuit.
      - With EN low the PMOS cascodes' gates sit at VDD and DMX and DGR are parked low. Two
        kicks bring the cascode biases up until the start-up releases, and about 150 kOhm in
        series with CM (0.34 pF) damps the return after the start-up overshoot. The bandgap
-       margin is at least 55.6 degrees in both phases (budget 52). EN to VBG is at most
-       3.88 us over codes 0, 16 and 31, which meets the 4 us rows and misses the 3.2 us
-       budget in 12 of the 30 cases at ss_hot, ss_cold and sf_cold (CI run of the README).
+       margin is at least 65.3 degrees in both phases (budget 52). EN to VBG is at most
+       3.99 us over codes 0, 16 and 31, which meets the 4 us rows and misses the 3.2 us
+       budget in 13 of the 30 cases at ss_hot, ss_cold and sf_cold (CI run of the README).
      - bgloop and startup (codes 0, 16 and 31) at every corner
    * - R7
      - The slower filter section keeps the chopper ripple of the instant when READY rises.
@@ -451,8 +450,8 @@ its recorded failures. Every case below was run on the revised circuit.
        and each half leaves the soft start on its own edge, so their average is the chopped
        mean whatever the ripple's shape. A switched 29 kOhm in the first section keeps its
        time constant once the first half has left, and R2 is 4 MOhm (4 kHz) against the
-       ripple. For a part with a 3-sigma OTA offset the step is at most 0.143 mV and the
-       ripple at most 0.236 mV at VOUT.
+       ripple. For a part with a 3-sigma OTA offset the step is at most 0.176 mV and the
+       ripple at most 0.212 mV at VOUT.
      - chopmean at every corner (rows chop_ready_step and chop_ripple); logic (ON_LATE in both
        modes)
    * - R8
@@ -462,3 +461,9 @@ its recorded failures. Every case below was run on the revised circuit.
        and the step at READY, and chop_residual is folded into it. The budget is the
        6,000 core-seconds of C14.
      - the CI time in the README
+   * - C15
+     - With CLK at 4.4 MHz the chopped bandgap recovered slowly from the soft start, and VOUT
+       left 1% at 15.2 us (ss_cold).
+     - serious
+     - Input pair 300 um2 instead of 450 um2.
+     - burst at every corner (enable_time_fast_clock, ready_after_settle)

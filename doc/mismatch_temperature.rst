@@ -333,7 +333,8 @@ work removes the OTA's share.
 
 With the chopped OTA as the production mode the row is met at every corner: the model gives
 20.0 to 23.1 ppm/C (ff_cold the largest; CI run of the README's results), because each sample
-now draws the chopped residual, 21.9 uV sigma at the OTA input, in place of the 0.43 mV offset.
+now draws the chopped residual, 19.1 uV sigma at the OTA input (21.9 uV in that run, with the
+450 um2 pair), in place of the 0.43 mV offset.
 On transistors, 30 samples at tt and 1.8 V give a mean box-method TC of 22.9 ppm/C, slopes of
 -31.6 to +45.5 uV/K with a sigma of 18.4 uV/K, and almost no slope against the chosen code
 (1.14 uV/K a code, correlation 0.11). That run is the signoff sim command of make pvt_mismatch

@@ -314,10 +314,10 @@ Each mismatch sample draws the model's mismatch parameters with a fixed seed (SI
      - 0.013%
      - the same for the divider's top and bottom, times 1 - VDIV/VBG
    * - ota_mismatch
-     - 21.9 uV, mean -12.6 uV
+     - 19.1 uV, mean -11.4 uV
      - ota_residual_sigma and ota_residual_mean in model/samples.tcl: in chopped mode, the
        production mode, the chopped residual of make chop_residual (30 samples at tt, seed 1);
-       in continuous mode, the test mode, the sigma of the offset bench (0.431 mV, tt, 100
+       in continuous mode, the test mode, the sigma of the offset bench (0.456 mV, tt, 100
        samples, doc/offset_budget.rst) and no mean
    * - ea_mismatch
      - 2.86 mV

@@ -43,7 +43,8 @@ Shares
 ------
 
 Both columns come from `signoff sim signoff/livewake_ldo.toml offset --corner tt --samples 100`
-(schematic), before and after the OTA change below. The two runs draw different mismatch for
+(schematic), before and after the OTA change below; the pair has since been made smaller (end
+of the next section). The two runs draw different mismatch for
 the error amplifier and the core, because the OTA has a different number of devices, so their
 shares differ by sampling alone (about 7% for a sigma from 100 samples).
 
@@ -52,7 +53,7 @@ shares differ by sampling alone (about 7% for a sigma from 100 samples).
 
    * - Source
      - First circuit
-     - Now
+     - 450 um2 pair
    * - OTA (input-referred sigma)
      - 8.27 mV (0.508 mV)
      - 6.98 mV (0.431 mV)
@@ -91,7 +92,7 @@ a 1 mV source in series with one gate, found in a typical run.
 
    * - Devices
      - First circuit
-     - Now
+     - 450 um2 pair
    * - Input pair MIA, MIB
      - 0.41 mV (W = 20 um, L = 15 um)
      - 0.32 mV (W = 30 um, L = 15 um)
@@ -120,6 +121,15 @@ than TA through its dummy gates, and the bandgap loop's phase margin fell to 42 
 W = 40 um and to 20 deg with W = 80 um. A capacitor on TA inside bg_ota restores the match
 (0.29 pF for W = 30 um), but beyond that it slows the start-up past 4 us at -40 C. Stacked
 loads (two L = 20 um devices) halved the load's share but also took the start-up to 4.4 us.
+
+In chopped mode each chopper edge moves the pair's gate charge between TA and TB, which made
+the chopped bandgap loop settle several times slower than the static one and the wake at
+CLK 4.4 MHz miss 15 us at ss_cold (doc/design_failures.rst, "Chopped wake slow after the
+soft start"). The pair is therefore 300 um2 again (W = 24.5 um, L = 12.25 um). By the sums
+above its share is 0.39 mV and the OTA's 0.48 mV; the offset bench gives 0.456 mV over 100
+samples at tt, against 0.431 mV with the 450 um2 pair (signoff sim offset, seed 1, one run
+each). At VOUT that is 7.4 mV sigma in continuous mode, so the narrower side of the trim
+range (about 27 mV) is 3.6 sigma away.
 
 Trim
 ----

@@ -1,16 +1,16 @@
 namespace eval ::samples {
     # Input offset of the bandgap OTA that each sample draws, V(TA) - V(TB) in volts, beyond the
     # systematic offset that the bandgap block run carries. In chopped mode, the production mode,
-    # it is the chopped residual against the mean of the two static phases: -12.6 uV mean and
-    # 21.9 uV sigma over 29 samples at tt (make chop_residual, seed 1, where one sample's run
-    # stopped on a time step). In continuous mode, the test mode, it is the offset bench's sigma
-    # of one phase (100 samples, doc/offset_budget.rst).
+    # it is the chopped residual against the mean of the two static phases: -11.4 uV mean and
+    # 19.1 uV sigma over 30 samples at tt (make chop_residual, seed 1). In continuous mode, the
+    # test mode, it is the offset bench's sigma of one phase (0.456 mV, 100 samples at tt,
+    # doc/offset_budget.rst).
     if {![info exists ::blocks::chopped] || $::blocks::chopped} {
-        variable ota_residual_mean -12.6e-6
-        variable ota_residual_sigma 21.9e-6
+        variable ota_residual_mean -11.4e-6
+        variable ota_residual_sigma 19.1e-6
     } else {
         variable ota_residual_mean 0.0
-        variable ota_residual_sigma 0.431e-3
+        variable ota_residual_sigma 0.456e-3
     }
 
     # Sigmas of one draw, each from the run or kit figure named beside it

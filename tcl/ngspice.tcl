@@ -5,13 +5,14 @@ namespace eval ::ngspice {
 }
 
 # RUN FOLDER
-# ngspice reads .spiceinit from the folder it starts in. A header that calls the kit's .lib needs
+# ngspice reads .spiceinit from the folder it starts in. norefvalue keeps the progress of each
+# transient out of the log, as signoff does for its decks. A header that calls the kit's .lib needs
 # the hsa compatibility mode, which a plain ngspice does not select. Decks that include the
 # model files themselves run without it, because hsa made the DC sweeps of the model's amplifier
 # deck thirty times slower (27 s against 0.9 s).
 proc ::ngspice::prepare {folder {compatibility {}}} {
     file mkdir $folder
-    set lines [list "set num_threads=1"]
+    set lines [list "set num_threads=1" "set norefvalue"]
     if {$compatibility ne {}} {
         lappend lines "set ngbehavior=$compatibility" "set ng_nomodcheck"
     }

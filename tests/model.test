@@ -235,12 +235,12 @@ test draws-repeat "a seed gives the same draws again" -body {
 
 test draws-sigma "the chopped OTA residual sigma comes back within 5% over 4000 draws" -body {
     set values [lmap draw [::samples::draw 4000 11] {dict get $draw ota_mismatch}]
-    expr {abs([::samples::sigma $values]/21.9e-6 - 1) < 0.05}
+    expr {abs([::samples::sigma $values]/19.1e-6 - 1) < 0.05}
 } -result 1
 
 test draws-residual-entries "the OTA draws take the named residual entries" -body {
     list [format %.3e [dict get $::samples::sigmas ota_mismatch]] [dict get $::samples::means ota_mismatch]
-} -result {2.190e-05 -12.6e-6}
+} -result {1.910e-05 -11.4e-6}
 
 # 30 uV moves every OTA draw by exactly that, and leaves every other parameter alone.
 test draws-residual-mean "a residual mean shifts the OTA draws and nothing else" -body {

@@ -39,7 +39,7 @@ Block diagram
 |---|---|---|
 | bias | cells/bias.spice | beta-multiplier reference with its own start-up, mirrors for the other blocks |
 | bg_core | cells/bg_core.spice | 5x5 common-centroid pnp_05v5 array, res_high_po strings, 32-tap interpolating trim, divider to 1.200 V |
-| bg_ota | cells/bg_ota.spice | chopped bandgap OTA: nfet_01v8_lvt pair of 450 um2 a device with its self-cascode, lvt cascodes on both branches, input chopper of lvt transmission gates, output choppers at the cascodes' sources, non-overlapping phases, core driver, start-up released on the core current |
+| bg_ota | cells/bg_ota.spice | chopped bandgap OTA: nfet_01v8_lvt pair of 300 um2 a device with its self-cascode, lvt cascodes on both branches, input chopper of lvt transmission gates, output choppers at the cascodes' sources, non-overlapping phases, core driver, start-up released on the core current |
 | ref_filter | cells/ref_filter.spice | 26 kOhm soft start into 5 pF with C2 beside it, then a 4 MOhm and 10 pF section whose two 5 pF halves leave the soft start on the chopper edges of READY and ON_LATE, with 29 kOhm added to the first section from READY, switched off from VDIV while SS_N is low |
 | ea | cells/ea.spice | degenerated folded-cascode error amplifier at a 1.2 V common mode |
 | pass_stage | cells/pass_stage.spice | 2 mm pfet_01v8 pass device, 20 pF Miller capacitor, non-linear fast path with a high-Vt rise source, bleeder, pull-down |
@@ -78,7 +78,7 @@ Modes
 
 CHOP passes a kit latch while EN is low and is held from EN rising, so the mode never changes
 within a burst. Each mode needs its own trim code, because the chopper removes the OTA offset
-(about 7 mV sigma at VOUT) that the continuous trim absorbs. In chopped mode CLK must run while
+(about 7.4 mV sigma at VOUT) that the continuous trim absorbs. In chopped mode CLK must run while
 EN is high: a clock stopped after READY freezes the chopper in one phase, and VOUT then moves
 by that phase's share of the OTA offset.
 
@@ -87,12 +87,11 @@ the loads' drain currents at the cascodes' sources, so OUT and the mirror node D
 The DC rows (trim27, pvt, the production trim and the model's transistor runs) judge the
 chopped part as the mean of its two static phases, and chopmean compares that mean with the
 chopped part in steady state. Over 30 samples at tt the residual at the OTA input has a mean
-of -12.6 uV and a sigma of 21.9 uV (make chop_residual, seed 1, 29 samples: one sample's run
-stopped on a time step), within its 30 uV budget, and in
-continuous mode the OTA offset has a sigma of 0.41 mV at its input in the same run. At CLK/4
+of -11.4 uV and a sigma of 19.1 uV (make chop_residual, seed 1), within its 30 uV budget, and in
+continuous mode the OTA offset has a sigma of 0.46 mV at its input in the same run. At CLK/4
 (0.9 MHz) the nominal chopped mean reached 0.39 mV at VOUT at ss_hot, so the divider makes
 CLK/8. Two chopped rows of our own still miss: a part with a 3-sigma OTA offset sits up to
-0.29 mV from its static mean, and single samples up to about 1 mV, against 0.2 mV
+0.29 mV from its static mean, and single samples up to 0.64 mV, against 0.2 mV
 (signoff/pending). Both are inside the residual budget, which at VOUT is 0.5 mV.
 
 chopmean runs one chopped transient a corner. It takes both static phases of the nominal part
@@ -212,25 +211,27 @@ benches/. Every binding row is held in chopped mode, the production mode. The da
 |---|---|---|---|---|
 | VOUT at 27 C after trim, 30 mismatch samples, 0.1 and 2 mA | at most 0.5% | 0.120% | trim27, tt, sample 2 | met |
 | VOUT over supply, load and -40 to 125 C with the 27 C code | at most 2.5% | 0.41% | pvt, ff_cold, 1.62 V | met |
-| EN to VOUT within 1%, 2 mA, CLK 3.6 MHz | at most 15 us | 10.05 us | enable, sf_cold | met |
-| Overshoot after EN | at most 5% | 0.96% | enable, ss_cold | met |
+| EN to VOUT within 1% of its settled level, 2 mA, CLK 3.6 MHz | at most 15 us | 10.57 us | enable, sf_cold | met |
+| Overshoot after EN | at most 5% | 0.43% | enable, ss_hot | met |
 | Regulator phase margin, 0.1 and 2 mA | at least 45 deg | 68.8 deg | loop, ff_cold, 0.1 mA | met |
 | Undershoot, 0.1 to 2 mA in 1 us | at most 100 mV | 77.7 mV | ldstep, sf_cold | met |
-| Quiescent current, no load | at most 80 uA | 73.3 uA | iq, tt | met |
+| Quiescent current, no load | at most 80 uA | 73.0 uA | iq, tt | met |
 | Off-state supply current at 125 C, CLK at 4.4 MHz | at most 2 uA | 1.28 uA | ioff, ff_cold | met |
-| One burst at typical, worst settled VOUT error | at most 2.5% | 0.053% | burst, tt | met |
-| One burst at every corner | at most 2.5% | 0.93% | burst, ss_cold | met |
-| Bandgap loop phase margin, worse of the two chopper phases | at least 45 deg | 55.6 deg | bgloop, ff_cold | met |
-| EN to VBG within 1%, after 1 and 100 us off, code 16 | at most 4 us | 3.74 us | startup, ss_cold, 100 us off | met |
+| One burst at typical, worst settled VOUT error | at most 2.5% | 0.043% | burst, tt | met |
+| One burst at every corner | at most 2.5% | 0.34% | burst, ff_cold | met |
+| Bandgap loop phase margin, worse of the two chopper phases | at least 45 deg | 65.3 deg | bgloop, ff_cold | met |
+| EN to VBG within 1%, after 1 and 100 us off, code 16 | at most 4 us | 3.46 us | startup, ss_hot, 1 us off | met |
 | Model against extracted transistors, VOUT over -40 to 125 C | at most 3 mV | 0.60 mV | model, tt | met |
 | Sequencer testbench failures, reset test unknown outputs | 0 | 0, 0 | logic (Icarus, RTL) | met |
 | Routed sequencer: DRC and antenna violations | 0 | 0 | flow | met |
 | Routed sequencer: worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 178.5 ns, 0.210 ns | flow | met |
-| READY after VOUT settles, 2 mA, CLK at 4.4 MHz (our row) | at least 0 us | 2.39 us | burst, sf_cold | met |
-| EN to VBG at -40 C, 10 mismatch samples (our row) | at most 4 us | 2.06 us | startup, tt at -40 C, sample 2 | met |
+| READY after VOUT is within 1% of its settled level, 2 mA, CLK at 4.4 MHz (our row) | at least 0 us | 2.14 us | burst, sf_cold | met |
+| EN to VOUT within 1% of its settled level, 2 mA, CLK at 4.4 MHz (our row) | at most 15 us | 9.36 us | burst, sf_cold | met |
+| Overshoot after EN, CLK at 4.4 MHz (our row) | at most 5% | 0.74% | burst, ss_cold | met |
+| EN to VBG at -40 C, 10 mismatch samples (our row) | at most 4 us | 3.02 us | startup, tt at -40 C, sample 6 | met |
 | VBG level after start-up, against 1.2296 V (our row) | at most 4% | 0.44% | startup, sf_cold, 1 us off | met |
-| The same at -40 C, 10 mismatch samples (our row) | at most 4% | 1.28% | startup, tt at -40 C, sample 9 | met |
-| EN to VBG within 1% at codes 0 and 31 (our row) | at most 4 us | 3.88 us | startup, ss_cold, code 0, 100 us off | met |
+| The same at -40 C, 10 mismatch samples (our row) | at most 4% | 1.38% | startup, tt at -40 C, sample 9 | met |
+| EN to VBG within 1% at codes 0 and 31 (our row) | at most 4 us | 3.99 us | startup, ss_cold, code 31, 1 us off | met |
 | VBG level after start-up at codes 0 and 31 (our row) | at most 4% | 1.30% | startup, ss_hot, code 0, 100 us off | met |
 | VBG back after being lifted to VDD for 1 us (our row) | at most 2 mV | 0.011 mV | bgpush, ff_cold | met |
 | Regulator DC loop gain at ff, 1.62 V, 125 C (our row) | at least 40 dB | 47.2 dB | loop, ff_cold at 125 C and 1.62 V, 0.1 mA | met |
@@ -239,14 +240,14 @@ benches/. Every binding row is held in chopped mode, the production mode. The da
 | Model samples within 0.5% at 27 C after the production search, 200 samples (our row) | at least 100% | 100% | model, every corner | met |
 | Release peak above the settled level, 2 to 0.1 mA in 1 us (our row) | at most 150 mV | 129.6 mV | ldstep, ss_hot | met |
 | Release dip below the settled level (our row) | at most 20 mV | 13.7 mV | ldstep, ss_hot | met |
-| VOUT at 27 C after its own trim in continuous mode, 10 samples (our row) | at most 0.5% | 0.117% | trim27, tt, sample 9 | met |
+| VOUT at 27 C after its own trim in continuous mode, 10 samples (our row) | at most 0.5% | 0.091% | trim27, tt, sample 4 | met |
 | Static chopper phases of the nominal part apart, half the difference (our row) | at most 0.5 mV | under 0.001 mV | chopmean, every corner | met |
-| Chopped mean steady: two windows 20 periods apart (our row) | at most 0.02 mV | 0.0059 mV | chopmean, tt | met |
-| Chopper ripple at VOUT, 3-sigma OTA offset, slower filter section in (our row) | at most 0.5 mV | 0.236 mV | chopmean, ff_cold | met |
-| The same, 3 sigma over 10 samples with the sign of the phase split (our row) | at most 0.5 mV | 0.16 mV | chopmean, tt | met |
-| Step of VREF once both filter halves are in, 3-sigma OTA offset (our row) | at most 1 mV | 0.143 mV | chopmean, ff_cold | met |
-| Chopped VOUT against the mean of the static phases, 3-sigma OTA offset (our row) | at most 0.2 mV | 0.293 mV | chopmean, tt (0.10 to 0.28 mV elsewhere) | missed, pending |
-| The same, 10 mismatch samples (our row) | at most 0.2 mV | 0.70 mV | chopmean, tt, sample 1 | missed, pending |
+| Chopped mean steady: two windows 20 periods apart (our row) | at most 0.02 mV | 0.0036 mV | chopmean, tt | met |
+| Chopper ripple at VOUT, 3-sigma OTA offset, slower filter section in (our row) | at most 0.5 mV | 0.212 mV | chopmean, ff_cold | met |
+| The same, 3 sigma over 10 samples with the sign of the phase split (our row) | at most 0.5 mV | 0.15 mV | chopmean, tt | met |
+| Step of VREF once both filter halves are in, 3-sigma OTA offset (our row) | at most 1 mV | 0.176 mV | chopmean, ff_cold | met |
+| Chopped VOUT against the mean of the static phases, 3-sigma OTA offset (our row) | at most 0.2 mV | 0.294 mV | chopmean, ff_cold (0.04 to 0.27 mV elsewhere) | missed, pending |
+| The same, 10 mismatch samples (our row) | at most 0.2 mV | 0.63 mV | chopmean, tt, sample 1 | missed, pending |
 | PSRR at 100 kHz, 0.1 and 2 mA (stretch) | at least 30 dB | 5.3 dB | psrr, ss_hot, 0.1 mA | missed |
 | Mean box-method TC of trimmed samples (stretch, model) | at most 30 ppm/C | 23.1 ppm/C | model, ff_cold (20.0 to 21.6 elsewhere) | met |
 
@@ -265,7 +266,7 @@ ff_cold on its extracted netlist, with the OTA and bias as schematics):
 |---|---|---|---|
 | DRC, KLayout deck and Magic's full rules | 0 errors | 0 | drc |
 | LVS | match | match, 258 devices | lvs |
-| VDIV step per code at 27 C | 2.1 to 3.0 mV | 2.69 to 2.71 mV | core, every corner |
+| VDIV average step per code at 27 C, (code 31 - code 0)/31 | 2.1 to 3.0 mV | 2.69 to 2.71 mV | core, every corner |
 | VDIV rises with every code | monotonic | monotonic | core, every corner |
 | VDIV at code 16, error from 1.200 V | at most 14 mV | 0.74 mV | core, ss_hot |
 | VDIV at the corner's temperature with the 27 C code | at most 7.5 mV | 4.12 mV | core, ff_cold |
@@ -276,10 +277,10 @@ Other figures of the same run:
 | Figure | Value | Bench |
 |---|---|---|
 | Untrimmed VOUT error at code 16, 30 samples, chopped, static mean | -11.2 to +9.0 mV, sigma 4.8 mV | trim27, tt |
-| The same in continuous mode, 10 samples | -15.2 to +13.4 mV, sigma 8.5 mV | trim27, tt |
+| The same in continuous mode, 10 samples | -16.4 to +13.5 mV, sigma 9.2 mV | trim27, tt |
 | Codes chosen by the trim | 13 to 20 chopped, 11 to 22 continuous (nominal part: 16, 17 at sf_cold) | trim27, tt; pvt at every corner |
-| Half the phase split at VOUT, 30 samples at tt | -13.9 to +14.8 mV, sigma 7.1 mV | trim27, tt, chopped |
-| Trim step, code sweep 0 to 31 | 2.61 to 2.78 mV, monotonic in every sample | trim27 with its sweep, previous release (now `make trim_sweep`) |
+| Half the phase split at VOUT, 30 samples at tt | -17.1 to +15.0 mV, sigma 7.8 mV | trim27, tt, chopped |
+| Average trim step per code, (code 31 - code 0)/31 of the code sweep | 2.61 to 2.78 mV, monotonic in every sample | trim27 with its sweep, previous release (now `make trim_sweep`) |
 | Trim range about the target | -54.6 to -26.6 mV at code 0, +26.8 to +58.7 mV at code 31 | the same run |
 | VOUT slope over -40 to 125 C at 0.1 mA, 1.62 V | +5.3 uV/K (tt), +7.3 uV/K (ss), +0.1 uV/K (ff), +20.2 uV/K (sf) | pvt |
 | Slope of 10 trimmed samples | -9.6 to +29.8 uV/K over both supplies, mean box-method TC 20.7 ppm/C | pvt, tt, 1.62 and 1.98 V |
@@ -292,16 +293,16 @@ Other figures of the same run:
 | Model against transistors, VOUT over temperature | 0.31 mV (ff_cold) to 0.72 mV (ss) | model |
 | Model's mean box-method TC, nominal part | 16.2 to 21.6 ppm/C | model |
 | Model's trim yield over -40 to 125 C, 200 samples | 100% at every corner | model |
-| Chopped mean against the static mean, 3-sigma OTA offset, per corner | 0.29 (tt), 0.23 (ss_hot), 0.10 (ss_cold), 0.28 (ff_cold), 0.11 mV (sf_cold) | chopmean |
-| Chopped residual at the OTA input, the same part | -18.2 (tt), -14.0 (ss_hot), +6.4 (ss_cold), -17.6 (ff_cold), -6.9 uV (sf_cold) | chopmean |
-| Chopper ripple at VOUT, the same part | 0.037 to 0.236 mV (ff_cold) | chopmean |
-| VOUT's largest error over whole periods after READY, the same part | 0.92 to 1.72 mV (ff_cold) | chopmean |
+| Chopped mean against the static mean, 3-sigma OTA offset, per corner | 0.27 (tt), 0.20 (ss_hot), 0.04 (ss_cold), 0.29 (ff_cold), 0.10 mV (sf_cold) | chopmean |
+| Chopped residual at the OTA input, the same part | -16.5 (tt), -12.0 (ss_hot), +2.7 (ss_cold), -18.3 (ff_cold), -6.1 uV (sf_cold) | chopmean |
+| Chopper ripple at VOUT, the same part | 0.035 to 0.212 mV (ff_cold) | chopmean |
+| VOUT's largest error over whole periods after READY, the same part | 0.84 to 1.26 mV (ff_cold) | chopmean |
 
 Quiescent current at tt by block, from `make iq_blocks` on the previous release's circuit
 (chopped, CLK at 4.4 MHz, copies of the blocks on their own supply ammeters beside the macro,
 averaged over 32 clocks from 20 us; the macro itself read 70.97 uA there). It was not rerun on
 this circuit, where it ran past its 30 minutes; the cascoded OTA draws about 1.3 uA more (a
-scratch operating point), and the iq row gives 73.3 uA for the macro:
+scratch operating point), and the iq row gives 73.0 uA for the macro:
 
 | Block | Current |
 |---|---|

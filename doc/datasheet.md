@@ -28,8 +28,9 @@ samples use the PDK's mismatch models at tt with fixed seeds.
   is pulled down.
 - Raise EN with CLK running. The sequencer enables bias and bandgap for 16 clocks (BG), then
   the error amplifier and the soft start of the reference for 32 clocks (RAMP), and raises
-  READY. READY is a timer and not a voltage monitor. VOUT is within 1% before READY rises at
-  every corner (row ready_after_settle).
+  READY. READY is a timer and not a voltage monitor. VOUT is within 1% of its settled level
+  before READY rises at every corner with CLK at 4.4 MHz, where READY comes soonest (row
+  ready_after_settle, at least 2.14 us before).
 - Drive TRIM4..TRIM0 with the code found by the production trim. The code must be static.
 - Hold CHOP high (chopped mode, the production mode) and keep CLK running while EN is high.
   CHOP is read while EN is low and held through the burst. Continuous mode (CHOP low) is a
@@ -76,33 +77,35 @@ production mode.
 | Box-method TC, nominal part | -40 to 125 C, 0.1 mA | 17.6 | 17.9 | 22.8 | ppm/C | pvt, every corner |
 | Mean box-method TC of trimmed samples | -40 to 125 C, 200 model samples | 20.0 | 20.7 | 23.1 | ppm/C | model, every corner |
 | Load regulation | 0.1 to 2 mA, 27 C | | 0.08 | 0.10 | mV | pvt, every corner |
-| Trim step | code 0 to 31, 27 C | 2.61 | | 2.78 | mV | trim27 with its sweep, tt, samples, continuous, previous release (now make trim_sweep) |
+| Average trim step per code | (code 31 - code 0)/31, 27 C | 2.61 | | 2.78 | mV | trim27 with its sweep, tt, samples, continuous, previous release (now make trim_sweep) |
 | Trim range about 1.200 V | code 0 and code 31 | -54.6 | | +58.7 | mV | the same run |
 | Untrimmed VOUT error at code 16 | 27 C, 30 samples | -11.2 | | +9.0 | mV | trim27, tt, samples (sigma 4.8 mV) |
-| EN to VOUT within 1% | 2 mA, CLK 3.6 MHz | 7.38 | 8.08 | 10.05 | us | enable |
-| Overshoot after EN | 2 mA, CLK 3.6 MHz | 0.12 | 0.35 | 0.96 | % | enable |
+| EN to VOUT within 1% of its settled level | 2 mA, CLK 3.6 MHz | 7.64 | 8.41 | 10.57 | us | enable |
+| The same | 2 mA, CLK 4.4 MHz | 6.66 | 7.42 | 9.36 | us | burst |
+| Overshoot after EN | 2 mA, CLK 3.6 MHz | 0.09 | 0.18 | 0.43 | % | enable |
+| The same | 2 mA, CLK 4.4 MHz | 0.17 | 0.30 | 0.74 | % | burst |
 | EN to READY | CLK 4.4 MHz | | 11.5 | | us | burst, tt |
-| READY after VOUT within 1% | 2 mA, CLK 4.4 MHz | 2.39 | 4.51 | 5.14 | us | burst |
-| EN to VBG within 1% | after 1 and 100 us off, code 16 | 1.76 | 2.27 | 3.74 | us | startup |
-| The same at codes 0 and 31 | after 1 and 100 us off | 1.52 | | 3.88 | us | startup |
+| READY after VOUT within 1% of its settled level | 2 mA, CLK 4.4 MHz | 2.14 | 4.08 | 4.84 | us | burst |
+| EN to VBG within 1% | after 1 and 100 us off, code 16 | 1.34 | 2.13 | 3.46 | us | startup |
+| The same at codes 0 and 31 | after 1 and 100 us off | 1.51 | | 3.99 | us | startup |
 | Undershoot, 0.1 to 2 mA in 1 us | | 61.6 | 70.9 | 77.7 | mV | ldstep |
 | Overshoot, 2 to 0.1 mA in 1 us | | 74.6 | 104.7 | 129.6 | mV | ldstep |
 | Dip below the settled level after that overshoot | | 4.1 | 9.7 | 13.7 | mV | ldstep |
 | Regulator phase margin | 0.1 and 2 mA | 68.8 | 69.2 | 88.3 | deg | loop |
 | Regulator unity-gain frequency | 0.1 and 2 mA | 159 | | 294 | kHz | loop |
 | Regulator gain margin | 0.1 and 2 mA | 31.5 | | 42.6 | dB | loop |
-| Bandgap loop phase margin | both chopper phases | 55.6 | 62.3 | 66.9 | deg | bgloop |
+| Bandgap loop phase margin | both chopper phases | 65.3 | 71.4 | 75.7 | deg | bgloop |
 | PSRR at 100 kHz | 0.1 and 2 mA | 5.3 | 7.4 | 10.2 | dB | psrr |
 | Output noise, 10 Hz to 100 kHz (estimate, one static phase) | 0.1 and 2 mA | 134 | 142 | 179 | uV rms | noise, every corner, signoff sim |
-| Quiescent current | EN high, no load, CLK 4.4 MHz, 27 C | | 73.3 | | uA | iq, tt |
+| Quiescent current | EN high, no load, CLK 4.4 MHz, 27 C | | 73.0 | | uA | iq, tt |
 | Off-state supply current | EN low, CLK 4.4 MHz, 125 C | 0.085 | 0.27 | 1.28 | uA | ioff |
-| Worst VOUT error in one burst | wake at 2 mA, 0.1 mA and back, shut down | | 0.053 | 0.93 | % | burst |
+| Worst VOUT error in one burst | wake at 2 mA, 0.1 mA and back, shut down | | 0.043 | 0.34 | % | burst |
 
-In chopped mode at ss_cold and sf_cold VOUT rises about 20 mV above its final level late in
-RAMP, and the slower filter section, switched in at READY with that level, carries it down with
-its 40 us time constant: in the burst at ss_cold VOUT sits 11 mV high 2 us after READY and
-7 mV high 15 us later (burst, CI run). This stays inside every row, but it is the largest
-error of a burst.
+The slower filter section keeps the level of VDIV at READY and lets it go with a 40 us time
+constant, so any part of the bandgap's recovery from the soft start that is not over by READY
+stays in VOUT for tens of microseconds. With CLK at 4.4 MHz the wake is within 1% of its settled
+level at least 2.14 us before READY (sf_cold); the overshoot after EN is at most 0.74%
+(ss_cold) and the worst error of a burst 0.34% (ff_cold).
 
 The specification's stretch row on PSRR (at least 30 dB at 100 kHz) is missed at every corner,
 and the one on the mean trimmed TC (at most 30 ppm/C) is met. PSRR is low because the
@@ -112,7 +115,7 @@ the gate of the pass device only through the error amplifier.
 Quiescent current by block, from make iq_blocks on the previous release's circuit (tt,
 chopped, copies of the blocks on their own ammeters beside the macro, 70.97 uA for the macro in
 that run's window). It was not rerun on this circuit, where it ran past its 30 minutes; the
-cascoded OTA draws about 1.3 uA more (a scratch operating point), and the iq row gives 73.3 uA
+cascoded OTA draws about 1.3 uA more (a scratch operating point), and the iq row gives 73.0 uA
 for the macro:
 
 | Block | Current |
@@ -155,8 +158,8 @@ These residues set the spread of trimmed parts over temperature:
 
 | Residue | Size | At 27 C before trim | After trim, at -40 C | After trim, at 125 C |
 |---|---|---|---|---|
-| OTA residual in chopped mode, times about 16 to VOUT | 21.9 uV sigma | -0.36 mV | -0.08 mV | +0.11 mV |
-| OTA input offset in continuous mode, the same gain | 0.431 mV sigma | -7.0 mV | -1.57 mV | +2.26 mV |
+| OTA residual in chopped mode, times about 16 to VOUT | 19.1 uV sigma | -0.31 mV | -0.07 mV | +0.10 mV |
+| OTA input offset in continuous mode, the same gain | 0.456 mV sigma | -7.4 mV | -1.66 mV | +2.39 mV |
 | Error amplifier offset | 2.86 mV sigma | +2.86 mV | +0.64 mV | -0.93 mV |
 | Resistor tracking, the Q2 string below the tap | 1 ppm/K | 0 | +0.11 mV | -0.27 mV |
 | Resistor tracking, the Q2 string above the tap | 1 ppm/K | 0 | -0.12 mV | +0.31 mV |
@@ -165,8 +168,9 @@ These residues set the spread of trimmed parts over temperature:
 These come from the model with the parameters of the first release's CI run at tt
 (model_parameters.spice of the model bench), one residue at a time on the nominal part at code
 16, with the error at 27 C taken out as the trim does it, in proportion to absolute
-temperature. The row of the chopped residual is the continuous row scaled by 21.9 uV over
-0.431 mV, because the residue is linear in the offset; the model was not rerun for it. The sigmas are those the model's mismatch samples draw (doc/model.rst): the OTA's
+temperature, for an OTA offset of 0.431 mV. Both OTA rows are that run scaled to their
+sigmas (19.1 uV chopped, 0.456 mV continuous, from make chop_residual and the offset bench on the
+present 300 um2 pair), because the residue is linear in the offset; the model was not rerun for them. The sigmas are those the model's mismatch samples draw (doc/model.rst): the OTA's
 from the offset bench (100 samples) and the error amplifier's from ea_offset in that run (the
 CI run of the README's results gives 2.65 mV). The kit gives no TC mismatch
 for res_high_po, so tracking is shown per ppm/K.
@@ -199,24 +203,24 @@ the mean of the ripple.
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | Chopper frequency | CLK/8 | 0.45 | 0.5 | 0.55 | MHz | by design (rtl/ldo_seq.sv) |
-| OTA input offset, one static phase (continuous mode) | 30 samples, tt | -1.10 | 0.41 sigma | +0.74 | mV | make chop_residual, seed 1 |
-| Chopped residual at the OTA input, against the static mean | 29 samples, tt | -39 | -12.6 mean, 21.9 sigma | +47 | uV | make chop_residual, seed 1 (one run stopped on a time step) |
-| Chopped VOUT against the static mean, part with a 3-sigma OTA offset | five corners | 0.10 | 0.29 | 0.29 | mV | chopmean |
-| The same, single samples with no added offset | 10 samples, tt | 0.045 | | 0.70 | mV | chopmean, samples |
-| Chopped mean, two windows 20 periods apart | five corners | | | 0.006 | mV | chopmean |
-| Chopper ripple at VOUT, 3-sigma OTA offset | five corners | 0.037 | 0.097 | 0.236 | mV | chopmean |
-| The same, 3 sigma with the sign of the phase split | 10 samples, tt | | | 0.16 | mV | chopmean, samples |
-| Step of VREF once both C2 halves are in, 3-sigma OTA offset | five corners | 0.004 | 0.004 | 0.143 | mV | chopmean |
-| VOUT's largest error over whole periods after READY, the same part | five corners | 0.92 | 1.41 | 1.72 | mV | chopmean |
-| Half the VOUT split of the static phases (a stopped CLK) | 30 samples, tt | -13.9 | 7.1 sigma | +14.8 | mV | trim27, samples |
+| OTA input offset, one static phase (continuous mode) | 30 samples, tt | -1.25 | 0.46 sigma | +0.81 | mV | make chop_residual, seed 1 |
+| Chopped residual at the OTA input, against the static mean | 30 samples, tt | -36 | -11.4 mean, 19.1 sigma | +39 | uV | make chop_residual, seed 1 |
+| Chopped VOUT against the static mean, part with a 3-sigma OTA offset (1.37 mV) | five corners | 0.04 | 0.27 | 0.29 | mV | chopmean |
+| The same, single samples with no added offset | 10 samples, tt | 0.016 | | 0.63 | mV | chopmean, samples |
+| Chopped mean, two windows 20 periods apart | five corners | | | 0.004 | mV | chopmean |
+| Chopper ripple at VOUT, 3-sigma OTA offset | five corners | 0.035 | 0.089 | 0.212 | mV | chopmean |
+| The same, 3 sigma with the sign of the phase split | 10 samples, tt | | | 0.15 | mV | chopmean, samples |
+| Step of VREF once both C2 halves are in, 3-sigma OTA offset | five corners | 0.042 | 0.065 | 0.176 | mV | chopmean |
+| VOUT's largest error over whole periods after READY, the same part | five corners | 0.84 | 1.21 | 1.26 | mV | chopmean |
+| Half the VOUT split of the static phases (a stopped CLK) | 30 samples, tt | -17.1 | 7.8 sigma | +15.0 | mV | trim27, samples |
 
 The residual sits inside the plan's budget of 30 uV, which is 0.5 mV at VOUT, but the rows
 that hold every part within 0.2 mV of its static mean are missed by a part with a 3-sigma
-offset at three corners and by single samples (signoff/pending). The DC figures of this
+offset at two corners and by single samples (signoff/pending). The DC figures of this
 datasheet are the static mean, so a chopped part may sit that far from them.
 
 A part trimmed in one mode must be trimmed again for the other, because the OTA offset that
-the chopper removes (about 7 mV sigma at VOUT) is part of the continuous trim. CLK must run
+the chopper removes (about 7.4 mV sigma at VOUT) is part of the continuous trim. CLK must run
 while EN is high in chopped mode. A clock stopped after READY freezes the chopper in one phase,
 and VOUT then moves by that phase's share of the OTA offset, about half the continuous mode's
 untrimmed spread.
@@ -226,7 +230,7 @@ code, characterised at tt:
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Untrimmed VOUT error at code 16 | 27 C, 10 samples | -15.2 | 8.5 sigma | +13.4 | mV | trim27, continuous, samples |
+| Untrimmed VOUT error at code 16 | 27 C, 10 samples | -16.4 | 9.2 sigma | +13.5 | mV | trim27, continuous, samples |
 | Codes chosen by the trim | 10 samples | 11 | | 22 | | trim27, continuous, samples |
 | VOUT error after its own trim | 27 C, 0.1 and 2 mA, 10 samples | 0.028 | | 0.117 | % | trim27, continuous, samples |
 
