@@ -431,7 +431,8 @@ its recorded failures. Every case below was run on the revised circuit.
        waking at 2 mA with CLK at 4.4 MHz, also holds READY's margin, so enable runs at
        3.6 MHz only. iq averages from 13.5 us. Looser step control upset the sequencer
        (doc/design_failures.rst). The chopped production mode costs more than these cuts
-       save, and the budget is missed: 10,896 core-seconds in the clean-clone run of the README.
+       save, and the budget is missed: 19,561 core-seconds in the clean-clone run of the README
+       (10,896 in the previous release's).
      - the CI time in the README
    * - R6
      - Start-up and the bandgap margin cannot both be met while DGR slews from VDD on 2 uA.

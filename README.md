@@ -192,14 +192,15 @@ Results
 
 All figures below come from one clean-clone run of `.ci/run` on 8 cores, with a read-only copy
 of shared/ beside the clone and an empty HOME: `make sim` on ioff from a clean tree, then `make
-check` (`make test`, then signoff run on both configurations), 27.3 minutes and 10,896
-core-seconds in all (make check alone 26.1 minutes and 10,821 core-seconds, as
-/usr/bin/time printed them). A second clean-clone run, on the commit that brought these
-documents, gave a values.csv identical line for line in 28.2 minutes and 11,228 core-seconds.
-That is far above the 6,000 core-seconds that CI must stay within
-(doc/design_review.rst, case C14): the macro transients now run chopped, and burst (five runs,
-about 720 s each), enable (five, about 400 s each), pvt (30 runs, 43 s each) and iq (420 s)
-take most of it. Every bench simulates the bandgap core extracted from its layout (capacitance
+check` (`make test`, then signoff run on both configurations), 48.6 minutes and 19,561
+core-seconds in all (make check alone 47.0 minutes and 19,466 core-seconds, as
+/usr/bin/time printed them). Its values.csv is identical line for line to that of a make check
+of the same circuit in a work tree. That is far above the 6,000 core-seconds that CI must stay
+within (doc/design_review.rst, case C14). In that run burst took 1,320 to 1,560 s a corner,
+enable 650 to 770 s and iq 830 s; the circuit does not explain the rise from the previous
+release's 10,896 core-seconds, since iq, whose deck did not change, took 420 s there, and the
+enable deck took the same time on the old and the new OTA pair run side by side (724 and 735
+user-seconds). Every bench simulates the bandgap core extracted from its layout (capacitance
 only) and the other blocks as schematics with estimated wire loads. signoff prints such a row
 as met "on the schematic", because not every block is drawn. Corners are tt (1.8 V, 27 C),
 ss_hot (ss, 1.62 V, 125 C, res and cap high), ss_cold (the same at -40 C), ff_cold (ff, 1.98 V,
