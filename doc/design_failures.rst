@@ -264,10 +264,11 @@ Chopped wake slow after the soft start
    the chopper at CLK/16 (chop_ripple 0.86 mV at ff_cold, row at most 0.5 mV); twice the tail
    current (bgloop 48.4 deg at ff_cold, and the chopped mean 0.54 to 1.44 mV because the loads
    left the driver's current density); a capacitor on TB equal to CTA (1.7 times faster, not
-   enough); chopping only from the middle of RAMP (a part with a 3-sigma offset would then meet
-   READY still moving from static phase 1 to its chopped mean); a pair of 220 um2 (wake
+   enough); a pair of 220 um2 (wake
    8.96 us at ss_cold and bgloop 71.2 deg, but startup_code_ends 4.63 us at sf_cold, code 0,
-   100 us off, past its 4 us). The pair is now 300 um2 (W = 24.5 um, L = 12.25 um): the
+   100 us off, past its 4 us). Chopping only from the middle of RAMP was synthesised but its
+   wake was not run to the end: by the chopped time constant, a part with a 3-sigma offset would
+   still be moving from static phase 1 to its chopped mean at READY. The pair is now 300 um2 (W = 24.5 um, L = 12.25 um): the
    offset bench gives 0.456 mV sigma (0.431 mV before), chopmean's 3-sigma part carries
    1.37 mV. make check on the circuit gives the wake at CLK 4.4 MHz within 1% 9.36 us after EN
    (sf_cold), READY at least 2.14 us after that, enable at 3.6 MHz 10.57 us with 0.43%
