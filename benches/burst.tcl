@@ -15,13 +15,8 @@ proc main {} {
     # The search runs on ldo_analog alone in a deck of its own, as the settled level does (see
     # tcl/wake.tcl). With nominal devices the part is the same, so burst must not be given
     # mismatch samples.
-    set trim_deck [join [list "* burst: production trim at 27 C, 1.8 V and 1 mA" \
-        ".include $env(SIGNOFF_HEADER)" ".include $cells" \
-        ".include [file join $root cells ldo_analog.spice]" \
-        ".include [file join $root benches ldo_dc.inc]" ".param chop=$chop" \
-        ".control" "set numdgt=10" ".include [file join $root benches trim_declare.inc]" \
-        "let chop_pins = 1" "let chop_chopped = @vmode\[dc\]" \
-        ".include [file join $root benches trim_search.inc]" "print trim_code" ".endc" ".end"] \n]
+    set trim_deck [::wake::dc_deck "* burst: production trim at 27 C, 1.8 V and 1 mA" $cells \
+        $chop {} [list ".include [file join $root benches trim_search.inc]" "print trim_code"]]
     set text [::ngspice::run $folder trim $trim_deck\n]
     set code [lindex [dict get [::ngspice::parse trim $text {trim_code}] trim_code] 0]
     set code [expr {int(round($code))}]

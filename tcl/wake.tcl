@@ -85,6 +85,20 @@ proc ::wake::cells {folder} {
     return $cells
 }
 
+# DC DECK OF LDO_ANALOG
+# ldo_analog with the DC bench piece at the corner, the chopper pins driven and the trim and
+# chopper variables declared; netlist adds lines to the circuit and control to the control
+# section. The burst's 27 C trim and the settled level below are such decks.
+proc ::wake::dc_deck {title cells chop netlist control} {
+    global env
+    set root $::wake::root
+    return [join [concat [list $title ".include $env(SIGNOFF_HEADER)" ".include $cells" \
+        ".include [file join $root cells ldo_analog.spice]" \
+        ".include [file join $root benches ldo_dc.inc]" ".param chop=$chop"] $netlist \
+        [list ".control" "set numdgt=10" ".include [file join $root benches trim_declare.inc]" \
+        "let chop_pins = 1" "let chop_chopped = @vmode\[dc\]"] $control [list ".endc" ".end"]] \n]
+}
+
 # SETTLED LEVEL
 # VOUT at the corner's temperature and supply, at one trim code, as the mean of the two static
 # chopper phases in chopped mode; the chopped part settles there (chopmean holds the two within
@@ -93,16 +107,11 @@ proc ::wake::cells {folder} {
 proc ::wake::settled_level {folder cells chop code load} {
     global env
     set root $::wake::root
-    set deck [join [list "* settled level at $env(SIGNOFF_CORNER), code $code" \
-        ".include $env(SIGNOFF_HEADER)" ".include $cells" \
-        ".include [file join $root cells ldo_analog.spice]" \
-        ".include [file join $root benches ldo_dc.inc]" ".param chop=$chop" $load \
-        ".control" "set numdgt=10" ".include [file join $root benches trim_declare.inc]" \
-        "let chop_pins = 1" "let chop_chopped = @vmode\[dc\]" \
-        "let chop_volts = @vsupply\[dc\]" "let trim_volts = @vsupply\[dc\]" \
+    set deck [dc_deck "* settled level at $env(SIGNOFF_CORNER), code $code" $cells $chop \
+        [list $load] [list "let chop_volts = @vsupply\[dc\]" "let trim_volts = @vsupply\[dc\]" \
         "let trim_try = $code" ".include [file join $root benches trim_apply.inc]" \
         "alter rload = 1e12" ".include [file join $root benches chop_op.inc]" \
-        "let vout_settled = chop_v" "print vout_settled" ".endc" ".end"] \n]
+        "let vout_settled = chop_v" "print vout_settled"]]
     set text [::ngspice::run $folder settled $deck\n]
     set level [lindex [dict get [::ngspice::parse settled $text {vout_settled}] vout_settled] 0]
     puts "vout_settled = $level"
